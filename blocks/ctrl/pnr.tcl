@@ -1,0 +1,204 @@
+# grims12t_ctrl: floorplan, taps, power grid, placement and routing.
+# Run from the project root:  openroad -exit -no_init blocks/ctrl/pnr.tcl
+# Inputs and outputs come from the environment, with defaults relative to the
+# project root. Writes $OUT_DIR/grims12t_ctrl.{odb,def,v}. Exits 1 on any failure.
+
+proc env_or {name default} {
+  if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+  return $default
+}
+
+set design    grims12t_ctrl
+set template  [env_or TEMPLATE_TCL tech/grims12t.tcl]
+set tech_lef  [env_or TECH_LEF $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]
+set site_lef  [env_or SITE_LEF views/lef/grims12t_site.lef]
+set cell_lefs [env_or CELL_LEFS "build/lef/grims12t_inv_1.lef build/lef/grims12t_tap_1.lef"]
+set hd_tracks [env_or HD_TRACKS_TCL $::env(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl]
+set verilog   [env_or VERILOG blocks/ctrl/ctrl.v]
+set out_dir   [env_or OUT_DIR build/ctrl]
+set threads   [env_or THREADS 1]
+
+source $template
+
+set tap_cell  grims12t_tap_1
+set util      0.45  ;# target core utilisation by the logic cells (taps come on top)
+set margin_x  10    ;# sites of die margin left and right, for the pins
+set margin_y  1     ;# rows of die margin below and above
+set signal_layers met1-met4
+set seed      42    ;# detailed_route -or_seed; place_pins (no -random) and
+                    ;# global_placement take no seed and are deterministic
+
+# met4 power straps, width as sky130hd. Two VPWR/VGND pairs across the core:
+# pitch half the core width, first VPWR centre a quarter pitch in, VGND half a
+# pitch after; whole sites, so every strap lies inside the core.
+set strap_w 1.60
+
+proc fail {msg} {
+  puts stderr "ERROR: $msg"
+  exit 1
+}
+
+# Elapsed time of each step, in the log.
+set ::t_last [clock milliseconds]
+proc step_done {name} {
+  set now [clock milliseconds]
+  puts [format "STEP %-18s %7.2f s" $name [expr {($now - $::t_last) / 1000.0}]]
+  set ::t_last $now
+}
+
+proc um {dbu} { return [expr {double($dbu) / [[ord::get_db_block] getDbUnitsPerMicron]}] }
+
+# Offset of a track grid whose first track lies at origin + first, reduced into
+# [0, pitch) as make_tracks wants it. On the 0.005 um manufacturing grid.
+proc track_offset {origin first pitch} {
+  set g 0.005
+  set o [expr {round(($origin + $first) / $g)}]
+  set p [expr {round($pitch / $g)}]
+  return [expr {(($o % $p + $p) % $p) * $g}]
+}
+
+proc main {} {
+  global design template tech_lef site_lef cell_lefs hd_tracks verilog out_dir threads
+  global tap_cell util margin_x margin_y signal_layers seed strap_w
+  global GRIMS_SITE GRIMS_SITE_W GRIMS_CELL_H GRIMS_TRACK_X0 GRIMS_TRACK_XPITCH
+  global GRIMS_TRACK_Y0 GRIMS_TRACK_YPITCH GRIMS_RAIL_W GRIMS_LU_REACH GRIMS_TAP_PITCH_SITES
+
+  file mkdir $out_dir
+  set_thread_count $threads
+
+  # --- read -------------------------------------------------------------------
+  read_lef $tech_lef
+  read_lef $site_lef
+  foreach lef $cell_lefs { read_lef $lef }
+  read_verilog $verilog
+  link_design $design
+  set block [ord::get_db_block]
+  step_done read
+
+  # --- floorplan: core size from the cells' area and the target utilisation ---
+  set cell_area 0.0
+  foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    set cell_area [expr {$cell_area + [um [$m getWidth]] * [um [$m getHeight]]}]
+  }
+  set core_area [expr {$cell_area / $util}]
+  set rows  [expr {max(2, round(sqrt($core_area) / $GRIMS_CELL_H))}]
+  set sites [expr {int(ceil($core_area / ($rows * $GRIMS_CELL_H) / $GRIMS_SITE_W))}]
+  set core_w [expr {$sites * $GRIMS_SITE_W}]
+  set core_h [expr {$rows * $GRIMS_CELL_H}]
+  # Core origin on the site grid: whole sites and whole rows from the die origin.
+  set core_x [expr {$margin_x * $GRIMS_SITE_W}]
+  set core_y [expr {$margin_y * $GRIMS_CELL_H}]
+  set die_w  [expr {$core_w + 2 * $core_x}]
+  set die_h  [expr {$core_h + 2 * $core_y}]
+  initialize_floorplan -site $GRIMS_SITE \
+    -die_area  [list 0 0 $die_w $die_h] \
+    -core_area [list $core_x $core_y [expr {$core_x + $core_w}] [expr {$core_y + $core_h}]]
+  if {[llength [$block getRows]] != $rows} {
+    fail "floorplan made [llength [$block getRows]] rows, $rows wanted"
+  }
+  puts [format "core %.2f x %.2f um (%d rows x %d sites), cells %.1f um2" \
+          $core_w $core_h $rows $sites $cell_area]
+
+  # --- tracks: sky130hd pitches; li1/met2 columns and met1 rows on the template
+  # grid, counted from the core origin (so from every row's bottom edge).
+  set f [open $hd_tracks]
+  set hd [read $f]
+  close $f
+  foreach line [split $hd "\n"] {
+    if {![regexp {^\s*make_tracks\s+(\S+)\s+(.*)$} $line -> layer opts]} { continue }
+    array unset o
+    array set o $opts
+    set xo $o(-x_offset); set xp $o(-x_pitch)
+    set yo $o(-y_offset); set yp $o(-y_pitch)
+    if {$layer in {li1 met2}} { set xo $GRIMS_TRACK_X0; set xp $GRIMS_TRACK_XPITCH }
+    if {$layer in {li1 met1}} { set yo $GRIMS_TRACK_Y0; set yp $GRIMS_TRACK_YPITCH }
+    make_tracks $layer \
+      -x_offset [track_offset $core_x $xo $xp] -x_pitch $xp \
+      -y_offset [track_offset $core_y $yo $yp] -y_pitch $yp
+  }
+  step_done floorplan
+
+  # --- taps ----------------------------------------------------------------------
+  # tapcell lays taps in a checkerboard (tapcell.cpp): inner rows get one every
+  # 2 x distance (rounded down to whole tap widths), alternate rows shifted by
+  # distance; the top and bottom rows get one every distance. We pass distance =
+  # half the template pitch (GRIMS_TAP_PITCH_SITES / 2 sites, 14.95 um now), so
+  # taps in a row stand at most one template pitch apart, centre to centre, the
+  # most latch-up allows (sky130hd passes 14 um for its 15 um rule). An inner
+  # row's first tap then lies a whole pitch from the row's start, twice the
+  # reach, and a core narrower than a pitch leaves such rows with none: the tap
+  # cell is also the endcap, so both ends of every row are tapped. signoff's
+# routed check judges the result: Magic's full rules hold LU.2 and LU.3.
+  set tap_pitch [expr {$GRIMS_TAP_PITCH_SITES * $GRIMS_SITE_W}]
+  set tap_distance [expr {$tap_pitch / 2.0}]
+  tapcell -tapcell_master $tap_cell -endcap_master $tap_cell \
+    -distance $tap_distance -tap_prefix TAP_ -endcap_prefix ENDCAP_
+  step_done tapcell
+
+  # --- power grid ---------------------------------------------------------------
+  add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+  add_global_connection -net VPWR -pin_pattern {^VPB$}
+  add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+  add_global_connection -net VGND -pin_pattern {^VNB$}
+  global_connect
+  set_voltage_domain -name CORE -power VPWR -ground VGND
+  define_pdn_grid -name core -voltage_domains CORE -pins met4
+  add_pdn_stripe -grid core -layer met1 -width $GRIMS_RAIL_W -followpins
+  set pitch_sites [expr {$sites / 2}]
+  set strap_pitch [expr {$pitch_sites * $GRIMS_SITE_W}]
+  set strap_off   [expr {round($pitch_sites / 4.0) * $GRIMS_SITE_W}]
+  add_pdn_stripe -grid core -layer met4 -width $strap_w -pitch $strap_pitch \
+    -spacing [expr {$strap_pitch / 2.0 - $strap_w}] -offset $strap_off -starts_with POWER
+  add_pdn_connect -grid core -layers {met1 met4}
+  pdngen
+  step_done pdngen
+
+  # --- placement ----------------------------------------------------------------
+  # Pins: met2 on the top and bottom edges, met3 on the sides. place_pins is
+  # deterministic unless -random.
+  place_pins -hor_layers met3 -ver_layers met2
+  global_placement -density [expr {$util + 0.15}] -skip_io
+  step_done global_place
+  detailed_placement
+  optimize_mirroring
+  check_placement -verbose
+  step_done detailed_place
+
+  # No fill cells yet: the tap cell fills every gap, before routing, so that
+  # the router sees the final rows.
+  filler_placement -prefix FILL_ $tap_cell
+  check_placement -verbose
+  step_done fill
+
+  # --- routing ------------------------------------------------------------------
+  # Signals on met1-met4. Cell pins are on li1: the detailed router reaches them
+  # with a via up to met1 (mcon).
+  set_routing_layers -signal $signal_layers
+  global_route -congestion_iterations 30
+  step_done global_route
+  detailed_route -or_seed $seed -droute_end_iter 64 \
+    -output_drc $out_dir/drc.rpt -verbose 1
+  set drvs [detailed_route_num_drvs]
+  step_done detailed_route
+  if {$drvs != 0} { fail "detailed route left $drvs violations ($out_dir/drc.rpt)" }
+  if {![design_is_routed -verbose]} { fail "nets left unrouted" }
+  check_antennas
+
+  # --- final checks and outputs -------------------------------------------------
+  check_placement -verbose
+  foreach net {VPWR VGND} {
+    if {![check_power_grid -net $net]} { fail "power grid of $net is not connected" }
+  }
+  report_design_area
+  write_db $out_dir/$design.odb
+  write_def $out_dir/$design.def
+  write_verilog $out_dir/$design.v
+  step_done write
+}
+
+if {[catch main err]} {
+  puts stderr $::errorInfo
+  fail $err
+}
+exit 0

@@ -1,0 +1,11 @@
+# Writes the GDS and LEF of one cell from its committed .mag.
+# Environment: GRIMS_CELL (cell name), GRIMS_GDS and GRIMS_LEF (output files).
+set cell $::env(GRIMS_CELL)
+addpath [file join cells $cell]
+load $cell
+select top cell
+gds write $::env(GRIMS_GDS)
+lef write $::env(GRIMS_LEF)
+foreach out [list $::env(GRIMS_GDS) $::env(GRIMS_LEF)] {
+    if {![file exists $out]} { error "Magic wrote no $out" }
+}

@@ -1,0 +1,38 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = sorted(p.name for p in (ROOT / "cells").iterdir() if (p / f"{p.name}.tcl").exists())
+
+
+def need(tool):
+    """The path of TOOL; a missing tool fails the test, never skips it."""
+    path = shutil.which(tool)
+    assert path, f"{tool} is not on PATH"
+    return path
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    assert root and (Path(root) / "sky130A").is_dir(), "PDK_ROOT does not hold sky130A"
+    return Path(root)
+
+
+def magic(script, env=None, cwd=ROOT):
+    """Run a Magic Tcl script through tech/batch.tcl; return its stdout. Fails on a non-zero exit."""
+    need("magic")
+    rc = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "tech/batch.tcl")],
+                         cwd=cwd, env={**os.environ, **(env or {}), "GRIMS_SCRIPT": str(script)},
+                         stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, f"magic failed on {script}: {run.stderr[-2000:]}"
+    return run.stdout
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT

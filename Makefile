@@ -29,7 +29,7 @@ LEFS := $(CELLS:%=build/lef/%.lef) build/lef/$(GRIMS_SITE).lef
 .PHONY: all build cells views mag signoff test deps clean pending
 all: build signoff
 
-build: cells views ctrl
+build: cells views ctrl models
 
 cells: $(NETLISTS) $(GDS) $(LEFS) $(CELLS:%=build/mag/%.mag)
 
@@ -63,8 +63,55 @@ build/lef/$(GRIMS_SITE).lef: views/lef/$(GRIMS_SITE).lef
 # Committed views, refreshed from the build: 'make views-update', then commit.
 views: $(LEFS)
 .PHONY: views-update
-views-update: $(LEFS)
+views-update: $(LEFS) $(LIBS) build/char/grims12t.waveform.toml
 	cp $(CELLS:%=build/lef/%.lef) views/lef/
+	cp $(LIBS) views/lib/
+	cp build/char/grims12t.waveform.toml signoff/grims12t.waveform.toml
+	$(MAKE) --no-print-directory $(VERILOG)
+	cp $(VERILOG) views/verilog/
+
+# The netlists that signoff simulates: characterise on these. One run for all
+# cells, since signoff extract works in one folder.
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+$(EXTRACTED) &: $(MAGS) $(NETLISTS)
+	signoff extract $(SIGNOFF_CONFIG) $(CELLS) > /dev/null
+
+# The lab's own extraction (Magic extract all, ext2spice cthresh 0), for the lab study.
+build/labext/%.spice: cells/$$*/$$*.mag tech/labext.tcl
+	mkdir -p build/labext
+	GRIMS_CELL=$* GRIMS_OUT=build/labext GRIMS_SCRIPT=tech/labext.tcl $(MAGIC) > build/labext/$*.log 2>&1
+
+.PHONY: labext extracted
+extracted: $(EXTRACTED)
+labext: $(CELLS:%=build/labext/%.spice)
+
+# Characterisation (grims/char): the input edge from an inv_1 cascade at tt,
+# then one ngspice session per corner; Liberty per corner; Verilog from the
+# committed tt Liberty; signoff's [models] waveform from the edge.
+CORNERS := tt_025C_1v80 ss_100C_1v60
+CHAR_SOURCES := $(wildcard grims/char/*.py)
+LIBS := $(CORNERS:%=build/lib/grims12t__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+build/char/waveform.json: build/extracted/grims12t_inv_1.spice $(CHAR_SOURCES)
+	mkdir -p build/char
+	$(PYTHON) -m grims.char.waveform > build/char/waveform.log
+
+build/char/%/results.json: build/char/waveform.json $(EXTRACTED) $(CHAR_SOURCES)
+	$(PYTHON) -m grims.char.run --corner $*
+
+build/lib/grims12t__%.lib: build/char/%/results.json grims/liberty.py $(CELLS:%=views/lef/%.lef)
+	mkdir -p build/lib
+	$(PYTHON) -m grims.liberty --results $< --lef-dir views/lef --out $@
+
+$(VERILOG) &: views/lib/grims12t__tt_025C_1v80.lib grims/verilog.py
+	$(PYTHON) -m grims.verilog --lib $< --out-dir build/verilog
+
+build/char/grims12t.waveform.toml: build/char/waveform.json grims/waveform_config.py
+	$(PYTHON) -m grims.waveform_config $< $@
+
+.PHONY: models
+models: $(LIBS) $(VERILOG) build/char/grims12t.waveform.toml labext
 
 -include blocks/ctrl/ctrl.mk
 

@@ -1,0 +1,77 @@
+"""Characterise cells at corners: one ngspice session per corner, all corners in parallel.
+
+    python3 -m grims.char.waveform                       build/char/waveform.json (needed first)
+    python3 -m grims.char.run --corner tt_025C_1v80      build/char/tt_025C_1v80/results.json
+    python3 -m grims.char.run --corner tt_025C_1v80 --corner ss_100C_1v60 [--cells grims12t_inv_1 ...]
+
+Exits non-zero on any failure; a corner that fails has no results.json after it.
+With --cells, the other cells of an earlier results.json (same corner and waveform) are kept.
+"""
+
+import argparse
+import sys
+import threading
+import time
+
+from . import BUILD, WAVEFORM_JSON, shown
+from . import cells as cell_data
+from . import corners, results, session, spice, waveform
+from .measure import MeasureError
+
+
+def kept_cells(path, corner, points, found):
+    """The other cells of an earlier results.json of the same corner and waveform (a run with --cells
+    replaces only its own cells). Nothing, if there is none or it is out of schema."""
+    try:
+        earlier = results.load(path)
+    except results.ResultsError:
+        return {}
+    if earlier["corner"] != corner.as_json() or earlier["waveform"] != points:
+        return {}
+    return {name: cell for name, cell in earlier["cells"].items() if name not in found}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--corner", action="append", required=True, help="a corner of signoff/grims12t.limits.toml; repeat for more")
+    parser.add_argument("--cells", nargs="+", default=list(cell_data.CELLS), help="cells (default: all)")
+    args = parser.parse_args(argv)
+    try:
+        every = [corners.corner(name) for name in dict.fromkeys(args.corner)]
+        unknown = [name for name in args.cells if name not in cell_data.CELLS]
+        if unknown:
+            raise ValueError(f"unknown cells: {', '.join(unknown)}")
+        points = waveform.read(WAVEFORM_JSON)
+        cells = [cell_data.CELLS[name] for name in args.cells]
+        sessions = [session.prepare(corner, cells, points) for corner in every]
+    except (OSError, ValueError, spice.SpiceError, MeasureError) as error:
+        print(f"grims.char.run: {error}", file=sys.stderr)
+        return 1
+    began = time.monotonic()
+    waiting = []
+    for one in sessions:
+        session.start(one)
+        waiting.append(threading.Thread(target=session.wait, args=(one,)))
+        waiting[-1].start()
+    for thread in waiting:
+        thread.join()
+    failed = 0
+    for one in sessions:
+        out = BUILD / one.corner.name / "results.json"
+        try:
+            found = session.finish(one, points)
+            kept = kept_cells(out, one.corner, points, found)
+            results.write(out, results.build(one.corner, points, kept | found))
+        except (OSError, ValueError, spice.SpiceError, MeasureError) as error:
+            failed += 1
+            out.unlink(missing_ok=True)  # no stale results beside a failed run
+            print(f"grims.char.run: {one.corner.name}: {error}", file=sys.stderr)
+            continue
+        print(f"{one.corner.name}: cells {', '.join(found)} in {one.seconds:.1f} s (one ngspice process)"
+              + (f"; kept {', '.join(kept)} from before" if kept else "") + f" -> {shown(out)}")
+    print(f"{len(sessions)} sessions in parallel, {time.monotonic() - began:.1f} s wall")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+"""Bench of grims12t_tap_1, which has no logic: it stands in for signoff's logic and arcs.
+
+Run by signoff at each corner ([[bench]] tap, cell grims12t_tap_1), from the project root.
+Prints, as 'name = number':
+  leakage_pa                  current from VPWR to VGND at the corner's vdd, on the signed-off netlist, in pA
+  untied_bodies               transistors of a row inverter | tap | inverter, extracted flat by Magic (C only),
+                              whose body is not on the net of their source (their rail): the tap's well ties
+  untied_bodies_without_tap   the same row without the tap: shows that the count sees a missing tie
+Exit status 1 when a simulation or extraction fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+ROW = ["grims12t_inv_1", "grims12t_tap_1", "grims12t_inv_1"]
+MOS = re.compile(r"sky130_fd_pr__\w*[np]fet\w*")
+
+
+def spice_lines(text):
+    """Statements of a SPICE netlist, continuation lines joined, comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def untied_bodies(netlist_text):
+    """Transistors (X... d g s b model) whose body net differs from their source net.
+    A netlist with no transistor is an error: there is nothing to judge."""
+    found, count = 0, 0
+    for line in spice_lines(netlist_text):
+        words = line.split()
+        if words[0][0] in "Xx" and len(words) >= 6 and MOS.fullmatch(words[5]):
+            found += 1
+            drain, gate, source, body = words[1:5]
+            count += body != source
+    if not found:
+        raise ValueError("the netlist holds no transistor")
+    return count
+
+
+def extract_row(cells, folder):
+    """Magic's flat C-only extraction of CELLS side by side (tech/row.tcl): the netlist text."""
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    env = {**os.environ, "GRIMS_ROW": " ".join(cells), "GRIMS_OUT": str(folder), "GRIMS_SCRIPT": "tech/row.tcl"}
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "tech/batch.tcl"], cwd=ROOT, env=env,
+                         stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if run.returncode:
+        raise RuntimeError(f"magic failed on the row {' '.join(cells)}: {run.stderr[-500:]}")
+    return (Path(folder) / "row.spice").read_text()
+
+
+def leakage_pa(folder):
+    """Supply current of the tap at vdd, from ngspice's operating point, in pA."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = Path(folder) / "tap_leakage.sp"
+    deck.write_text(f"""* grims12t_tap_1 leakage at vdd
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+Vdd vpwr 0 {vdd}
+Rg vgnd 0 0
+X1 vgnd vpwr grims12t_tap_1
+.control
+op
+print -i(Vdd)
+.endc
+.end
+""")
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    found = re.findall(r"^-i\(vdd\)\s*=\s*(\S+)\s*$", run.stdout, re.M | re.I)
+    if run.returncode or len(found) != 1:
+        raise RuntimeError(f"ngspice gave no supply current (exit {run.returncode}): {run.stdout[-500:]} {run.stderr[-500:]}")
+    return float(found[0]) * 1e12
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    try:
+        figures = {
+            "leakage_pa": abs(leakage_pa(folder)),
+            "untied_bodies": untied_bodies(extract_row(ROW, folder / "row")),
+            "untied_bodies_without_tap": untied_bodies(extract_row([c for c in ROW if c != "grims12t_tap_1"], folder / "row_without_tap")),
+        }
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
+        print(f"tap bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

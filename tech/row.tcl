@@ -1,0 +1,38 @@
+# A row of cells side by side, flattened and extracted by Magic (C only), for
+# benches that judge what cells do together (the tap's well ties).
+# Environment: GRIMS_ROW (cell names, left to right), GRIMS_OUT (folder).
+# Writes $GRIMS_OUT/row.spice. Run from the project root through tech/batch.tcl.
+
+# A cell's width in um, from the FIXED_BBOX of its committed .mag.
+proc cell_width {cell} {
+    set f [open [file join cells $cell $cell.mag]]
+    set text [read $f]
+    close $f
+    set unit 0.01
+    if {[regexp {\nmagscale 1 2\n} $text]} { set unit 0.005 }
+    if {![regexp {\nstring FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)\n} $text -> x1 y1 x2 y2]} {
+        error "$cell.mag has no FIXED_BBOX"
+    }
+    return [expr {($x2 - $x1) * $unit}]
+}
+
+set out $::env(GRIMS_OUT)
+file mkdir $out
+cellname rename (UNNAMED) row
+set x 0.0
+foreach cell $::env(GRIMS_ROW) {
+    addpath [file join cells $cell]
+    box ${x}um 0um ${x}um 0um
+    getcell $cell
+    set x [expr {$x + [cell_width $cell]}]
+}
+flatten row_flat
+load row_flat
+select top cell
+extract path $out
+extract all
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice -p $out -o [file join $out row.spice]
+if {![file exists [file join $out row.spice]]} { error "ext2spice wrote no $out/row.spice" }

@@ -1,0 +1,34 @@
+"""The tap bench: body ties counted from an extracted netlist, leakage and row extraction."""
+
+import os
+
+import pytest
+
+from grims.study import tap
+from conftest import ROOT, pdk_root
+
+CASES = ROOT / "tests/cases/tap"
+
+
+def test_tied_row_counts_zero():
+    assert tap.untied_bodies((CASES / "tied.spice").read_text()) == 0
+
+
+def test_untied_body_counted():
+    assert tap.untied_bodies((CASES / "untied.spice").read_text()) == 1
+
+
+def test_netlist_without_transistor_fails():
+    with pytest.raises(ValueError):
+        tap.untied_bodies("* nothing\n.subckt x a b\nC0 a b 1f\n.ends\n")
+
+
+def test_row_extraction_sees_the_tap(tmp_path):
+    pdk_root()
+    assert tap.untied_bodies(tap.extract_row(tap.ROW, tmp_path / "with")) == 0
+    assert tap.untied_bodies(tap.extract_row(["grims12t_inv_1", "grims12t_inv_1"], tmp_path / "without")) == 4
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        tap.extract_row(["grims12t_nokit_1"], tmp_path / "missing")

@@ -114,7 +114,7 @@ def _need(values, name, corner):
 
 
 def run_facts(report_path, report):
-    """(signoff version line, date, git commit, cores)."""
+    """(signoff version line, date, git commit)."""
     version = report.get("version")
     if not version:
         raise ReportError(f"{report_path}: no version")
@@ -131,10 +131,10 @@ def run_facts(report_path, report):
         raise ReportError(f"git: {err}") from None
     if dirty:
         commit += " with uncommitted changes"
-    return f"signoff {version}", stamp, commit, os.cpu_count()
+    return f"signoff {version}", stamp, commit
 
 
-def page(report_path, config):
+def page(report_path, config, run=None):
     report_path = Path(report_path)
     try:
         report = json.loads(report_path.read_text())
@@ -142,7 +142,7 @@ def page(report_path, config):
         raise ReportError(f"{report_path}: {err}") from None
     by_corner = figures_by_corner(report_path, config)
     corners = [c for c in corner_names(config) if c in by_corner]
-    version, stamp, commit, cores = run_facts(report_path, report)
+    version, stamp, commit = run_facts(report_path, report)
     report_shown = lab.shown(report_path)
     period_cycles = f"{lab.PERIOD_NS:g} ns period, {lab.MEASURED_CYCLES} whole cycles averaged"
 
@@ -157,7 +157,7 @@ def page(report_path, config):
         f"| signoff | {version}, verdict {report.get('verdict', '?')} |",
         f"| report | {stamp} |",
         f"| git commit | {commit} |",
-        f"| machine | {cores} cores |",
+        *([f"| run | {run} |"] if run else []),
         "",
         "## The bench",
         "",
@@ -213,9 +213,10 @@ def main(argv=None):
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--out", default=OUT)
+    parser.add_argument("--run", help="how the signoff run was made, for the page's run table")
     args = parser.parse_args(argv)
     try:
-        text = page(ROOT / args.report, args.config)
+        text = page(ROOT / args.report, args.config, args.run)
     except ReportError as err:
         print(f"lab_report: {err}", file=sys.stderr)
         return 1

@@ -13,7 +13,6 @@ Exit status 1, and no page, when a file, a row or a value is missing.
 import argparse
 import csv
 import json
-import os
 import subprocess
 import sys
 from datetime import datetime, timezone

@@ -1,0 +1,44 @@
+* Candidate C36 for grims12t_sdff_1: Q <= SE ? SI : D on CLK rise.
+* Candidate C with every clocked nfet at 0.36 um, the least the template allows
+* (sky130_fd_pr__special_nfet_01v8, the device Magic extracts under 0.42 um), to
+* cut the clock nets' gate capacitance. Gates on the clock nets: CLK 6, ckb 4.
+* Clocked devices nfet_01v8 / pfet_01v8; the rest nfet_01v8 / pfet_01v8_hvt.
+* Nodes: x = mux output, xb = !x, m = master node, mb = !m, s = slave node, sb = !s.
+.subckt sdff_clocked36 CLK D SE SI VGND VNB VPB VPWR Q
+* scan select: seb = !SE; x = SE ? SI : D (transmission-gate mux)
+XSEP seb SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42
+XSEN seb SE VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMDN x seb D VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMDP x SE D VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42
+XMSN x SE SI VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMSP x seb SI VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42
+* input inverter: xb = !x
+XI1P xb x VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64
+XI1N xb x VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+* local clock inverter: ckb = !CLK
+XCKP ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XCKN ckb CLK VGND VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.36
+* master transmission gate, open while CLK = 0
+XTMN m ckb xb VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.36
+XTMP m CLK xb VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+* master: mb = !m, feedback m = !mb while CLK = 1
+XIMP mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64
+XIMN mb m VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XFMP1 fmp mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42
+XFMP2 m ckb fmp VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XFMN2 m CLK fmn VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.36
+XFMN1 fmn mb VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+* slave transmission gate, open while CLK = 1
+XTSN s CLK mb VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.36
+XTSP s ckb mb VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+* slave: sb = !s, feedback s = !sb while CLK = 0
+XISP sb s VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64
+XISN sb s VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XFSP1 fsp sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42
+XFSP2 s CLK fsp VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XFSN2 s ckb fsn VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.36
+XFSN1 fsn sb VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+* output: Q = !sb
+XIQP Q sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.0
+XIQN Q sb VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65
+.ends sdff_clocked36

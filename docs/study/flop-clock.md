@@ -1,0 +1,154 @@
+# Flop clock scheme: the grims12t_sdff_1 candidates against the kit's sdfxtp_1
+
+The plan's per-flop goal is an idle clock energy at most 0.70 of the kit's `sky130_fd_sc_hd__sdfxtp_1` at tt; its gate for layout is a projected block ratio at most 0.75 at tt; and a scan chain of like flops needs a positive hold-race margin at every corner. Three candidates were simulated. K meets the ratio (0.473) but cannot store a 1 at ss and takes 1.74 ns from CLK to a rising Q at tt. C works at both corners but its per-flop ratio, 0.702 at tt, misses the goal by 0.002. **C36, C with every clocked nfet at the template's least width (0.36 um), meets all three: per-flop ratio 0.649 at tt (0.626 at ss), projected block ratio 0.704, hold-race margins 230 ps (tt) and 370 ps (ss), and its shift chain passes at both corners. C36 is the circuit of grims12t_sdff_1.**
+
+## The run
+
+Every figure on this page comes from one run, unless a row names another source:
+
+| | |
+|---|---|
+| command | `python3 -m grims.study.flopclock` (exit status 1: K fails at ss, see below) |
+| date | 2026-12-20 17:37 UTC |
+| git commit | 089debf with uncommitted changes (the candidates, `grims/clocknet.py` and the bench were not committed yet) |
+| outputs | `build/flopclock/results.json`, `build/flopclock/early.txt`, one folder per ngspice process under `build/flopclock/CORNER/` |
+| wall time | 333 s, 8 ngspice processes at once, one thread each |
+| earlier run | 17:22 UTC, same tree without C36: the same figures for K, C and the kit |
+| models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`: tt at 25 C and 1.8 V; ss at 100 C and 1.6 V |
+| input edge | `build/char/waveform.json` "points" (the characteriser's shape), scaled by `grims.char.waveform.scaled_edge` to a 100 ps 20-80 % slew; a falling edge mirrors the rising shape |
+
+What was run: clock energy (K, C, C36, sdfxtp_1 at tt and ss; sedfxtp_1 at tt only), CLK-to-Q, setup and hold of D, the two-flop shift chain (all at tt and ss), and clkbuf_4 on the projection's loads (tt).
+
+What was not run:
+- Layout netlists. Every figure comes from a netlist without parasitics: the candidates' SPICE and the kit's `sky130_fd_sc_hd.spice`, which has no drain areas (AS/AD) and no wire capacitance. The kit's tt Liberty gives sdfxtp_1 about 2.2 times the clock energy measured here (see "The kit against its own Liberty").
+- Toggle energy (D switching every cycle), setup and hold at more than one slew pair, SE/SI arcs, and minimum pulse width.
+- sedfxtp_1 at ss. The twin is an estimate, not a synthesised and routed block. Our column driver (clkdrv_4) does not exist yet, so the kit's clkbuf_4 stands in for it on both sides.
+
+## Candidates
+
+| flop | what it is | gates on CLK | gates on the local clock nets | clock inverters (found by `grims.clocknet`) |
+|---|---|---|---|---|
+| K `sdff_keeper` | TG master-slave, one local clock inverter, weak unclocked keepers (L = 1 um) | 4 | ckb: 2 | CLK -> ckb |
+| C `sdff_clocked` | TG master-slave, one local clock inverter, clocked tristate feedback | 6 | ckb: 4 | CLK -> ckb |
+| C36 `sdff_clocked36` | C with its five clocked nfets at W 0.36 um (`special_nfet_01v8`) in place of 0.42 um | 6 | ckb: 4 | CLK -> ckb |
+| kit `sky130_fd_sc_hd__sdfxtp_1` | the kit's scan flop: two clock inverters in series, clocked feedback | 2 | a_27_47#: 6, a_193_47#: 4 | CLK -> a_27_47# -> a_193_47# |
+
+Gate counts come from `clocknet.gate_counts`, and they match the candidates' own header comments.
+
+**K is faulty as drawn.** Its keepers fight every write of a 1. The unclocked keeper nfets (nfet_01v8, W 0.42 um, L 1.0 um) hold m and s low against the transmission gates and the hvt pfets that drive them: XI1P drives m, and XIMP drives s.
+- In this run: CLK-to-Q rise is 1736 ps at tt. At ss, K does not capture a 1 within a 5 ns half period: in both the energy and timing benches, Q stays at 0 V.
+- A hand-written diagnostic deck (`build/flopclock/probe_K_ss/probe.cir`, not in the repo; 100 ps linear ramps; same date and tree) took these write times for a 1: master 1.30 ns (tt) and 4.57 ns (ss); slave, from CLK 50 % to s 50 %, 1.51 ns (tt) and 5.35 ns (ss).
+- An earlier probe of the same kind at tt showed s held near 0.7 V for more than 1 ns after CLK rose, and xb pulled down to 1.4 V through the master gate.
+
+K needs weaker keepers, for example a longer L or a keeper pfet/nfet ratio sized for writability. The candidate file was not edited.
+
+## Method
+
+- **Idle clock energy** (`energy` bench; review C1's rule). CLK runs at a 10 ns period while D = SI is held and SE = 0. The bench runs 2 settling cycles, then integrates over 4 whole periods; Q carries 5 fF. One copy stores 0 and another stores 1, each with its own sources. `grims.clocknet` rewrites each netlist so that a separate supply, VCLK, feeds the pfets of the clock inverters, found by topology. Each source's leakage is measured late in the same transient, with the clock stopped low and then high, and the mean of the two is subtracted. Every figure below is per cycle.
+  - E_vclk: the energy from VCLK.
+  - E_pin: vdd times the charge that the CLK pin draws from the start of each rising edge to the start of the falling one. This is what a CMOS driver's supply would give. An ideal source recovers on the falling edge what it gave on the rising one, so its net work (`E_pin_net` in results.json: 0.28 to 0.44 fJ) says nothing about the load.
+  - E_total: VDD + VCLK + the data sources + E_pin, each less its leakage. The study's figure is the worse (larger) of the two stored states.
+- **CLK-to-Q**: CLK 50 % to Q 50 %, with a 100 ps clock slew and 5 fF on Q, and the data edge 3 ns before the clock edge. These values are also the nominals for the push-out rule below.
+- **Setup and hold of D**: a 100 ps data slew and a 100 ps clock slew. The search is a bisection over the data edge's 50 % time relative to the clock's, across -1 ns to +1 ns, with 12 steps (resolution 0.49 ps). A point passes when Q has its new value at the end of the high phase and at the end of the cycle, and its CLK-to-Q is at most 1.1 times nominal.
+  - Setup: the data edge moves later until the flop fails. Setup time = -(last passing offset).
+  - Hold: D carries the value to capture from mid low phase, then changes back after the edge. The edge moves earlier until the flop fails. Hold time = last passing offset.
+  - A search whose ends both pass, or both fail, is reported as "none in window", with no number. "rise" and "fall" name the data edge.
+- **Hold-race margin**: min(CLK-to-Q rise, fall) minus the larger of the two hold times. Positive means a like flop fed directly, as in a scan chain, is safe.
+- **Chain**: two like flops in one deck, Q1 into D2 directly with no added load, clocked by one ideal source. D1 runs 0, 1, 0, 1, 0 across 5 edges. The second flop must hold the first's old value at the end of each high phase and of each cycle, for 4 edges, which covers both directions of Q1.
+
+## Figures
+
+Energies are in fJ per cycle and times in ps. "ratio" is E_total (worse state) over the kit's at the same corner. E_vclk and E_pin are given for D = 0 / D = 1.
+
+| corner | flop | E_total D=0 | E_total D=1 | E_total worse | ratio to kit | E_vclk | E_pin | CLK-to-Q rise / fall | setup rise / fall | hold rise / fall | hold-race margin | chain |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | K | 9.80 | 9.84 | 9.84 | **0.473** | 3.05 / 4.51 | 6.75 / 5.33 | 1736.0 / 232.1 | 172.9 / none in window (always fails) | -102.1 / none in window (never fails) | 334.1 | pass |
+| tt | C | 14.60 | 14.62 | 14.62 | **0.702** | 6.23 / 6.12 | 8.37 / 8.49 | 194.2 / 151.6 | 117.7 / 189.5 | -82.0 / -131.3 | 233.7 | pass |
+| tt | C36 | 13.49 | 13.50 | 13.50 | **0.649** | 5.77 / 5.68 | 7.72 / 7.82 | 187.6 / 147.2 | 118.7 / 186.0 | -83.0 / -129.4 | 230.2 | pass |
+| tt | kit | 20.81 | 20.82 | 20.82 | 1 | 16.49 / 16.50 | 4.31 / 4.31 | 236.6 / 203.8 | 76.7 / 149.9 | -62.5 / -103.0 | 266.3 | pass |
+| ss | K | 7.51 | does not store 1 | none | none | 2.36 / none | 5.15 / none | no capture of 1 | none | none | none | **FAIL** |
+| ss | C | 11.25 | 11.25 | 11.25 | **0.699** | 4.83 / 4.76 | 6.41 / 6.49 | 298.4 / 237.8 | 195.8 / 266.1 | -127.9 / -205.1 | 365.7 | pass |
+| ss | C36 | 10.07 | 10.08 | 10.08 | **0.626** | 4.31 / 4.26 | 5.75 / 5.81 | 302.6 / 245.7 | 188.0 / 258.8 | -124.5 / -209.0 | 370.3 | pass |
+| ss | kit | 16.10 | 16.10 | 16.10 | 1 | 12.80 / 12.80 | 3.30 / 3.30 | 375.5 / 324.9 | 138.2 / 222.2 | -106.9 / -124.5 | 431.8 | pass |
+
+Notes on the table:
+- **VDD gives nothing with data idle.** E_vdd is between -0.002 and +0.006 fJ for every flop, so E_total = E_vclk + E_pin here. The C1 effect, a clocked gate recharging a node from VDD, does not show in these three netlists.
+- **The VCLK-only figure flatters our flops.** Their CLK pin carries the transmission gates directly. By VCLK alone, C would be at most 6.23 / 16.50 = 0.38 of the kit at tt, and K at most 0.27, against 0.70 and 0.47 by E_total.
+- **K's entries at tt.**
+  - The setup-fall search fails even at -1 ns: a 0 reaches Q only after the master has been written to 1, which is slow.
+  - The hold-fall search never fails down to -1 ns, for the same reason: the data edge reaches the master too late to corrupt it. Its hold time is below -1 ns.
+  - K's margin comes from hold rise alone.
+- **K at ss.** No timing figure exists, because the flop does not capture a 1 with the data 3 ns ahead. The energy bench's D = 1 copy holds 0 V on Q through the measured window. The chain fails at every edge that should pass a 1.
+- **Sensitivity of the energies to the time step.** At a 1 ps largest step instead of 5 ps, K, C and the kit at tt move by 0.03 % at most: C is 14.619 fJ and the kit 20.825 fJ, a ratio of 0.702. These were separate runs of `run_energy` on the same date and tree.
+
+## The kit against its own Liberty
+
+The kit's tt Liberty (`sky130_fd_sc_hd__tt_025C_1v80.lib`), for sdfxtp_1 at a 0.1 ns CLK slew:
+
+| | Liberty | this study |
+|---|---|---|
+| CLK internal power, rise + fall | 17.55 + 22.24 = 39.8 fJ | E_vclk + E_vdd = 16.5 fJ |
+| CLK pin capacitance x vdd^2 | 1.776 fF x 3.24 V^2 = 5.75 fJ | E_pin = 4.31 fJ (1.33 fF) |
+| total | 45.6 fJ | 20.8 fJ |
+
+The Liberty was characterised on the kit's layout with its parasitics; the netlist read here has none. Our candidates have no layout yet, so the ratios above compare schematic with schematic. After layout, our ratio holds only if our parasitics grow in the same proportion as the kit's. C and C36 carry 10 gates on their clock nets against the kit's 12, and K carries 6.
+
+## Projected block ratio (tt)
+
+The block is 16 stage-A flops (sedff) and 16 stage-B flops (sdff) on two met2 clock columns, each column with its own driver. The twin is the same register built from the kit's sedfxtp_1 and sdfxtp_1 with a clock tree. Ratio = ours / twin.
+
+| part | ours (K) | ours (C) | ours (C36) | twin |
+|---|---|---|---|---|
+| flops | 32 x 9.84 = 314.9 fJ | 32 x 14.62 = 467.7 fJ | 32 x 13.50 = 432.1 fJ | 16 x 20.95 (sedfxtp_1) + 16 x 20.82 (sdfxtp_1) = 668.4 fJ |
+| drivers, own energy + input pin | 2 x (36.24 + 5.54) fJ | 2 x (36.55 + 5.54) fJ | 2 x (36.44 + 5.54) fJ | 2 x (35.73 + 5.54) fJ |
+| wire, C vdd^2 | 2 x 9.98 fF x 3.24 V^2 | 2 x 9.98 fF x 3.24 V^2 | 2 x 9.98 fF x 3.24 V^2 | 2 x 11.44 fF x 3.24 V^2 |
+| total | 463.1 fJ | 616.5 fJ | 580.7 fJ | 825.0 fJ |
+| **block ratio** | **0.561** | **0.747** | **0.704** | |
+| flops only | 0.471 | 0.700 | 0.646 | |
+
+| assumption | value | source or reason |
+|---|---|---|
+| our sedff's clock part | equal to our sdff's: E_total of the candidate for both stages | the sedff's enable is a data-side mux, and no sedff exists yet |
+| our flop's energy | E_total, worse stored state, 100 ps clock slew | this study. The column driver gives 122 ps (K) and 145 ps (C) into its load |
+| column wire per um | 152.8 aF/um: met2 (W 0.14 um) over met1, 133.86 aF/um^2 x 0.14 um + 2 x 67.05 aF/um fringe | Magic's `sky130A.tech`, extract section, metal2->metal1 `defaultoverlap` and `defaultsideoverlap`. Over cells, met1 is the worst plane below |
+| column length | 16 x 4.08 um = 65.28 um per column; 2 columns; 9.98 fF each | the 12-track row height, from `tech/grims12t.mk` |
+| column driver | the kit's `sky130_fd_sc_hd__clkbuf_4`, simulated on a capacitor of 16 C_pin + the column wire (43.3 fF for K, 51.9 fF for C, 48.6 fF for C36) | clkdrv_4 does not exist. Own energy = its supply's energy less C_load vdd^2, because our flops' pin charge is already in their E_pin. Its input pin costs 5.54 fJ. This study's run, `driver` folder |
+| C_pin | E_pin / vdd^2, worse state: K 2.08 fF, C 2.62 fF, C36 2.41 fF, sdfxtp_1 1.33 fF, sedfxtp_1 1.33 fF | this study |
+| twin's sedff | 20.95 fJ: of DE = 1 and DE = 0 (hold by recirculation), the smaller worse-state E_total (DE = 1: 20.952, DE = 0: 20.956) | the cheaper twin is the harder comparison for us |
+| twin's tree | 2 clkbuf_4 leaves of 16 sinks each, driven from the clock pin, with no root buffer | the same driver count as our 2 columns. A CTS run would usually add a root buffer, which would raise the twin, so leaving it out is conservative for us |
+| twin's leaf load | 8 x (1.33 + 1.33) fF + wire = 32.7 fF per leaf; clkbuf_4 gives 96 ps | this study |
+| twin's wire | 74.9 um per leaf net, 11.44 fF at the same 152.8 aF/um | placed area 16 x (9.66 + 13.34) um x 2.72 um / 0.70 density = 1430 um^2. Each leaf covers half: 16 sinks on 715 um^2. Steiner estimate 0.7 sqrt(n A). The cell sizes come from the kit's LEF |
+| not counted, either side | the wire from the block's clock pin to the two drivers | the same on both sides |
+
+How the ratio moves with the wire figures (each driver's own energy held at its simulated value):
+
+| case | K | C | C36 |
+|---|---|---|---|
+| as above | 0.561 | 0.747 | 0.704 |
+| wire at the tech LEF's met2 figure over substrate, 77.9 aF/um (CPERSQDIST 16.94 aF/um^2, EDGECAPACITANCE 37.76 aF/um), both sides | 0.547 | 0.742 | 0.696 |
+| twin's wire halved (37 um per leaf) | 0.588 | 0.782 | 0.737 |
+| twin's wire doubled (150 um per leaf) | 0.515 | 0.686 | 0.646 |
+
+C's 0.747 meets the 0.75 gate with 0.003 to spare, less than the uncertainty in the twin's wire alone. C36 keeps the gate in every case of this table (at most 0.737).
+
+## Choice
+
+- **K** meets the ratio at tt (0.473; block 0.561). It does not work at ss: it cannot store or capture a 1 within a half period. At tt its CLK-to-Q rise is 1.74 ns. It fails because of its keeper sizing, not its clock scheme. A first layout of K was drawn before this was found; it was replaced.
+- **C** works at both corners. Its hold-race margins are positive (234 ps tt, 366 ps ss), and the chain passes at both. Its block ratio, 0.747, meets the 0.75 gate by 0.003. Its per-flop ratio, 0.702 at tt (0.699 at ss), misses the 0.70 goal by 0.3 %. Its E_pin (8.5 fJ, six gates on CLK) is 58 % of its E_total.
+- **C36** trims C's clock load: the five clocked nfets (the clock inverter's, both transmission gates', both feedback gates') go from 0.42 um to 0.36 um, the least the template allows, as the kit's own flops have them. It meets the per-flop goal (0.649 tt, 0.626 ss), the block gate (0.704, at most 0.737 over the wire cases), and keeps positive hold-race margins (230 ps tt, 370 ps ss) with a passing chain at both corners. Its CLK-to-Q is 3 % faster than C's at tt; setup and hold move by under 4 ps.
+
+**Chosen: C36.** It is the only candidate that works at both corners and meets the per-flop goal and the layout gate. Its margin to the block gate is 0.046, more than the twin-wire uncertainty of the table above except in the "halved" case (0.033 left). These are schematic figures; the block ratio after layout is the clock-load study's (`clockload` bench, not built yet).
+
+## Reproducing
+
+    python3 -m grims.char.waveform          # if build/char/waveform.json is missing
+    python3 -m grims.study.flopclock        # about 6 min on 8 cores; --jobs N, --corner NAME
+    python3 -m pytest tests/test_clocknet.py tests/test_flopclock.py
+
+Tests:
+- `tests/test_clocknet.py` covers the rewrite on `tests/cases/clocknet/`: the kit's style with two inverters, ours with one, either device order, a hierarchical netlist, a clocked tristate whose nfet source is not on ground (not counted), and a netlist with no clock inverter (refused). It also covers the kit's flop, read in place.
+- `tests/test_flopclock.py` covers:
+  - the bisection on synthetic pass functions: a known edge found within one 0.49 ps step in both directions, and never-fails and always-fails as "none in window";
+  - the edge shape;
+  - energy parsing, which refuses failed, garbled, missing or mis-windowed measures;
+  - the energy bench on `inv_cap.spice`. By hand, 20 fF on the clock inverter's output gives E_vclk = 64.8 fJ; 10 fF on CLK plus the inverter's gates (2 W L Cox = 1.05 fF) gives E_pin = 35.8 fJ. The bench must agree within 5 %. It measured 66.8 fJ and 36.0 fJ.

@@ -16,7 +16,7 @@ $(error PDK_ROOT is not set: it names the folder that holds sky130A)
 endif
 
 PYTHON ?= python3
-CELLS := grims12t_inv_1 grims12t_tap_1
+CELLS := grims12t_inv_1 grims12t_tap_1 grims12t_sdff_1
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC) tech/batch.tcl </dev/null
 SIGNOFF_CONFIG := signoff/grims12t.toml

@@ -5,7 +5,7 @@
 CTRL_DIR   := blocks/ctrl
 CTRL_OUT   := build/ctrl
 CTRL_TOP   := grims12t_ctrl
-CTRL_CELLS := grims12t_inv_1 grims12t_tap_1
+CTRL_CELLS := grims12t_inv_1 grims12t_tap_1 grims12t_sdff_1
 CTRL_LEF   := views/lef/grims12t_site.lef $(CTRL_CELLS:%=build/lef/%.lef)
 CTRL_GDS   := $(CTRL_CELLS:%=build/gds/%.gds)
 CTRL_THREADS ?= 1
@@ -19,7 +19,7 @@ ctrl: $(CTRL_OUT)/$(CTRL_TOP).gds
 $(CTRL_OUT)/$(CTRL_TOP).odb $(CTRL_OUT)/$(CTRL_TOP).def $(CTRL_OUT)/$(CTRL_TOP).v &: \
 		$(CTRL_DIR)/pnr.tcl $(CTRL_DIR)/ctrl.v tech/grims12t.tcl $(CTRL_LEF)
 	@mkdir -p $(CTRL_OUT)
-	THREADS=$(CTRL_THREADS) OUT_DIR=$(CTRL_OUT) \
+	THREADS=$(CTRL_THREADS) OUT_DIR=$(CTRL_OUT) CELL_LEFS="$(CTRL_CELLS:%=build/lef/%.lef)" \
 	  $(OPENROAD) -exit -no_init -threads $(CTRL_THREADS) $(CTRL_DIR)/pnr.tcl \
 	  > $(CTRL_OUT)/pnr.log 2>&1 || { tail -n 20 $(CTRL_OUT)/pnr.log; exit 1; }
 	@grep '^STEP' $(CTRL_OUT)/pnr.log

@@ -1,13 +1,18 @@
-// grims12t_ctrl, first form: two chains of 10 grims12t_inv_1; each chain's
-// stage-5 output is also a port. Exercises placement, taps, power grid, routing.
+// grims12t_ctrl, growing with the library: two chains of 10 grims12t_inv_1
+// (each chain's stage-5 output is also a port) and a shift chain of four
+// grims12t_sdff_1 that captures the chains' outputs or shifts scan data.
 // Supplies are not ports here: pdngen joins VPWR/VPB and VGND/VNB globally.
 module grims12t_ctrl (
+  input  wire clk,
+  input  wire scan_en,
+  input  wire scan_in,
   input  wire in_a,
   input  wire in_b,
   output wire mid_a,
   output wire mid_b,
   output wire out_a,
-  output wire out_b
+  output wire out_b,
+  output wire [3:0] q
 );
 
   // chain a: in_a -> 5 inverters -> mid_a -> 5 inverters -> out_a
@@ -35,5 +40,11 @@ module grims12t_ctrl (
   grims12t_inv_1 b_inv7 (.A(b_n7), .Y(b_n8));
   grims12t_inv_1 b_inv8 (.A(b_n8), .Y(b_n9));
   grims12t_inv_1 b_inv9 (.A(b_n9), .Y(out_b));
+
+  // shift chain: q[i] <= scan_en ? q[i-1] : (chain outputs), scan_in first
+  grims12t_sdff_1 ff0 (.CLK(clk), .D(mid_a), .SE(scan_en), .SI(scan_in), .Q(q[0]));
+  grims12t_sdff_1 ff1 (.CLK(clk), .D(out_a), .SE(scan_en), .SI(q[0]),    .Q(q[1]));
+  grims12t_sdff_1 ff2 (.CLK(clk), .D(mid_b), .SE(scan_en), .SI(q[1]),    .Q(q[2]));
+  grims12t_sdff_1 ff3 (.CLK(clk), .D(out_b), .SE(scan_en), .SI(q[2]),    .Q(q[3]));
 
 endmodule

@@ -5,6 +5,11 @@
 
 Units and header follow sky130_fd_sc_hd's Liberty. Areas come from the cell LEFs. A results file
 with a missing, non-finite or out-of-order figure is refused: nothing is written and the exit is 1.
+
+A flip-flop (results with "ff") is written as the kit writes sky130_fd_sc_hd__sdfxtp_1: an ff group
+("IQ", "IQ_N"), the clock pin with clock : "true", its own internal power and its min_pulse_width
+timing group, setup_rising and hold_rising groups on the data, scan-in and scan-enable pins, a
+rising_edge arc to the output, and a test_cell group (the non-scan view).
 """
 
 import argparse
@@ -31,6 +36,13 @@ TIMING_TABLES = {"cell_rise": "cell_rise", "cell_fall": "cell_fall",
 ENERGY_TABLES = {"rise_energy_pj": "rise_power", "fall_energy_pj": "fall_power"}
 SLEW_TABLES = {"rise_transition", "fall_transition"}
 TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
+# A flop's state variables (its ff group) and its constraint groups, in the order written.
+FF_STATE = ("IQ", "IQ_N")
+CONSTRAINT_TIMINGS = ("setup_rising", "hold_rising")
+CONSTRAINT_TABLES = ("fall_constraint", "rise_constraint")  # Liberty's (alphabetical) order
+# The pin roles of a scan flop: nextstate_type on the pin, signal_type in the test_cell.
+NEXTSTATE_TYPES = {"data": "data", "scan_in": "scan_in", "scan_enable": "scan_enable"}
+TEST_SIGNALS = {"scan_in": "test_scan_in", "scan_enable": "test_scan_enable"}
 CORNER_NAME = re.compile(r"^(?P<process>[a-z]{2})_(?P<sign>n?)(?P<temp>\d{3})C_(?P<volts>\d)v(?P<centivolts>\d{2})$")
 PIN_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -172,7 +184,7 @@ def lef_view(lef_dir, cell):
         raise ResultsError(f"{cell}: {error}") from None
     if pins is None:
         raise ResultsError(f"{cell}: {path.name} has no MACRO {cell}")
-    signal = {p for p, v in pins.items() if v["use"] == "SIGNAL"}
+    signal = {p for p, v in pins.items() if v["use"] in ("SIGNAL", "CLOCK")}
     supply = {p for p, v in pins.items() if v["use"] in ("POWER", "GROUND")}
     unknown = supply - PG_PINS.keys()
     if unknown:
@@ -207,16 +219,19 @@ def read_cell(name, cell, lef_dir):
             fall = number(field(data, "fall_capacitance_pf", at), f"{at} fall_capacitance_pf", 0)
             whole = number(field(data, "capacitance_pf", at), f"{at} capacitance_pf", 0)
             inputs[pin] = {"rise": rise, "fall": fall, "whole": whole}
+            if "internal_energy" in data:
+                inputs[pin]["energy"] = read_pin_energy(data["internal_energy"], f"{at} internal_energy")
         elif direction == "output":
             outputs[pin] = {"function": field(data, "function", at, str)}
         else:
             raise ResultsError(f"{at}: direction {direction!r} is neither input nor output")
+    ff = read_ff(cell["ff"], where, inputs) if "ff" in cell else None
     for pin, data in outputs.items():
         named = function_pins(data["function"], f"{where}/{pin} function")
-        missing = named - set(inputs)
+        missing = named - set(inputs) - set(FF_STATE if ff else ())
         if missing:
             raise ResultsError(f"{where}/{pin}: function {data['function']!r} names {sorted(missing)}, not input pins of the cell")
-        data["depends"] = named
+        data["depends"] = named - set(FF_STATE) | ({ff["clocked_on"]} if ff and named & set(FF_STATE) else set())
 
     leakage = field(cell, "leakage", where, list)
     if not leakage:
@@ -227,7 +242,7 @@ def read_cell(name, cell, lef_dir):
         when = field(state, "when", at, str)
         power = number(field(state, "power_nw", at), f"{at} power_nw")
         if when:
-            missing = function_pins(when, f"{at} when") - set(inputs)
+            missing = function_pins(when, f"{at} when") - set(inputs) - (set(outputs) if ff else set())
             if missing:
                 raise ResultsError(f"{at}: when {when!r} names {sorted(missing)}, not input pins of the cell")
         states.append((when, power))
@@ -237,7 +252,7 @@ def read_cell(name, cell, lef_dir):
 
     arcs = []
     for i, arc in enumerate(field(cell, "arcs", where, list)):
-        arcs.append(read_arc(arc, f"{where} arcs[{i}]", inputs, outputs))
+        arcs.append(read_arc(arc, f"{where} arcs[{i}]", inputs, outputs, ff))
     pairs = [(a["related_pin"], a["pin"]) for a in arcs]
     if len(set(pairs)) != len(pairs):
         raise ResultsError(f"{where}: repeated arc among {pairs}")
@@ -245,11 +260,79 @@ def read_cell(name, cell, lef_dir):
         for related in sorted(data["depends"]):
             if (related, pin) not in pairs:
                 raise ResultsError(f"{where}: no arc from {related} to {pin}, which its function names")
+    constraints = read_constraints(cell, where, inputs, ff) if ff else []
+    if ff and "energy" not in inputs[ff["clocked_on"]]:
+        raise ResultsError(f"{where}/{ff['clocked_on']}: no internal_energy of the clock pin")
     return {"name": name, "netlist": netlist, "area": width * height, "supply": supply,
-            "inputs": inputs, "outputs": outputs, "leakage": states, "arcs": arcs}
+            "inputs": inputs, "outputs": outputs, "leakage": states, "arcs": arcs, "ff": ff,
+            "constraints": constraints}
 
 
-def read_arc(arc, where, inputs, outputs):
+def read_ff(ff, where, inputs):
+    """A flop's ff entry: clock, next state (a function of input pins), data, scan-in and scan-enable pins."""
+    out = {}
+    for key in ("clocked_on", "data", "scan_in", "scan_enable"):
+        out[key] = field(ff, key, f"{where} ff", str)
+        if out[key] not in inputs:
+            raise ResultsError(f"{where} ff: {key} {out[key]!r} is not an input pin")
+    out["next_state"] = field(ff, "next_state", f"{where} ff", str)
+    missing = function_pins(out["next_state"], f"{where} ff next_state") - set(inputs)
+    if missing:
+        raise ResultsError(f"{where} ff: next_state names {sorted(missing)}, not input pins of the cell")
+    return out
+
+
+def read_pin_energy(energy, where):
+    """An input pin's own internal energy: 1-D tables over its slew."""
+    slews = index(field(energy, "index_slew_ns", where), f"{where} index_slew_ns", "slew")
+    tables = {}
+    for key in ENERGY_TABLES:
+        values = field(energy, key, where, list)
+        if len(values) != len(slews):
+            raise ResultsError(f"{where} {key}: missing point: expected {len(slews)} slews, found {len(values)}")
+        tables[key] = [number(v, f"{where} {key}[{i}]") for i, v in enumerate(values)]
+    return {"slews": slews, "tables": tables}
+
+
+def read_constraints(cell, where, inputs, ff):
+    """Setup and hold of the data, scan-in and scan-enable pins, and the clock's minimum pulse widths:
+    each once, every table full and finite, pulse widths positive."""
+    out, seen = [], set()
+    for i, entry in enumerate(field(cell, "constraints", where, list)):
+        at = f"{where} constraints[{i}]"
+        related, pin = field(entry, "related_pin", at, str), field(entry, "pin", at, str)
+        kind = field(entry, "timing_type", at, str)
+        at = f"{at} {kind} {related}->{pin}"
+        if related != ff["clocked_on"] or pin not in inputs:
+            raise ResultsError(f"{at}: related_pin is not the clock {ff['clocked_on']}, or {pin!r} is not an input pin")
+        related_slews = index(field(entry, "index_related_ns", at), f"{at} index_related_ns", "slew")
+        found = {"related_pin": related, "pin": pin, "timing_type": kind, "related": related_slews}
+        if kind == "min_pulse_width":
+            if pin != related:
+                raise ResultsError(f"{at}: a minimum pulse width is the clock's own")
+            for key in CONSTRAINT_TABLES:
+                values = table([field(entry, key, at, list)], 1, len(related_slews), f"{at} {key}", "pulse width")[0]
+                if min(values) <= 0:
+                    raise ResultsError(f"{at} {key}: a pulse width that is not positive")
+                found[key] = values
+        elif kind in CONSTRAINT_TIMINGS:
+            found["constrained"] = index(field(entry, "index_constrained_ns", at), f"{at} index_constrained_ns", "slew")
+            for key in CONSTRAINT_TABLES:
+                found[key] = table(field(entry, key, at), len(related_slews), len(found["constrained"]), f"{at} {key}")
+        else:
+            raise ResultsError(f"{at}: timing_type {kind!r} is none of {CONSTRAINT_TIMINGS} or min_pulse_width")
+        if (pin, kind) in seen:
+            raise ResultsError(f"{at}: given twice")
+        seen.add((pin, kind))
+        out.append(found)
+    wanted = {(ff[key], kind) for key in NEXTSTATE_TYPES for kind in CONSTRAINT_TIMINGS}
+    wanted.add((ff["clocked_on"], "min_pulse_width"))
+    if missing := sorted(wanted - seen):
+        raise ResultsError(f"{where}: no constraint {missing}")
+    return out
+
+
+def read_arc(arc, where, inputs, outputs, ff=None):
     related = field(arc, "related_pin", where, str)
     pin = field(arc, "pin", where, str)
     if related not in inputs:
@@ -261,7 +344,9 @@ def read_arc(arc, where, inputs, outputs):
     if sense not in TIMING_SENSES:
         raise ResultsError(f"{where}: timing_sense {sense!r} is not one of {sorted(TIMING_SENSES)}")
     kind = field(arc, "timing_type", where, str)
-    if kind != "combinational":
+    if ff and (kind != "rising_edge" or related != ff["clocked_on"] or sense != "non_unate"):
+        raise ResultsError(f"{where}: a flop's arc is rising_edge, non_unate, from its clock {ff['clocked_on']}")
+    if not ff and kind != "combinational":
         raise ResultsError(f"{where}: timing_type {kind!r}: only combinational arcs are written")
     slews = index(field(arc, "index_slew_ns", where), f"{where} index_slew_ns", "slew")
     loads = index(field(arc, "index_load_pf", where), f"{where} index_load_pf", "load")
@@ -326,6 +411,15 @@ def header_lines(data):
         "   leakage nW. Input pins: rise_ and fall_capacitance are the charge drawn up to the pin's 50 %",
         "   crossing over half the swing (the load a driver sees to its delay threshold); capacitance is",
         "   the charge over the whole edge over the swing (what a driver's supply gives: for power). */",
+    ]
+    if any(cell["ff"] for cell in data["cells"]):
+        lines[-1] = lines[-1].removesuffix(" */")
+        lines += [
+            "   Flip-flops: setup, hold and minimum pulse width are the least values (bisection, 12 steps) at",
+            "   which the flop stores the right level with clock-to-output at most 110 % of nominal; the clock",
+            "   pin's internal power is the supply's energy per clock edge that leaves the output idle. */",
+        ]
+    lines += [
         f'library ("{LIBRARY}__{name}") {{',
         '    technology ("cmos");',
         '    delay_model : "table_lookup";',
@@ -363,6 +457,7 @@ def header_lines(data):
                   '        variable_1 : "input_transition_time";',
                   '        variable_2 : "total_output_net_capacitance";',
                   f"        index_1({numbers_1});", f"        index_2({numbers_2});", "    }"]
+    lines += flop_template_lines(data["cells"])
     for pin in sorted({p for c in data["cells"] for p in c["supply"]}):
         lines.append(f'    voltage_map ("{pin}", {"0" if pin in GROUND_PINS else vdd});')
     lines += [
@@ -382,6 +477,123 @@ def header_lines(data):
     return lines
 
 
+def flop_template_lines(cells):
+    """The templates of flops' tables: constraints (related x constrained slew), pulse widths and a
+    clock pin's energy (one slew index). Nothing for a library without flops."""
+    lines = []
+    for size in sorted({len(c["related"]) for cell in cells for c in cell["constraints"]}):
+        numbers = index_text(range(1, size + 1))
+        lines += [f'    lu_table_template ("{constraint_template(size)}") {{', '        variable_1 : "related_pin_transition";',
+                  f"        index_1({numbers});", "    }"]
+    for rows, columns in sorted({(len(c["related"]), len(c["constrained"])) for cell in cells for c in cell["constraints"]
+                                 if "constrained" in c}):
+        lines += [f'    lu_table_template ("{constraint_template(rows, columns)}") {{',
+                  '        variable_1 : "related_pin_transition";', '        variable_2 : "constrained_pin_transition";',
+                  f"        index_1({index_text(range(1, rows + 1))});", f"        index_2({index_text(range(1, columns + 1))});", "    }"]
+    for size in sorted({len(pin["energy"]["slews"]) for cell in cells for pin in cell["inputs"].values() if "energy" in pin}):
+        lines += [f'    power_lut_template ("{pin_energy_template(size)}") {{', '        variable_1 : "input_transition_time";',
+                  f"        index_1({index_text(range(1, size + 1))});", "    }"]
+    return lines
+
+
+def constraint_template(rows, columns=None):
+    return f"constraint_{rows}x{columns}" if columns else f"constraint_{rows}"
+
+
+def pin_energy_template(size):
+    return f"energy_{size}"
+
+
+def row_table_lines(group, template, index_values, values, indent):
+    pad = " " * indent
+    return [f'{pad}{group} ("{template}") {{', f"{pad}    index_1({index_text(index_values)});",
+            f"{pad}    values({index_text(values)});", f"{pad}}}"]
+
+
+def constraint_lines(constraint, indent):
+    """One timing group of a constraint: setup_rising, hold_rising or min_pulse_width."""
+    pad = " " * indent
+    lines = [f"{pad}timing () {{"]
+    for key in CONSTRAINT_TABLES[:1]:
+        lines += constraint_table(constraint, key, indent + 4)
+    lines.append(f'{pad}    related_pin : "{constraint["related_pin"]}";')
+    for key in CONSTRAINT_TABLES[1:]:
+        lines += constraint_table(constraint, key, indent + 4)
+    return lines + [f'{pad}    timing_type : "{constraint["timing_type"]}";', f"{pad}}}"]
+
+
+def constraint_table(constraint, key, indent):
+    if "constrained" in constraint:
+        template = constraint_template(len(constraint["related"]), len(constraint["constrained"]))
+        return table_lines(key, template, constraint["related"], constraint["constrained"], constraint[key], indent)
+    return row_table_lines(key, constraint_template(len(constraint["related"])), constraint["related"], constraint[key], indent)
+
+
+def clock_pin_lines(cell, pin):
+    """A flop's clock pin: clock : "true", its own internal power, its minimum pulse widths."""
+    caps, energy = cell["inputs"][pin], cell["inputs"][pin]["energy"]
+    template = pin_energy_template(len(energy["slews"]))
+    lines = [f'        pin ("{pin}") {{',
+             f"            capacitance : {fmt(caps['whole'])};",
+             '            clock : "true";',
+             '            direction : "input";',
+             f"            fall_capacitance : {fmt(caps['fall'])};",
+             "            internal_power () {"]
+    for key, group in sorted(ENERGY_TABLES.items(), key=lambda item: item[1]):
+        lines += row_table_lines(group, template, energy["slews"], energy["tables"][key], 16)
+    lines += ["            }",
+              f"            max_transition : {fmt(INPUT_MAX_TRANSITION_NS)};",
+              '            related_ground_pin : "VGND";',
+              '            related_power_pin : "VPWR";',
+              f"            rise_capacitance : {fmt(caps['rise'])};"]
+    for constraint in (c for c in cell["constraints"] if c["pin"] == pin):
+        lines += constraint_lines(constraint, 12)
+    return lines + ["        }"]
+
+
+def data_pin_lines(cell, pin):
+    """A flop's data, scan-in or scan-enable pin, with its setup and hold."""
+    caps, ff = cell["inputs"][pin], cell["ff"]
+    role = next(key for key in NEXTSTATE_TYPES if ff[key] == pin)
+    lines = [f'        pin ("{pin}") {{',
+             f"            capacitance : {fmt(caps['whole'])};",
+             '            clock : "false";',
+             '            direction : "input";',
+             f"            fall_capacitance : {fmt(caps['fall'])};",
+             f"            max_transition : {fmt(INPUT_MAX_TRANSITION_NS)};",
+             f'            nextstate_type : "{NEXTSTATE_TYPES[role]}";',
+             '            related_ground_pin : "VGND";',
+             '            related_power_pin : "VPWR";',
+             f"            rise_capacitance : {fmt(caps['rise'])};"]
+    for kind in CONSTRAINT_TIMINGS:
+        for constraint in (c for c in cell["constraints"] if c["pin"] == pin and c["timing_type"] == kind):
+            lines += constraint_lines(constraint, 12)
+    return lines + ["        }"]
+
+
+def ff_lines(ff, next_state, indent):
+    pad = " " * indent
+    return [f'{pad}ff ("{FF_STATE[0]}", "{FF_STATE[1]}") {{', f'{pad}    clocked_on : "{ff["clocked_on"]}";',
+            f'{pad}    next_state : "{next_state}";', f"{pad}}}"]
+
+
+def test_cell_lines(cell):
+    """The non-scan view, as the kit writes it: the ff on the data pin alone, and the scan pins' roles."""
+    ff = cell["ff"]
+    lines = ["        test_cell () {", *ff_lines(ff, ff["data"], 12)]
+    roles = {ff[key]: signal for key, signal in TEST_SIGNALS.items()}
+    for pin in sorted(cell["inputs"]):
+        lines += [f'            pin ("{pin}") {{', '                direction : "input";']
+        if pin in roles:
+            lines.append(f'                signal_type : "{roles[pin]}";')
+        lines.append("            }")
+    for pin in sorted(cell["outputs"]):
+        lines += [f'            pin ("{pin}") {{', '                direction : "output";',
+                  f'                function : "{cell["outputs"][pin]["function"]}";',
+                  '                signal_type : "test_scan_out";', "            }"]
+    return lines + ["        }"]
+
+
 def cell_lines(cell):
     name, supply = cell["name"], cell["supply"]
     lines = ["", f'    cell ("{name}") {{', f"        /* figures from {cell['netlist']} */"]
@@ -391,6 +603,8 @@ def cell_lines(cell):
                       f'            when : "{when}";', "        }"]
     lines += [f"        area : {fmt(round(cell['area'], 6))};",
               f"        cell_leakage_power : {fmt(sum(p for _, p in cell['leakage']) / len(cell['leakage']))};"]
+    if cell["ff"]:
+        lines += ff_lines(cell["ff"], cell["ff"]["next_state"], 8)
     for pin in sorted(supply):
         kind, bias = PG_PINS[pin]
         lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";']
@@ -400,6 +614,9 @@ def cell_lines(cell):
             lines.append(f'            related_bias_pin : "{bias}";')
         lines += [f'            voltage_name : "{pin}";', "        }"]
     for pin in sorted(cell["inputs"]):
+        if cell["ff"]:
+            lines += (clock_pin_lines if pin == cell["ff"]["clocked_on"] else data_pin_lines)(cell, pin)
+            continue
         caps = cell["inputs"][pin]
         lines += [f'        pin ("{pin}") {{',
                   f"            capacitance : {fmt(caps['whole'])};",
@@ -434,6 +651,8 @@ def cell_lines(cell):
                 lines += table_lines(group, delay, arc["slews"], arc["loads"], arc["tables"][key], 16)
             lines.append("            }")
         lines.append("        }")
+    if cell["ff"]:
+        lines += test_cell_lines(cell)
     lines.append("    }")
     return lines
 

@@ -5,6 +5,12 @@
 Writes OUT_DIR/CELL.v for each cell. Each timing arc becomes one specify path whose rise and fall
 delays are cell_rise and cell_fall at the tables' third slew and third load point. A Liberty file
 that lacks a table, a unit or a pin the model needs is refused: the exit is 1.
+
+A flip-flop (a cell with an ff group) becomes a reg set on the clock's rising edge to its next_state
+and a buffer to the output, with the edge-sensitive path (posedge CLK => (Q +: D)) and, for each
+constrained pin and edge, $setuphold(posedge CLK, posedge|negedge PIN, SETUP, HOLD) at the
+constraint tables' middle point (related and constrained slew index 1). Icarus parses the timing
+checks and warns that it does not run them.
 """
 
 import argparse
@@ -20,6 +26,9 @@ from liberty.parser import parse_liberty
 ROOT = Path(__file__).resolve().parent.parent
 SLEW_POINT = 2  # third input-slew index (index_1), counted from 0
 LOAD_POINT = 2  # third output-load index (index_2), counted from 0
+CONSTRAINT_POINT = (1, 1)  # middle related (clock) and constrained slew of a 3 x 3 constraint table
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")  # posedge, negedge of the constrained pin
+CONSTRAINT_TIMINGS = ("setup_rising", "hold_rising")  # $setuphold order: (setup, hold)
 DELAY_TABLES = ("cell_rise", "cell_fall")  # specify order: (rise, fall)
 RANGE_MARGIN = 0.05  # signoff's liberty check: each delay within 0.95 x min .. 1.05 x max of its table
 PRIMITIVES = {sympy.And: "and", sympy.Or: "or", sympy.Xor: "xor"}
@@ -71,8 +80,9 @@ def table_index(library, table, key, where):
     raise LibertyError(f"{where}: no {key}")
 
 
-def read_table(library, timing, name, where):
-    """{slews, loads, values} of the 2-D table NAME in a timing group; refuses a missing or short one."""
+def read_table(library, timing, name, where, point=(SLEW_POINT, LOAD_POINT)):
+    """{slews, loads, values} of the 2-D table NAME in a timing group ([index_1][index_2], whatever the
+    indices are); refuses a missing one, or one that has no entry at point."""
     where = f"{where} {name}"
     tables = timing.get_groups(name)
     if len(tables) != 1:
@@ -88,52 +98,96 @@ def read_table(library, timing, name, where):
         raise LibertyError(f"{where}: cannot read the table: {error}") from None
     if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
         raise LibertyError(f"{where}: values are not {len(slews)} x {len(loads)}")
-    if len(slews) <= SLEW_POINT or len(loads) <= LOAD_POINT:
-        raise LibertyError(f"{where}: {len(slews)} x {len(loads)} points, the model's point is [{SLEW_POINT}][{LOAD_POINT}]")
+    if len(slews) <= point[0] or len(loads) <= point[1]:
+        raise LibertyError(f"{where}: {len(slews)} x {len(loads)} points, the model's point is [{point[0]}][{point[1]}]")
     if not all(math.isfinite(v) for row in values for v in row):
         raise LibertyError(f"{where}: a value is not finite")
     return {"slews": slews, "loads": loads, "values": values}
 
 
+def read_ff(group, name):
+    """{state, clocked_on, next_state} of a cell's ff group, or None; a cell with more is refused."""
+    groups = group.get_groups("ff")
+    if not groups:
+        return None
+    if len(groups) > 1 or len(groups[0].args) != 2:
+        raise LibertyError(f"{name}: only one ff group with two state names is modelled")
+    ff = groups[0]
+    for key in ("clocked_on", "next_state"):
+        if key not in ff:
+            raise LibertyError(f"{name}: ff group with no {key}")
+    return {"state": [text(arg) for arg in ff.args], "clocked_on": text(ff["clocked_on"]), "next_state": text(ff["next_state"])}
+
+
 def read_cells(library):
-    """[{name, inputs, outputs: {pin: function}, supplies, arcs}] of every cell, in the file's order."""
+    """[{name, inputs, outputs: {pin: function}, supplies, arcs, ff, constraints}] of every cell, in the
+    file's order."""
     cells = []
     for group in library.get_groups("cell"):
         name = text(group.args[0])
-        inputs, outputs, arcs = [], {}, []
+        ff = read_ff(group, name)
+        inputs, outputs, arcs, constraints = [], {}, [], []
         for pin in group.get_groups("pin"):
             pin_name = text(pin.args[0])
             where = f"{name}/{pin_name}"
             direction = text(pin.get("direction", ""))
             if direction == "input":
                 inputs.append(pin_name)
+                if ff and text(pin.get("nextstate_type", "")) == "data":
+                    ff["data"] = pin_name
+                for timing in pin.get_groups("timing"):
+                    kind = text(timing.get("timing_type", ""))
+                    if ff and kind in CONSTRAINT_TIMINGS:
+                        constraints.append(read_constraint(library, timing, pin_name, where))
+                    elif not (ff and kind == "min_pulse_width"):  # a width has no $setuphold
+                        raise LibertyError(f"{where}: timing_type {kind!r} on an input is not modelled")
             elif direction == "output":
                 if "function" not in pin:
                     raise LibertyError(f"{where}: output with no function")
                 outputs[pin_name] = text(pin["function"])
                 for timing in pin.get_groups("timing"):
-                    arcs.append(read_arc(library, timing, pin_name, where))
+                    arcs.append(read_arc(library, timing, pin_name, where, ff))
             else:
                 raise LibertyError(f"{where}: direction {direction!r}: only input and output pins are modelled")
+        state = set(ff["state"]) if ff else set()
         for pin, function in outputs.items():
-            missing = free_pins(function, f"{name}/{pin}") - set(inputs)
+            missing = free_pins(function, f"{name}/{pin}") - set(inputs) - state
             if missing:
                 raise LibertyError(f"{name}/{pin}: function {function!r} names {sorted(missing)}, not input pins")
-        for arc in arcs:
+        if ff:
+            named = free_pins(ff["next_state"], f"{name} ff")
+            missing = named - set(inputs)
+            if missing or ff["clocked_on"] not in inputs:
+                raise LibertyError(f"{name}: ff names {sorted(missing) or ff['clocked_on']}, not input pins")
+            ff.setdefault("data", sorted(named)[0])
+        for arc in arcs + constraints:
             if arc["related_pin"] not in inputs:
                 raise LibertyError(f"{name}/{arc['pin']}: related_pin {arc['related_pin']!r} is not an input pin")
         supplies = [text(p.args[0]) for p in group.get_groups("pg_pin")]
-        cells.append({"name": name, "inputs": inputs, "outputs": outputs, "supplies": supplies, "arcs": arcs})
+        cells.append({"name": name, "inputs": inputs, "outputs": outputs, "supplies": supplies, "arcs": arcs,
+                      "ff": ff, "constraints": constraints})
     return cells
 
 
-def read_arc(library, timing, pin, where):
+def read_constraint(library, timing, pin, where):
+    """A setup_rising or hold_rising group: its rise and fall constraint tables, [related][constrained]."""
+    if "related_pin" not in timing:
+        raise LibertyError(f"{where}: timing group with no related_pin")
+    kind, related = text(timing["timing_type"]), text(timing["related_pin"])
+    where = f"{where} {kind} from {related}"
+    return {"related_pin": related, "pin": pin, "timing_type": kind,
+            "tables": {name: read_table(library, timing, name, where, CONSTRAINT_POINT) for name in CONSTRAINT_TABLES}}
+
+
+def read_arc(library, timing, pin, where, ff=None):
     if "related_pin" not in timing:
         raise LibertyError(f"{where}: timing group with no related_pin")
     related = text(timing["related_pin"])
     where = f"{where} timing from {related}"
     kind = text(timing.get("timing_type", "combinational"))
-    if kind != "combinational":
+    if ff and (kind != "rising_edge" or related != ff["clocked_on"]):
+        raise LibertyError(f"{where}: timing_type {kind!r}: a flop's arcs are rising_edge from {ff['clocked_on']}")
+    if not ff and kind != "combinational":
         raise LibertyError(f"{where}: timing_type {kind!r}: only combinational arcs are modelled")
     if "when" in timing:
         raise LibertyError(f"{where}: conditional (when) arcs are not modelled")
@@ -200,12 +254,48 @@ def delay_comment(name, table):
             f"index_2[{LOAD_POINT}] = {fmt(load)} pF (output load)")
 
 
+def constraint_comment(constraint, edge_table):
+    """Names the setup and hold tables of one $setuphold and its point."""
+    table = constraint["tables"][edge_table]
+    i, j = CONSTRAINT_POINT
+    return (f"// {' and '.join(CONSTRAINT_TIMINGS)} {edge_table} at index_1[{i}] = {fmt(table['slews'][i])} ns "
+            f"({constraint['related_pin']} slew), index_2[{j}] = {fmt(table['loads'][j])} ns ({constraint['pin']} slew)")
+
+
+def setuphold_lines(cell):
+    """$setuphold(posedge CLOCK, posedge|negedge PIN, SETUP, HOLD) of each constrained pin and edge."""
+    lines, i, j = [], *CONSTRAINT_POINT
+    by = {(c["pin"], c["timing_type"]): c for c in cell["constraints"]}
+    for pin in sorted({c["pin"] for c in cell["constraints"]}):
+        setup, hold = by[pin, CONSTRAINT_TIMINGS[0]], by[pin, CONSTRAINT_TIMINGS[1]]
+        for edge, table in zip(("posedge", "negedge"), CONSTRAINT_TABLES):
+            values = [fmt(c["tables"][table]["values"][i][j]) for c in (setup, hold)]
+            lines.append(f"        $setuphold(posedge {setup['related_pin']}, {edge} {pin}, {values[0]}, {values[1]}); "
+                         + constraint_comment(setup, table))
+    return lines
+
+
+def flop_lines(cell):
+    """The stored state: a reg set on the clock's rising edge; its complement where a function uses it."""
+    ff = cell["ff"]
+    state, complement = ff["state"]
+    lines = [f'    // Liberty ff ("{state}", "{complement}"): clocked_on {ff["clocked_on"]}, next_state {ff["next_state"]}',
+             f"    reg {state};",
+             f"    always @(posedge {ff['clocked_on']}) {state} <= {expression(parse_boolean_function(ff['next_state']))};"]
+    if any(complement in free_pins(function, cell["name"]) for function in cell["outputs"].values()):
+        lines += [f"    wire {complement};", f"    not ({complement}, {state});"]
+    return lines
+
+
 def module_text(cell, source):
     """The Verilog model of one cell read by read_cells."""
     name = cell["name"]
     ports = [f"output wire {p}" for p in sorted(cell["outputs"])] + [f"input wire {p}" for p in sorted(cell["inputs"])]
     about = ("the Liberty cell's function and its delays (ns) at one table point; no supply pins" if ports else
              f"no signal pin, so an empty module; its supply pins ({', '.join(cell['supplies']) or 'none'}) are not modelled")
+    if cell.get("ff"):
+        about = ("the Liberty cell's ff and function, its delays (ns) at one table point and its setup and hold (ns) "
+                 "at the middle of each constraint table; no supply pins")
     lines = [f"// Generated by grims/verilog.py from {source}; do not edit.",
              f"// {name}: {about}.",
              "`timescale 1ns/1ps", "`default_nettype none", "`celldefine"]
@@ -213,6 +303,8 @@ def module_text(cell, source):
         lines += [f"module {name};", "endmodule"]
     else:
         lines.append(f"module {name} (" + ", ".join(ports) + ");")
+        if cell.get("ff"):
+            lines += flop_lines(cell)
         for pin in sorted(cell["outputs"]):
             function = cell["outputs"][pin]
             node = parse_boolean_function(function)
@@ -227,11 +319,14 @@ def module_text(cell, source):
             for arc in sorted(cell["arcs"], key=lambda a: (a["pin"], a["related_pin"])):
                 rise, fall = (arc["tables"][t] for t in DELAY_TABLES)
                 head = f"        ({arc['related_pin']} => {arc['pin']}) = ("
+                if cell.get("ff"):
+                    head = f"        (posedge {arc['related_pin']} => ({arc['pin']} +: {cell['ff']['data']})) = ("
                 rise_value = fmt(rise["values"][SLEW_POINT][LOAD_POINT]) + ","
                 fall_value = fmt(fall["values"][SLEW_POINT][LOAD_POINT]) + ");"
                 width = max(len(rise_value), len(fall_value)) + 2
                 lines += [head + rise_value.ljust(width) + delay_comment("cell_rise", rise),
                           " " * len(head) + fall_value.ljust(width) + delay_comment("cell_fall", fall)]
+            lines += setuphold_lines(cell)
             lines.append("    endspecify")
         lines.append("endmodule")
     lines += ["`endcelldefine", "`default_nettype wire"]
@@ -255,8 +350,13 @@ def write_models(lib_path, out_dir):
 
 # ---- checking: which table entry each specify delay is ----------------------
 
-PATH = re.compile(r"^\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(\s*(\S+?)\s*,\s*(//[^\n]*)?\n\s*(\S+?)\s*\)\s*;\s*(//[^\n]*)?$", re.M)
+PATH = re.compile(r"^\s*\((?:posedge\s+)?(\w+)\s*=>\s*\(?(\w+)(?:\s*\+:\s*\w+\))?\)\s*=\s*\(\s*(\S+?)\s*,\s*(//[^\n]*)?\n"
+                  r"\s*(\S+?)\s*\)\s*;\s*(//[^\n]*)?$", re.M)
 COMMENT = re.compile(r"//\s*(\w+) at index_1\[(\d+)\] = (\S+) ns .*index_2\[(\d+)\] = (\S+) pF")
+SETUPHOLD = re.compile(r"^\s*\$setuphold\(\s*posedge\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)\s*,\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;"
+                       r"\s*(//[^\n]*)?$", re.M)
+CONSTRAINT_COMMENT = re.compile(r"//\s*setup_rising and hold_rising (\w+) at index_1\[(\d+)\] = (\S+) ns .*"
+                                r"index_2\[(\d+)\] = (\S+) ns")
 
 
 def close(a, b):
@@ -325,6 +425,72 @@ def specify_faults(verilog_path, lib_path):
             delay_faults(where, position, written, comment, arc["tables"][DELAY_TABLES[position]], faults.append)
     for related, pin in sorted(set(arcs) - seen):
         faults.append(f"{module[1]} ({related} => {pin}): Liberty arc with no specify path")
+    if cell.get("ff") and specify:
+        faults += setuphold_faults(module[1], cell, specify[1])
+    elif "$setuphold" in (specify[1] if specify else ""):
+        faults.append(f"{module[1]}: $setuphold in a cell with no ff")
+    return faults
+
+
+def constraint_faults(where, label, written, table, stated, fault):
+    """Faults of one setup or hold value: the value at the stated point, within the table's range."""
+    try:
+        value = float(written)
+    except ValueError:
+        fault(f"{where}: {label} {written!r} is not a number")
+        return
+    i, j = CONSTRAINT_POINT
+    if stated and not close(value, table["values"][i][j]):
+        fault(f"{where}: {label} {written}, the Liberty has {fmt(table['values'][i][j])} at [{i}][{j}]")
+    flat = [v for row in table["values"] for v in row]
+    low, high = min(flat), max(flat)
+    low, high = low - RANGE_MARGIN * abs(low), high + RANGE_MARGIN * abs(high)
+    if not low <= value <= high:
+        fault(f"{where}: {label} {written} lies outside the table's range {fmt(low)} .. {fmt(high)}")
+
+
+def setuphold_faults(name, cell, specify):
+    """Each $setuphold: the stated tables and point, setup then hold, the edge that names the table,
+    each value within its table's range; and one for each constrained pin and edge."""
+    faults, seen = [], set()
+    checks = SETUPHOLD.findall(specify)
+    if len(checks) != specify.count("$setuphold"):
+        faults.append(f"{name}: {specify.count('$setuphold')} $setuphold, {len(checks)} in the form "
+                      "$setuphold(posedge CLK, posedge|negedge PIN, SETUP, HOLD); // tables and point")
+    by = {(c["pin"], c["timing_type"]): c for c in cell["constraints"]}
+    for clock, edge, pin, setup, hold, comment in checks:
+        where = f"{name} $setuphold(posedge {clock}, {edge} {pin})"
+        table = CONSTRAINT_TABLES[edge == "negedge"]
+        pair = [by.get((pin, kind)) for kind in CONSTRAINT_TIMINGS]
+        if None in pair or any(c["related_pin"] != clock for c in pair):
+            faults.append(f"{where}: no setup_rising and hold_rising of {pin} from {clock} in the Liberty")
+            continue
+        if (pin, edge) in seen:
+            faults.append(f"{where}: repeated")
+        seen.add((pin, edge))
+        stated = CONSTRAINT_COMMENT.search(comment or "")
+        ok = bool(stated)
+        if not stated:
+            faults.append(f"{where}: does not state its tables and point")
+        else:
+            named, i, related_slew, j, constrained_slew = stated.groups()
+            index = pair[0]["tables"][table]
+            if named != table:
+                faults.append(f"{where}: states {named}, a {edge} of {pin} is its {table}")
+                ok = False
+            if (int(i), int(j)) != CONSTRAINT_POINT:
+                faults.append(f"{where}: stated at [{i}][{j}], the model's point is {list(CONSTRAINT_POINT)}")
+                ok = False
+            elif not (close(float(related_slew), index["slews"][int(i)]) and close(float(constrained_slew), index["loads"][int(j)])):
+                faults.append(f"{where}: states slews {related_slew} ns and {constrained_slew} ns, the Liberty's index has "
+                              f"{fmt(index['slews'][int(i)])} ns and {fmt(index['loads'][int(j)])} ns")
+        for label, written, constraint in zip(("setup", "hold"), (setup, hold), pair):
+            constraint_faults(where, f"{label} ({constraint['timing_type']} {table})", written, constraint["tables"][table], ok,
+                              faults.append)
+    for pin in sorted({c["pin"] for c in cell["constraints"]}):
+        for edge in ("posedge", "negedge"):
+            if (pin, edge) not in seen:
+                faults.append(f"{name} {edge} {pin}: Liberty setup and hold with no $setuphold")
     return faults
 
 

@@ -78,3 +78,17 @@ def test_pwl_is_the_scaled_waveform(written):
     assert times[1:1 + len(rise)] == pytest.approx(list(rise + plan.middles[0]), abs=1e-20)
     assert volts[1:1 + len(rise)] == pytest.approx(list(1.6 * shares))
     assert volts[-1] == 0 and volts[len(rise)] == pytest.approx(1.6)
+
+
+def test_default_cells_are_the_librarys():
+    """python3 -m grims.char.run characterises by default the cells that signoff/grims12t.toml lists,
+    each of which grims.char.cells describes."""
+    listed = cells.library_cells()
+    assert {"grims12t_inv_1", "grims12t_tap_1"} <= set(listed) <= set(cells.CELLS)
+
+
+def test_flop_leakage_states():
+    states = cells.flop_leakage("CLK", ("D", "SE", "SI"), "Q")
+    assert len(states) == 32 and len({when for when, _ in states}) == 32
+    assert states[0] == ("!CLK&!D&!SE&!SI&!Q", {"CLK": 0, "D": 0, "SE": 0, "SI": 0, "Q": 0})
+    assert states[-1][0] == "CLK&D&SE&SI&Q"

@@ -281,3 +281,136 @@ def test_missing_or_garbled_input_is_an_error(tmp_path):
 def test_unspoilt_copy_is_accepted():
     # The refusal tests start from this copy: it must pass as it is.
     assert liberty.liberty_text(copy.deepcopy(results()), LEF_DIR).startswith("/* Generated")
+
+
+# ---- a flip-flop (tests/cases/liberty/results_sdff_tt.json) ------------------
+
+SDFF_RESULTS = CASES / "results_sdff_tt.json"
+
+
+def with_flop():
+    """The inverter and tap results with the synthetic scan flop beside them."""
+    data = results()
+    data["cells"] |= json.loads(SDFF_RESULTS.read_text())["cells"]
+    return data
+
+
+def flop(data):
+    return data["cells"]["grims12t_sdff_1"]
+
+
+@pytest.fixture(scope="module")
+def flop_lib(tmp_path_factory):
+    return write(with_flop(), tmp_path_factory.mktemp("flop"))
+
+
+def test_flop_groups_read_back(flop_lib):
+    source = flop(with_flop())
+    cell = parse_liberty(flop_lib.read_text()).get_group("cell", "grims12t_sdff_1")
+    ff = cell.get_groups("ff")
+    assert len(ff) == 1 and [a.value for a in ff[0].args] == ["IQ", "IQ_N"]
+    assert ff[0]["clocked_on"].value == "CLK" and ff[0]["next_state"].value == "(D&!SE) | (SI&SE)"
+    clk = pin(cell, "CLK")
+    assert clk["clock"].value == "true" and close(clk["capacitance"], source["pins"]["CLK"]["capacitance_pf"])
+    energy = source["pins"]["CLK"]["internal_energy"]
+    for key, group in ENERGIES.items():
+        table = clk.get_group("internal_power").get_group(group)
+        assert all(map(close, table.get_array("index_1").ravel(), energy["index_slew_ns"]))
+        assert all(map(close, table.get_array("values").ravel(), energy[key]))
+    widths = {c["pin"]: c for c in source["constraints"] if c["timing_type"] == "min_pulse_width"}["CLK"]
+    (width,) = clk.get_groups("timing")
+    assert width["timing_type"].value == "min_pulse_width" and width["related_pin"].value == "CLK"
+    for edge in ("rise_constraint", "fall_constraint"):
+        assert all(map(close, width.get_group(edge).get_array("values").ravel(), widths[edge]))
+    for constraint in (c for c in source["constraints"] if c["timing_type"] != "min_pulse_width"):
+        group = next(t for t in pin(cell, constraint["pin"]).get_groups("timing")
+                     if t["timing_type"].value == constraint["timing_type"])
+        assert group["related_pin"].value == "CLK"
+        for edge in ("rise_constraint", "fall_constraint"):
+            same_table(group.get_group(edge), constraint["index_related_ns"], constraint["index_constrained_ns"], constraint[edge])
+    q = pin(cell, "Q")
+    assert q["function"].value == "IQ"
+    timing = q.get_group("timing")
+    assert (timing["timing_type"].value, timing["timing_sense"].value) == ("rising_edge", "non_unate")
+    for key, group in TABLES.items():
+        arc = source["arcs"][0]
+        same_table(timing.get_group(group), arc["index_slew_ns"], arc["index_load_pf"], arc[key])
+    assert {pin(cell, p)["nextstate_type"].value for p in ("D", "SI", "SE")} == {"data", "scan_in", "scan_enable"}
+    test = cell.get_groups("test_cell")[0]
+    assert test.get_groups("ff")[0]["next_state"].value == "D"
+    signals = {p.args[0].value: p.get("signal_type") for p in test.get_groups("pin")}
+    assert {k: v.value for k, v in signals.items() if v} == {"SE": "test_scan_enable", "SI": "test_scan_in", "Q": "test_scan_out"}
+    when = {g["when"].value for g in cell.get_groups("leakage_power")}
+    assert len(when) == 32 and "CLK&D&SE&SI&Q" in when
+
+
+def test_flop_opensta_reads_it_with_no_warning(flop_lib, tmp_path):
+    need("sta")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {flop_lib}\nreport_lib_cell {LIB_NAME}/grims12t_sdff_1\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120,
+                         stdin=subprocess.DEVNULL)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert [line for line in output.splitlines() if "Warning" in line or "Error" in line] == []
+    arcs = re.findall(r"(?m)^ (\w+ -> \w+)\n  ([\w ]+)$", output)
+    assert ("CLK -> Q", "Reg Clk to Q") in arcs and ("CLK -> CLK", "width") in arcs
+    for data in ("D", "SE", "SI"):
+        assert (f"CLK -> {data}", "setup") in arcs and (f"CLK -> {data}", "hold") in arcs
+
+
+def test_flop_yosys_reads_it(flop_lib):
+    need("yosys")
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {flop_lib}"], capture_output=True, text=True,
+                         timeout=120, stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr
+    assert "ERROR" not in run.stdout and "Warning" not in run.stdout
+
+
+def test_clock_capacitance_is_written_once_from_its_own_line():
+    """The clock pin's capacitance has one line in the writer (a fault test patches it), and changing
+    the result changes only that pin."""
+    data = with_flop()
+    flop(data)["pins"]["CLK"]["capacitance_pf"] = 0.004
+    text = liberty.liberty_text(data, LEF_DIR)
+    cell = parse_liberty(text).get_group("cell", "grims12t_sdff_1")
+    assert close(pin(cell, "CLK")["capacitance"], 0.004)
+    assert not any(close(pin(cell, p)["capacitance"], 0.004) for p in ("D", "SE", "SI"))
+    source = (ROOT / "grims/liberty.py").read_text()
+    clock_function = source[source.index("def clock_pin_lines"):source.index("def data_pin_lines")]
+    assert len(re.findall(r"capacitance : \{fmt\(caps\['whole'\]\)\}", clock_function)) == 1
+
+
+def flop_constraint(data, pin, kind):
+    return next(c for c in flop(data)["constraints"] if (c["pin"], c["timing_type"]) == (pin, kind))
+
+
+FLOP_REFUSALS = {
+    "missing hold": (lambda d: flop(d)["constraints"].remove(flop_constraint(d, "SI", "hold_rising")), r"no constraint \[\('SI', 'hold_rising'\)\]"),
+    "short table": (lambda d: flop_constraint(d, "D", "setup_rising")["rise_constraint"][1].pop(), "missing point"),
+    "nan setup": (lambda d: flop_constraint(d, "SE", "setup_rising")["fall_constraint"][0].__setitem__(2, float("nan")), "nan is not finite"),
+    "zero width": (lambda d: flop_constraint(d, "CLK", "min_pulse_width")["rise_constraint"].__setitem__(0, 0.0), "pulse width that is not positive"),
+    "unordered index": (lambda d: flop_constraint(d, "D", "hold_rising")["index_constrained_ns"].reverse(), "not increasing"),
+    "no clock energy": (lambda d: flop(d)["pins"]["CLK"].pop("internal_energy"), "no internal_energy"),
+    "combinational arc": (lambda d: flop(d)["arcs"][0].__setitem__("timing_type", "combinational"), "rising_edge"),
+    "constraint from D": (lambda d: flop_constraint(d, "SE", "setup_rising").__setitem__("related_pin", "D"), "not the clock"),
+    "when names Y": (lambda d: flop(d)["leakage"][0].__setitem__("when", "CLK&Y"), r"names \['Y'\]"),
+}
+
+
+@pytest.mark.parametrize("spoil", FLOP_REFUSALS, ids=str)
+def test_flop_refused(spoil):
+    data = with_flop()
+    change, words = FLOP_REFUSALS[spoil]
+    change(data)
+    with pytest.raises(liberty.ResultsError, match=words):
+        liberty.liberty_text(data, LEF_DIR)
+
+
+def test_inverter_and_tap_are_written_as_without_the_flop(lib_path, flop_lib):
+    """The flop adds its templates and groups; the inverter's and the tap's lines stay as they were."""
+    def cell_text(text, name):
+        start = text.index(f'    cell ("{name}")')
+        return text[start:text.index("\n    }\n", start)]
+    for name in ("grims12t_inv_1", "grims12t_tap_1"):
+        assert cell_text(lib_path.read_text(), name) == cell_text(flop_lib.read_text(), name)

@@ -154,3 +154,129 @@ def test_missing_or_garbled_liberty_is_an_error(built, tmp_path):
     garbled.write_text(lib.read_text()[:3000])
     with pytest.raises(verilog.LibertyError, match="cannot read"):
         verilog.write_models(garbled, tmp_path)
+
+
+# ---- a flip-flop ---------------------------------------------------------------
+
+SETUPHOLD = re.compile(r"\$setuphold\(posedge CLK, (posedge|negedge) (\w+), ([-\d.e+]+), ([-\d.e+]+)\);")
+
+
+@pytest.fixture(scope="module")
+def flop_built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flop")
+    data = json.loads((CASES / "results_tt.json").read_text())
+    data["cells"] |= json.loads((CASES / "results_sdff_tt.json").read_text())["cells"]
+    lib = folder / f"{LIB_NAME}.lib"
+    lib.write_text(liberty.liberty_text(data, CASES / "lef"))
+    verilog.write_models(lib, folder / "verilog")
+    path = folder / "verilog" / "grims12t_sdff_1.v"
+    return lib, path, path.read_text()
+
+
+def constraint_value(lib, pin, kind, edge):
+    cell = parse_liberty(lib.read_text()).get_group("cell", "grims12t_sdff_1")
+    group = next(t for t in cell.get_group("pin", pin).get_groups("timing") if t["timing_type"].value == kind)
+    return group.get_group(edge).get_array("values")[1][1]
+
+
+def test_flop_model(flop_built):
+    lib, path, text = flop_built
+    for line in ["module grims12t_sdff_1 (output wire Q, input wire CLK, input wire D, input wire SE, input wire SI);",
+                 "    reg IQ;", "    always @(posedge CLK) IQ <= (SE & SI) | (D & ~SE);", "    buf (Q, IQ);",
+                 "        (posedge CLK => (Q +: D)) = ("]:
+        assert line in text
+    checks = SETUPHOLD.findall(text)
+    assert [(edge, pin) for edge, pin, _, _ in checks] == [(e, p) for p in ("D", "SE", "SI") for e in ("posedge", "negedge")]
+    for edge, pin, setup, hold in checks:  # the middle of each table: 0.5 ns clock, 0.5 ns data
+        table = "rise_constraint" if edge == "posedge" else "fall_constraint"
+        assert float(setup) == pytest.approx(constraint_value(lib, pin, "setup_rising", table), rel=1e-9)
+        assert float(hold) == pytest.approx(constraint_value(lib, pin, "hold_rising", table), rel=1e-9)
+    assert "index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (D slew)" in text
+    assert verilog.specify_faults(path, lib) == []
+
+
+def faults_of(flop_built, tmp_path, change):
+    lib, _, text = flop_built
+    spoilt = change(text)
+    assert spoilt != text
+    copy = tmp_path / "grims12t_sdff_1.v"
+    copy.write_text(spoilt)
+    return verilog.specify_faults(copy, lib)
+
+
+def test_flop_swapped_setup_and_hold_is_found(flop_built, tmp_path):
+    def swap(text):
+        edge, pin, setup, hold = SETUPHOLD.findall(text)[0]
+        return text.replace(f"{edge} {pin}, {setup}, {hold});", f"{edge} {pin}, {hold}, {setup});", 1)
+    faults = faults_of(flop_built, tmp_path, swap)
+    assert any("setup (setup_rising rise_constraint)" in f for f in faults)
+    assert any("hold (hold_rising rise_constraint)" in f for f in faults)
+
+
+def test_flop_swapped_rise_and_fall_constraints_are_found(flop_built, tmp_path):
+    """posedge D takes negedge D's setup and hold, and the other way round."""
+    def swap(text):
+        (_, _, s1, h1), (_, _, s2, h2) = SETUPHOLD.findall(text)[:2]
+        text = text.replace(f"posedge D, {s1}, {h1});", "posedge D, @1);").replace(f"negedge D, {s2}, {h2});", f"negedge D, {s1}, {h1});")
+        return text.replace("posedge D, @1);", f"posedge D, {s2}, {h2});")
+    faults = faults_of(flop_built, tmp_path, swap)
+    assert any("posedge D" in f and "rise_constraint" in f for f in faults)
+    assert any("negedge D" in f and "fall_constraint" in f for f in faults)
+
+
+def test_flop_swapped_clock_to_q_rise_and_fall_is_found(flop_built, tmp_path):
+    def swap(text):
+        (rise, _, *_), (fall, _, *_) = DELAY.findall(text)
+        return re.sub(rf"\(({re.escape(rise)}),(\s+//[^\n]*\n\s+)({re.escape(fall)})\);", r"(\3,\2\1);", text)
+    faults = faults_of(flop_built, tmp_path, swap)
+    assert any("cell_rise delay" in f for f in faults) and any("cell_fall delay" in f for f in faults)
+
+
+def test_flop_missing_setuphold_is_found(flop_built, tmp_path):
+    faults = faults_of(flop_built, tmp_path, lambda text: re.sub(r"(?m)^.*negedge SI.*\n", "", text))
+    assert faults == ["grims12t_sdff_1 negedge SI: Liberty setup and hold with no $setuphold"]
+
+
+def test_flop_icarus_compiles(flop_built, tmp_path):
+    """Icarus parses the timing checks and says it does not run them; nothing else."""
+    need("iverilog")
+    _, path, _ = flop_built
+    run = subprocess.run(["iverilog", "-gspecify", "-Wall", "-o", str(tmp_path / "a.vvp"), str(path)],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    warnings = [line for line in run.stderr.splitlines() if line.strip()]
+    assert len(warnings) == 6 and all(line.rstrip().endswith("warning: Timing checks are not supported.") for line in warnings)
+
+
+def test_flop_icarus_runs_the_scan_mux(flop_built, tmp_path):
+    """SE = 0 stores D, SE = 1 stores SI, on the clock's rising edge, after cell_rise or cell_fall."""
+    need("iverilog")
+    need("vvp")
+    lib, path, _ = flop_built
+    timing = parse_liberty(lib.read_text()).get_group("cell", "grims12t_sdff_1").get_group("pin", "Q").get_group("timing")
+    rise, fall = (timing.get_group(name).get_array("values")[2][2] for name in ("cell_rise", "cell_fall"))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns/1ps
+module bench;
+    reg clk = 0, d = 0, se = 0, si = 1;
+    wire q;
+    grims12t_sdff_1 dut (.Q(q), .CLK(clk), .D(d), .SE(se), .SI(si));
+    always #5 clk = ~clk;
+    initial begin
+        #12 d = 1;           // SE = 0: the edge at 15 ns stores D = 1
+        #10 d = 0; se = 1;   // SE = 1: the edge at 25 ns stores SI = 1, not D = 0
+        #10 si = 0;          // the edge at 35 ns stores SI = 0
+        #10 se = 0; d = 1;   // the edge at 45 ns stores D = 1
+        #10 $finish;
+    end
+    always @(q) $display("t=%0.3f q=%b", $realtime, q);
+endmodule
+""")
+    run = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "a.vvp"), str(bench), str(path)],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    sim = subprocess.run(["vvp", "-n", str(tmp_path / "a.vvp")], capture_output=True, text=True, timeout=120)
+    events = [(float(t), q) for t, q in re.findall(r"t=([\d.]+) q=(\w)", sim.stdout)]
+    # 5 ns: D = 0 stored; 15 ns: D = 1; 25 ns: SI = 1 (no change); 35 ns: SI = 0; 45 ns: D = 1
+    assert [q for _, q in events] == ["0", "1", "0", "1"], sim.stdout
+    assert [t for t, _ in events] == pytest.approx([5 + fall, 15 + rise, 35 + fall, 45 + rise], abs=0.0015)

@@ -136,7 +136,7 @@ def pwl(points, point, middles, vdd):
 
 
 def instance(cell, ports, name, wires):
-    return f"x{name} {' '.join(wires[port] for port in ports)} {cell['name']}"
+    return f"x{name} {' '.join(wires[port] for port in ports)} {cell_data.subckt(cell)}"
 
 
 def text(the_plan, points, folder):

@@ -20,7 +20,28 @@ Schema (every number finite; no NaN):
                    "rise_transition": 7x7 ns, "fall_transition": 7x7 ns,
                    "rise_energy_pj": 7x7 pJ, "fall_energy_pj": 7x7 pJ}, ...]}}}
 
-Tables are [slew][load]. Times in ns, capacitances in pF, energies in pJ, leakage in nW.
+A flip-flop (grims.char.flop) has two more keys, and its clock pin two more:
+       CELL: {...,
+         "ff": {"clocked_on": CLOCK, "next_state": str, "data": PIN, "scan_in": PIN, "scan_enable": PIN},
+         "pins": {CLOCK: {...input..., "clock": true,
+                          "internal_energy": {"index_slew_ns": [7, increasing],   # the clock's slew
+                                              "rise_energy_pj": [7], "fall_energy_pj": [7]}}, ...},
+         "arcs": [one arc, CLOCK -> Q, timing_sense "non_unate", timing_type "rising_edge"],
+         "constraints": [
+           {"related_pin": CLOCK, "pin": PIN, "timing_type": "setup_rising" | "hold_rising",
+            "index_related_ns": [3, increasing],        # Liberty index_1, related_pin_transition (clock)
+            "index_constrained_ns": [3, increasing],    # Liberty index_2, constrained_pin_transition (PIN)
+            "rise_constraint": 3x3 ns, "fall_constraint": 3x3 ns},   # PIN rising / falling
+           ... one setup and one hold for each of data, scan_in and scan_enable ...,
+           {"related_pin": CLOCK, "pin": CLOCK, "timing_type": "min_pulse_width",
+            "index_related_ns": [3, increasing],
+            "rise_constraint": [3] ns, "fall_constraint": [3] ns}]}      # high pulse, low pulse
+
+Tables are [slew][load] and [related][constrained]. Times in ns, capacitances in pF, energies in pJ,
+leakage in nW. A flop's leakage "when" names its inputs and its output (the stored state).
+The clock pin's internal energy is the supply's over a clock edge that leaves Q idle (less leakage),
+with the lightest Q load. A constraint is the least value at which the flop stores the right level
+with CLOCK -> Q at most 110 % of nominal, found by a bisection of 12 steps (grims.char.bisect).
 Input capacitances: rise_ and fall_capacitance_pf are the charge the pin draws from the start of
 its edge to its 50 % crossing, over half the swing (the load a driver sees up to its delay
 threshold); capacitance_pf is the charge over the whole edge, over the swing, the mean of both
@@ -38,7 +59,16 @@ from . import waveform as waveforms
 THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy_pj", "fall_energy_pj")
 SIZE = 7
+CONSTRAINT_SIZE = 3
 ARC_KEYS = ("related_pin", "pin", "timing_sense", "timing_type", "index_slew_ns", "index_load_pf") + TABLES
+CELL_KEYS = ("netlist", "pins", "leakage", "arcs")
+FLOP_KEYS = CELL_KEYS + ("ff", "constraints")
+FF_KEYS = ("clocked_on", "next_state", "data", "scan_in", "scan_enable")
+INPUT_KEYS = ("direction", "rise_capacitance_pf", "fall_capacitance_pf", "capacitance_pf")
+CLOCK_KEYS = INPUT_KEYS + ("clock", "internal_energy")
+CONSTRAINT_KEYS = ("related_pin", "pin", "timing_type", "index_related_ns", "index_constrained_ns",
+                   "rise_constraint", "fall_constraint")
+PULSE_KEYS = ("related_pin", "pin", "timing_type", "index_related_ns", "rise_constraint", "fall_constraint")
 
 
 class ResultsError(ValueError):
@@ -84,23 +114,27 @@ def _keys(entry, keys, where):
         raise ResultsError(f"{where}: missing {missing}, unknown {extra}")
 
 
-def _index(values, where):
-    if not isinstance(values, list) or len(values) != SIZE:
-        raise ResultsError(f"{where} has not {SIZE} values")
+def _index(values, where, size=SIZE):
+    if not isinstance(values, list) or len(values) != size:
+        raise ResultsError(f"{where} has not {size} values")
     for at, value in enumerate(values):
         _number(value, f"{where}[{at}]")
         if value <= 0 or (at and value <= values[at - 1]):
             raise ResultsError(f"{where} is not positive and strictly increasing at {at}")
 
 
-def _table(rows, where):
-    if not isinstance(rows, list) or len(rows) != SIZE:
-        raise ResultsError(f"{where} has not {SIZE} rows")
+def _table(rows, where, size=SIZE):
+    if not isinstance(rows, list) or len(rows) != size:
+        raise ResultsError(f"{where} has not {size} rows")
     for i, row in enumerate(rows):
-        if not isinstance(row, list) or len(row) != SIZE:
-            raise ResultsError(f"{where}[{i}] has not {SIZE} values")
-        for j, value in enumerate(row):
-            _number(value, f"{where}[{i}][{j}]")
+        _row(row, f"{where}[{i}]", size)
+
+
+def _row(values, where, size):
+    if not isinstance(values, list) or len(values) != size:
+        raise ResultsError(f"{where} has not {size} values")
+    for j, value in enumerate(values):
+        _number(value, f"{where}[{j}]")
 
 
 def validate(content, where="results"):
@@ -120,12 +154,18 @@ def validate(content, where="results"):
         raise ResultsError(f"{where}: no cells")
     for name, cell in content["cells"].items():
         here = f"{where}: {name}"
-        _keys(cell, ("netlist", "pins", "leakage", "arcs"), here)
+        flop = isinstance(cell, dict) and "ff" in cell
+        _keys(cell, FLOP_KEYS if flop else CELL_KEYS, here)
         if not isinstance(cell["netlist"], str) or cell["netlist"].startswith("/"):
             raise ResultsError(f"{here}: netlist is a path relative to the project root")
+        clock = _ff(cell, here) if flop else None
         for pin, data in cell["pins"].items():
+            if not isinstance(data, dict):
+                raise ResultsError(f"{here}: pin {pin} is not an object")
             if data.get("direction") == "input":
-                _keys(data, ("direction", "rise_capacitance_pf", "fall_capacitance_pf", "capacitance_pf"), f"{here}: pin {pin}")
+                _keys(data, CLOCK_KEYS if pin == clock else INPUT_KEYS, f"{here}: pin {pin}")
+                if pin == clock:
+                    _clock(data, f"{here}: pin {pin}")
                 for key in ("rise_capacitance_pf", "fall_capacitance_pf", "capacitance_pf"):
                     if _number(data[key], f"{here}: pin {pin} {key}") <= 0:
                         raise ResultsError(f"{here}: pin {pin} {key} is not positive")
@@ -154,4 +194,70 @@ def validate(content, where="results"):
             for key in ("rise_transition", "fall_transition"):
                 if min(map(min, arc[key])) <= 0:
                     raise ResultsError(f"{there}: {key} has a value that is not positive")
+            kinds = (("non_unate",), "rising_edge", clock) if flop else (("positive_unate", "negative_unate"), "combinational", None)
+            if arc["timing_sense"] not in kinds[0] or arc["timing_type"] != kinds[1] or (flop and arc["related_pin"] != clock):
+                raise ResultsError(f"{there}: a {'flop' if flop else 'combinational cell'} takes timing_type {kinds[1]}, "
+                                   f"timing_sense {' or '.join(kinds[0])}" + (f", related_pin {clock}" if flop else ""))
+        if flop:
+            if len(cell["arcs"]) != 1:
+                raise ResultsError(f"{here}: a flop has one arc, {clock} to its output")
+            _constraints(cell, clock, here)
     return content
+
+
+def _ff(cell, where):
+    """The clock pin of a flop's ff entry, checked."""
+    ff = cell["ff"]
+    _keys(ff, FF_KEYS, f"{where}: ff")
+    inputs = {pin for pin, data in cell["pins"].items() if isinstance(data, dict) and data.get("direction") == "input"}
+    for key in FF_KEYS:
+        if not isinstance(ff[key], str) or (key != "next_state" and ff[key] not in inputs):
+            raise ResultsError(f"{where}: ff {key} {ff[key]!r} is no input pin")
+    if len({ff[key] for key in FF_KEYS if key != "next_state"}) != 4:
+        raise ResultsError(f"{where}: ff names a pin twice")
+    return ff["clocked_on"]
+
+
+def _clock(data, where):
+    if data["clock"] is not True:
+        raise ResultsError(f"{where}: clock is not true")
+    energy = data["internal_energy"]
+    _keys(energy, ("index_slew_ns", "rise_energy_pj", "fall_energy_pj"), f"{where}: internal_energy")
+    _index(energy["index_slew_ns"], f"{where}: internal_energy index_slew_ns")
+    for key in ("rise_energy_pj", "fall_energy_pj"):
+        _row(energy[key], f"{where}: internal_energy {key}", SIZE)
+
+
+def _constraints(cell, clock, where):
+    """Setup and hold of each data, scan-in and scan-enable pin, and the clock's pulse widths: each once."""
+    ff, seen = cell["ff"], set()
+    if not isinstance(cell["constraints"], list):
+        raise ResultsError(f"{where}: constraints is not a list")
+    for at, entry in enumerate(cell["constraints"]):
+        there = f"{where}: constraint {at}"
+        pulse = isinstance(entry, dict) and entry.get("timing_type") == "min_pulse_width"
+        _keys(entry, PULSE_KEYS if pulse else CONSTRAINT_KEYS, there)
+        if entry["related_pin"] != clock or entry["pin"] not in cell["pins"]:
+            raise ResultsError(f"{there}: related_pin is not {clock}, or pin {entry['pin']} is no pin")
+        _index(entry["index_related_ns"], f"{there}: index_related_ns", CONSTRAINT_SIZE)
+        if pulse:
+            if entry["pin"] != clock:
+                raise ResultsError(f"{there}: a min_pulse_width is the clock's own")
+            for key in ("rise_constraint", "fall_constraint"):
+                _row(entry[key], f"{there}: {key}", CONSTRAINT_SIZE)
+                if min(entry[key]) <= 0:
+                    raise ResultsError(f"{there}: {key} has a width that is not positive")
+        else:
+            if entry["timing_type"] not in ("setup_rising", "hold_rising"):
+                raise ResultsError(f"{there}: timing_type {entry['timing_type']!r} is none of setup_rising, hold_rising, min_pulse_width")
+            _index(entry["index_constrained_ns"], f"{there}: index_constrained_ns", CONSTRAINT_SIZE)
+            for key in ("rise_constraint", "fall_constraint"):
+                _table(entry[key], f"{there}: {key}", CONSTRAINT_SIZE)
+        key = (entry["pin"], entry["timing_type"])
+        if key in seen:
+            raise ResultsError(f"{there}: {entry['timing_type']} of {entry['pin']} is given twice")
+        seen.add(key)
+    wanted = {(ff[pin], kind) for pin in ("data", "scan_in", "scan_enable") for kind in ("setup_rising", "hold_rising")}
+    wanted.add((clock, "min_pulse_width"))
+    if missing := sorted(wanted - seen):
+        raise ResultsError(f"{where}: constraints lack {missing}")

@@ -3,6 +3,12 @@
     python3 -m grims.char.waveform                       build/char/waveform.json (needed first)
     python3 -m grims.char.run --corner tt_025C_1v80      build/char/tt_025C_1v80/results.json
     python3 -m grims.char.run --corner tt_025C_1v80 --corner ss_100C_1v60 [--cells grims12t_inv_1 ...]
+    python3 -m grims.char.run --corner tt_025C_1v80 --cells grims12t_sdff_1 \
+        --netlist grims12t_sdff_1=cells/grims12t_sdff_1/candidates/sdff_keeper.spice --folder /tmp/char
+
+By default the cells of the library (signoff/grims12t.toml, [library] cells). --netlist puts a netlist
+(its first .subckt) in place of the cell's `signoff extract` one; --folder writes FOLDER/CORNER/ in
+place of build/char/CORNER/ (a scratch run).
 
 Exits non-zero on any failure; a corner that fails has no results.json after it.
 With --cells, the other cells of an earlier results.json (same corner and waveform) are kept.
@@ -13,7 +19,10 @@ import sys
 import threading
 import time
 
-from . import BUILD, WAVEFORM_JSON, shown
+from pathlib import Path
+
+from ..netlist import subckt_ports
+from . import BUILD, ROOT, WAVEFORM_JSON, shown
 from . import cells as cell_data
 from . import corners, results, session, spice, waveform
 from .measure import MeasureError
@@ -34,16 +43,28 @@ def kept_cells(path, corner, points, found):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--corner", action="append", required=True, help="a corner of signoff/grims12t.limits.toml; repeat for more")
-    parser.add_argument("--cells", nargs="+", default=list(cell_data.CELLS), help="cells (default: all)")
+    parser.add_argument("--cells", nargs="+", help="cells (default: the library's, from signoff/grims12t.toml)")
+    parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                        help="characterise CELL from this netlist (its first .subckt), not build/extracted/CELL.spice")
+    parser.add_argument("--folder", type=Path, default=BUILD, help="where CORNER/ goes (default build/char)")
     args = parser.parse_args(argv)
     try:
         every = [corners.corner(name) for name in dict.fromkeys(args.corner)]
-        unknown = [name for name in args.cells if name not in cell_data.CELLS]
+        names = args.cells or cell_data.library_cells()
+        unknown = [name for name in names if name not in cell_data.CELLS]
         if unknown:
             raise ValueError(f"unknown cells: {', '.join(unknown)}")
         points = waveform.read(WAVEFORM_JSON)
-        cells = [cell_data.CELLS[name] for name in args.cells]
-        sessions = [session.prepare(corner, cells, points) for corner in every]
+        cells = {name: dict(cell_data.CELLS[name]) for name in names}
+        for given in args.netlist:
+            name, _, path = given.partition("=")
+            if name not in cells or not path:
+                raise ValueError(f"--netlist {given}: give CELL=PATH for a cell of this run")
+            path = (Path.cwd() / path).resolve()
+            cells[name] |= {"netlist": str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path),
+                            "subckt": subckt_ports(path)[0]}
+        cells = list(cells.values())
+        sessions = [session.prepare(corner, cells, points, args.folder / corner.name) for corner in every]
     except (OSError, ValueError, spice.SpiceError, MeasureError) as error:
         print(f"grims.char.run: {error}", file=sys.stderr)
         return 1
@@ -57,7 +78,7 @@ def main(argv=None):
         thread.join()
     failed = 0
     for one in sessions:
-        out = BUILD / one.corner.name / "results.json"
+        out = args.folder / one.corner.name / "results.json"
         try:
             found = session.finish(one, points)
             kept = kept_cells(out, one.corner, points, found)
@@ -65,7 +86,7 @@ def main(argv=None):
         except (OSError, ValueError, spice.SpiceError, MeasureError) as error:
             failed += 1
             out.unlink(missing_ok=True)  # no stale results beside a failed run
-            print(f"grims.char.run: {one.corner.name}: {error}", file=sys.stderr)
+            print(f"grims.char.run: {one.corner.name} ({one.seconds:.1f} s, one ngspice process): {error}", file=sys.stderr)
             continue
         print(f"{one.corner.name}: cells {', '.join(found)} in {one.seconds:.1f} s (one ngspice process)"
               + (f"; kept {', '.join(kept)} from before" if kept else "") + f" -> {shown(out)}")

@@ -1,8 +1,9 @@
 """One ngspice process per corner, in build/char/CORNER/, that runs every cell of that corner.
 
 The folder holds one deck per cell (CELL.cir) and session.sp, whose control block sources each
-deck in turn, runs its DC leakage and its transient, and unloads it. Sessions of different
-corners share nothing, so they run in parallel as separate processes.
+deck in turn, runs its DC leakage and its transient (a flop: its trials and searches, see
+grims.char.flop), and unloads it. Sessions of different corners share nothing, so they run in
+parallel as separate processes.
 
 Figures from a cell's measures:
     delay      input 50 % to output 50 %, the first crossings after the window's start
@@ -20,6 +21,7 @@ from pathlib import Path
 from . import BUILD, shown
 from . import cells as cell_data
 from . import deck as decks
+from . import flop as flops
 from . import spice
 from .measure import Log, MeasureError, latest, signed_slew, within
 
@@ -44,10 +46,15 @@ def prepare(corner, cells, points, folder=None):
         old.unlink()
     plans, lines = [], [f"* grims.char session: {', '.join(cell['name'] for cell in cells)} at {corner.name}", ".control"]
     for at, cell in enumerate(cells):
-        plan = decks.plan(cell, corner, points, f"c{at}")
         deck = folder / f"{cell['name']}.cir"
-        deck.write_text(decks.text(plan, points, folder))
-        lines += decks.control(plan, deck.name)
+        if flops.is_flop(cell):
+            plan = flops.plan(cell, corner, points, f"c{at}")
+            deck.write_text(flops.text(plan, folder))
+            lines += flops.control(plan, deck.name)
+        else:
+            plan = decks.plan(cell, corner, points, f"c{at}")
+            deck.write_text(decks.text(plan, points, folder))
+            lines += decks.control(plan, deck.name)
         plans.append(plan)
     script = folder / "session.sp"
     script.write_text("\n".join(lines + ["quit", ".endc", ".end"]) + "\n")
@@ -76,7 +83,8 @@ def finish(session, points):
 
 def collect(session, text, points):
     log = Log(text, shown(session.log or session.folder / "session.log"))
-    return {plan.cell["name"]: read(plan, log, points) for plan in session.plans}
+    return {plan.cell["name"]: flops.read(plan, log, text) if isinstance(plan, flops.Plan) else read(plan, log, points)
+            for plan in session.plans}
 
 
 def run(corner, cells, points, folder=None):

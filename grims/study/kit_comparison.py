@@ -107,6 +107,8 @@ def rows_of(lib, cell_name, clock, output):
         point = {"input_transition_time": SLEW_NS}
         energy = sum(lib.lookup(g.get_groups(f"{edge}_power")[0], point) for g in powers[:1] for edge in ("rise", "fall"))
         out["CLK internal energy per cycle, Liberty (fJ)"] = energy * 1e3
+        volts = float(lib.lib["nom_voltage"])
+        out["CLK energy per cycle: internal + pin C vdd^2 (fJ)"] = energy * 1e3 + float(pins[clock]["capacitance"]) * volts ** 2 * 1e3
     out["leakage, mean of states (nW)"] = float(cell["cell_leakage_power"])
     return out
 

@@ -1,0 +1,780 @@
+"""A positive-edge flip-flop at one corner: one instance, one transient ("trial") after another, all in
+the corner's ngspice session.
+
+The deck holds one instance. Each input pin is driven by three sources in series, pin = fixed + up -
+down: the fixed one carries the trial's set edges; up and down carry the one edge that a search moves,
+rising or falling, so that every source's PWL stays at or above 0 V (ngspice's `alter ... = [ ]`
+reads "t -v" as a difference). VPWR and VPB share one supply source; VGND and VNB are ground; Q has
+one load capacitor. Between trials the control script alters the sources that change and the load.
+
+Why one instance and not parallel copies: ngspice's time step serves every copy at once, so each
+copy's edges add time points to all the others. On grims12t_sdff_1's candidate at tt, nine setup
+copies in one transient took 3.4 s; the same nine as nine transients of one copy, 0.95 s.
+
+Trials, in this order (each from its own DC operating point at t = 0):
+    clock-to-Q   one per point (clock slew i, Q load j) of the 7 x 7 index. D and CLK move at the
+                 clock's slew, SE = SI = 0. CLK rises with D = 0 (Q takes 0: the opposite value,
+                 stored first), falls; D rises; CLK rises (Q rises: measured), falls (Q idle:
+                 measured); D falls; CLK rises (Q falls: measured), falls; rises (Q idle: measured).
+    leakage      one per state (CLK, D, SE, SI, stored Q): set by a clocked preamble (CLK rises with
+                 D = Q; the inputs then take the state's levels), then the supply's mean current over
+                 two spans of LEAK_SPAN after LEAK_WAIT (a quiet tail that reaches DC): the two must
+                 agree within LEAK_AGREE, and Q must still hold the stored level.
+    capacitance  SI and SE edges at the capacitance point's slew, CLK = 0 (D's and CLK's are taken
+                 from the clock-to-Q trial at that point).
+    reference    one per capture that a search needs: the data moved long before the clock (at the
+                 preamble slew); its CLK -> Q is the nominal delay.
+    search       one per constraint point and stored level: STEPS transients, bisected by ngspice's
+                 control language (grims.char.bisect); pass = Q beyond 50 % towards its new level at
+                 the clock's crossing + PUSH_OUT x nominal, and within SETTLED_SHARE of its rail at
+                 the trial's end.
+
+Windows (a rule, as in grims.char.deck): an edge that switches Q has ramp(slew) + clock_to_q +
+SETTLE_TAUS x drive_ohms x (load + own_load); any other, ramp(slew) + clock_to_q. Each crossing must
+lie in its window and Q must be settled SETTLED_TAUS (by its measured slew) before the window ends.
+
+Energies: supply energy over the window, less leakage in the state after the edge, less the load's
+C vdd^2 on a rising Q. The clock pin's own energy: the same on a clock edge that leaves Q idle.
+"""
+
+import dataclasses
+import math
+import os
+import re
+
+from . import cells as cell_data
+from . import bisect, shown, spice
+from .deck import LN4, SETTLE_OFFSET, SETTLE_TAUS, SETTLED_TAUS, has_devices
+from .measure import MeasureError, latest, signed_slew, within
+from .waveform import lead, ramp, scaled_edge
+
+PREAMBLE_SLEW = 0.05e-9  # s, 20-80 %: the edges that set a trial up
+PUSH_OUT = 1.1  # a constraint point passes while CLK -> Q is at most 110 % of its nominal
+SETTLED_SHARE = 0.1  # at a search's end, Q lies within 10 % of the swing of its rail
+# Leakage: floating nodes inside clocked stacks, kicked past a rail by an edge, come back through
+# junction leakage in microseconds (the contention-free candidate's master stack node: -0.32 V, still
+# -0.14 V after 2 us). A quiet tail of milliseconds in a few large steps reaches DC: on that candidate
+# the two spans agree within 0.002 %, and equal the operating point held by .nodeset (20.47 pA).
+LEAK_WAIT = 0.5e-3  # s after a leakage trial's last edge and clock_to_q, before the first span
+LEAK_SPAN = 0.25e-3  # s, each of the two spans
+LEAK_AGREE = 0.02  # the spans' mean currents agree within 2 % (settled), or within LEAK_FLOOR
+LEAK_FLOOR = 1e-14  # A
+# Largest time steps (s). On the keeper candidate at tt, against 5 ps: clock-to-Q at 20 ps and at 50 ps
+# gives delays within 0.6 % and energies within 1 %; searches at 50 ps with SEARCH_TOLERANCES within
+# 1 % (7 ps of 1.2 ns at most), in half the time of 20 ps with the deck's tolerances.
+CLOCK_TO_Q_STEP = 20e-12
+LEAK_STEP = 0.1e-3
+SEARCH_STEP = 50e-12
+SEARCH_TOLERANCES = {"reltol": "1e-3", "chgtol": "1e-16", "trtol": "7"}  # references and searches only
+TAIL = 50e-12  # s, each trial runs this far past its last window, where its last measures read
+
+
+@dataclasses.dataclass(frozen=True)
+class Edge:
+    pin: str
+    middle: float  # s, the 50 % crossing
+    slew: float  # s, 20-80 %
+    rising: bool
+
+    def start(self, points):
+        return self.middle - lead(points, self.slew)
+
+    def end(self, points):
+        return self.start(points) + ramp(points, self.slew)
+
+
+@dataclasses.dataclass
+class Trial:
+    kind: str  # clock_to_q, leakage, capacitance, reference or search
+    name: str  # measure names start with it
+    about: str
+    start: dict  # {pin: 0 or 1} at t = 0
+    edges: list  # Edges of the fixed sources
+    load: float  # F
+    stop: float  # s
+    step: float  # s, the largest time step
+    windows: dict = dataclasses.field(default_factory=dict)  # what: (start, end) in s
+    point: tuple = ()  # (i, j) of a clock-to-Q trial
+    state: dict = None  # the levels (and Q) of a leakage trial
+    key: tuple = ()  # a reference's capture
+
+
+@dataclasses.dataclass
+class Search:
+    name: str
+    about: str
+    kind: str  # setup, hold, high, low (grims.char.bisect)
+    table: tuple  # (pin, timing_type, rise_constraint | fall_constraint)
+    point: tuple  # (i, j) on the constraint index (j = 0 for pulse widths)
+    trial: Trial  # the fixed part
+    moving: Edge  # at the anchor (value 0)
+    source: str  # "up" or "down"
+    window: tuple  # (fail end, pass end), s
+    reference: str  # the reference trial's name
+    anchor: float  # s, the clock edge's 50 % crossing
+    level: int  # Q's new level
+    clock_slew: float  # s, the clock edge's at the anchor
+    wait: float  # s, from the later of the clock's and the moved edge's ends to Q's last check
+
+
+@dataclasses.dataclass
+class Plan:
+    cell: dict
+    corner: object
+    tag: str
+    points: list  # the waveform
+    devices: bool
+    clock_to_q: list
+    leakage: list
+    capacitance: Trial
+    references: dict  # name: Trial
+    searches: list
+
+    @property
+    def trials(self):
+        return [*self.clock_to_q, *self.leakage, self.capacitance, *self.references.values()]
+
+
+def is_flop(cell):
+    return "flop" in cell
+
+
+def inputs(cell):
+    return [pin for pin, data in cell["pins"].items() if data["direction"] == "input"]
+
+
+def next_state(cell, levels):
+    """Q after a rising clock edge with these input levels."""
+    flop = cell["flop"]
+    return levels[flop["scan_in"]] if levels[flop["scan_enable"]] else levels[flop["data"]]
+
+
+class Schedule:
+    """Edges one after another, each in its own window."""
+
+    def __init__(self, points, at=SETTLE_OFFSET):
+        self.points, self.at, self.edges, self.windows = points, at, [], {}
+
+    def add(self, pin, rising, slew, window, what=None):
+        edge = Edge(pin, self.at + lead(self.points, slew), slew, rising)
+        self.edges.append(edge)
+        if what:
+            self.windows[what] = (self.at, self.at + window)
+        self.at += window
+        return edge
+
+
+def windows(cell, points, load):
+    """(window of an edge that switches Q, window of one that does not) at a slew, as functions."""
+    bound = cell["clock_to_q_ns"] * 1e-9
+    tau = cell["drive_ohms"] * (load + cell["own_load_pf"] * 1e-12)
+    return (lambda slew: ramp(points, slew) + bound + SETTLE_TAUS * tau), (lambda slew: ramp(points, slew) + bound)
+
+
+def plan(cell, corner, points, tag):
+    path = cell_data.netlist(cell)
+    flop, clock = cell["flop"], cell["flop"]["clocked_on"]
+    data = flop["data"]
+    if set(inputs(cell)) != {clock, data, flop["scan_in"], flop["scan_enable"]}:
+        raise ValueError(f"{cell['name']}: inputs {inputs(cell)} are not the flop's clock, data, scan in and scan enable")
+    slews = [value * 1e-9 for value in cell["index_slew_ns"]]
+    loads = [value * 1e-12 for value in cell["index_load_pf"]]
+    quiet = {pin: 0 for pin in inputs(cell)}
+
+    clock_to_q = []
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            switching, idle = windows(cell, points, load)
+            run = Schedule(points)
+            run.add(clock, True, slew, switching(slew))  # Q takes 0, whatever the operating point held
+            run.add(clock, False, slew, idle(slew))
+            run.add(data, True, slew, idle(slew), "d_rise")
+            run.add(clock, True, slew, switching(slew), "q_rise")
+            run.add(clock, False, slew, idle(slew), "idle_fall")
+            run.add(data, False, slew, idle(slew), "d_fall")
+            run.add(clock, True, slew, switching(slew), "q_fall")
+            run.add(clock, False, slew, idle(slew), "clock_fall")
+            run.add(clock, True, slew, idle(slew), "idle_rise")
+            clock_to_q.append(Trial("clock_to_q", f"{tag}k{i}{j}", f"{clock} -> Q, slew {slew * 1e9:g} ns, load {load * 1e12:g} pF",
+                                    dict(quiet), run.edges, load, run.at + TAIL, CLOCK_TO_Q_STEP, run.windows, (i, j)))
+
+    light = loads[0]
+    switching, idle = windows(cell, points, light)
+    leakage = []
+    for n, (when, levels) in enumerate(cell["leakage"]):
+        run = Schedule(points)
+        start = {clock: 0, data: levels["Q"], flop["scan_enable"]: 0, flop["scan_in"]: levels[flop["scan_in"]]}
+        run.add(clock, True, PREAMBLE_SLEW, switching(PREAMBLE_SLEW))
+        if not levels[clock]:
+            run.add(clock, False, PREAMBLE_SLEW, idle(PREAMBLE_SLEW))
+        now = {**start, clock: levels[clock]}
+        for pin in (data, flop["scan_enable"], flop["scan_in"]):
+            if now[pin] != levels[pin]:
+                run.add(pin, bool(levels[pin]), PREAMBLE_SLEW, idle(PREAMBLE_SLEW))
+        first = run.at + LEAK_WAIT
+        spans = {"a": (first, first + LEAK_SPAN), "b": (first + LEAK_SPAN, first + 2 * LEAK_SPAN)}
+        leakage.append(Trial("leakage", f"{tag}l{n}", f"leakage when {when}", start, run.edges, light, spans["b"][1] + TAIL,
+                             LEAK_STEP, spans, state=dict(levels)))
+
+    i, _ = cell["capacitance_point"]
+    slew = slews[i]
+    run = Schedule(points)
+    start = {clock: 0, data: 0, flop["scan_enable"]: 1, flop["scan_in"]: 0}
+    run.add(flop["scan_in"], True, slew, idle(slew), "si_rise")
+    run.add(flop["scan_in"], False, slew, idle(slew), "si_fall")
+    run.add(flop["scan_in"], True, slew, idle(slew))
+    run.add(flop["scan_enable"], False, slew, idle(slew), "se_fall")
+    run.add(flop["scan_enable"], True, slew, idle(slew), "se_rise")
+    capacitance = Trial("capacitance", f"{tag}cap", f"input capacitance of {flop['scan_in']} and {flop['scan_enable']}, slew {slew * 1e9:g} ns",
+                        start, run.edges, light, run.at + TAIL, CLOCK_TO_Q_STEP, run.windows)
+
+    references, searches = {}, []
+    for search in constraint_searches(cell, points, tag, light):
+        trial = search.pop("reference")
+        name = references.setdefault(trial.key, dataclasses.replace(trial, name=f"{tag}r{len(references)}")).name
+        searches.append(Search(**search, reference=name))
+    return Plan(cell, corner, tag, points, has_devices(path), clock_to_q, leakage, capacitance,
+                {trial.name: trial for trial in references.values()}, searches)
+
+
+def constraint_searches(cell, points, tag, light):
+    """The searches' fields (each with its reference Trial, to be shared): setup and hold of D, SI and
+    SE for each edge, then the clock's high and low pulse widths."""
+    flop, clock = cell["flop"], cell["flop"]["clocked_on"]
+    data, scan_in, enable = flop["data"], flop["scan_in"], flop["scan_enable"]
+    slews = [value * 1e-9 for value in cell["constraint_slew_ns"]]
+    window = cell["constraint_window_ns"] * 1e-9
+    bound = cell["clock_to_q_ns"] * 1e-9
+    settle = SETTLE_TAUS * cell["drive_ohms"] * (light + cell["own_load_pf"] * 1e-12)
+    quick = PREAMBLE_SLEW
+    q_lead, q_trail = lead(points, quick), ramp(points, quick) - lead(points, quick)
+
+    def trail(slew):
+        return ramp(points, slew) - lead(points, slew)
+
+    # (pin, static levels of the other inputs) of each data table; SE's twice: storing either level.
+    sides = [(data, {enable: 0, scan_in: 0}), (scan_in, {enable: 1, data: 0}),
+             (enable, {data: 0, scan_in: 1}), (enable, {data: 1, scan_in: 0})]
+    sides = [(pin, side) for pin, side in sides if pin in constrained(cell)]
+    found = []
+    preamble_rise = SETTLE_OFFSET + q_lead
+    preamble_fall = preamble_rise + q_trail + bound + settle + q_lead
+    free = preamble_fall + q_trail  # the clock is low again, Q holds the stored level
+    for kind, timing in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        for pin, side in sides:
+            for rising in (True, False):
+                table = (pin, timing, "rise_constraint" if rising else "fall_constraint")
+                for i, clock_slew in enumerate(slews):
+                    for j, data_slew in enumerate(slews):
+                        # setup: pin moves to its new level at anchor - value; hold: it held the captured
+                        # level, and leaves it at anchor + value.
+                        new = int(rising)
+                        before = {clock: 0, **side, pin: 1 - new} if kind == "setup" else {clock: 0, **side, pin: new}
+                        captured = {**before, pin: new} if kind == "setup" else {**before, pin: 1 - new}
+                        stored, level = next_state(cell, before), next_state(cell, captured)
+                        if stored == level:
+                            raise ValueError(f"{cell['name']}: {pin} does not matter with {side}")
+                        edges = [Edge(clock, preamble_rise, quick, True), Edge(clock, preamble_fall, quick, False)]
+                        ready = free
+                        if kind == "hold":
+                            edges.append(Edge(pin, free + q_lead, quick, not rising))
+                            ready = free + q_lead + q_trail
+                        anchor = ready + max(window + lead(points, data_slew), lead(points, clock_slew))
+                        edges.append(Edge(clock, anchor, clock_slew, True))
+                        # the latest stop, that of a step at the window's far end (each step stops on its own)
+                        end = max(anchor + trail(clock_slew), anchor + window + trail(data_slew)) + bound + settle
+                        name = f"{tag}s{len(found)}"
+                        trial = Trial("search", name, "", before, edges, light, end + TAIL, SEARCH_STEP)
+                        found.append({"name": name, "about": f"{timing} {table[2]} of {pin} ({side_text(side)}), "
+                                      f"clock slew {clock_slew * 1e9:g} ns, {pin} slew {data_slew * 1e9:g} ns, Q to {level}",
+                                      "kind": kind, "table": table, "point": (i, j), "trial": trial,
+                                      "moving": Edge(pin, anchor, data_slew, rising), "source": "up" if rising else "down",
+                                      "window": (-window, window), "anchor": anchor, "level": level, "clock_slew": clock_slew,
+                                      "wait": bound + settle,
+                                      "reference": reference(cell, points, tag, before, pin, clock_slew, light, preamble_rise,
+                                                             preamble_fall, free, bound, settle)})
+    for kind, table_edge in (("high", "rise_constraint"), ("low", "fall_constraint")) * (clock in constrained(cell)):
+        for i, clock_slew in enumerate(slews):
+            for level in (1, 0):
+                before = {clock: 0, enable: 0, scan_in: 0, data: 1 - level}
+                if kind == "high":
+                    edges = [Edge(clock, preamble_rise, quick, True), Edge(clock, preamble_fall, quick, False),
+                             Edge(data, free + q_lead, quick, bool(level))]
+                    anchor = free + q_lead + q_trail + bound + lead(points, clock_slew)
+                    edges.append(Edge(clock, anchor, clock_slew, True))
+                    moving = Edge(clock, anchor, clock_slew, False)
+                    end = anchor + 2 * window + trail(clock_slew) + bound + settle
+                else:
+                    at = preamble_rise + q_trail + bound + settle + q_lead  # the clock is high, Q stored
+                    edges = [Edge(clock, preamble_rise, quick, True), Edge(data, at, quick, bool(level))]
+                    anchor = at + q_trail + 2 * window + lead(points, clock_slew)
+                    edges.append(Edge(clock, anchor, clock_slew, True))  # from the down source's low back up
+                    moving = Edge(clock, anchor, clock_slew, False)
+                    end = anchor + trail(clock_slew) + bound + settle
+                name = f"{tag}s{len(found)}"
+                found.append({"name": name, "about": f"min_pulse_width {table_edge} ({kind} pulse), clock slew "
+                              f"{clock_slew * 1e9:g} ns, Q to {level}", "kind": kind, "table": (clock, "min_pulse_width", table_edge),
+                              "point": (i, 0), "trial": Trial("search", name, "", before, edges, light, end + TAIL, SEARCH_STEP),
+                              "moving": moving, "source": "down", "window": (0.0, 2 * window), "anchor": anchor,
+                              "level": level, "clock_slew": clock_slew, "wait": bound + settle,
+                              "reference": reference(cell, points, tag, before, data, clock_slew, light, preamble_rise,
+                                                     preamble_fall, free, bound, settle)})
+    return found
+
+
+def constrained(cell):
+    """The pins whose constraints are searched: by default the data, scan and clock pins (a cell may
+    name fewer: tests)."""
+    flop = cell["flop"]
+    return cell.get("constrained", (flop["data"], flop["scan_in"], flop["scan_enable"], flop["clocked_on"]))
+
+
+def side_text(levels):
+    return ", ".join(f"{pin}={level}" for pin, level in levels.items())
+
+
+def reference(cell, points, tag, before, pin, clock_slew, light, preamble_rise, preamble_fall, free, bound, settle):
+    """The trial whose CLK -> Q is the nominal delay of a capture: the preamble stores next_state(before),
+    pin flips long before the clock (at the preamble slew), the clock rises at clock_slew."""
+    clock, quick = cell["flop"]["clocked_on"], PREAMBLE_SLEW
+    after = {**before, pin: 1 - before[pin]}
+    edges = [Edge(clock, preamble_rise, quick, True), Edge(clock, preamble_fall, quick, False),
+             Edge(pin, free + lead(points, quick), quick, bool(after[pin]))]
+    anchor = free + ramp(points, quick) + bound + lead(points, clock_slew)
+    edges.append(Edge(clock, anchor, clock_slew, True))
+    switching, _ = windows(cell, points, light)
+    window = (anchor - lead(points, clock_slew), anchor - lead(points, clock_slew) + switching(clock_slew))
+    key = (tuple(sorted(before.items())), pin, clock_slew)
+    return Trial("reference", f"{tag}r", f"nominal {clock} -> Q: {side_text(before)}, then {pin}={after[pin]} long before {clock} rises "
+                 f"at {clock_slew * 1e9:g} ns; Q to {next_state(cell, after)}", dict(before), edges, light, window[1] + TAIL,
+                 SEARCH_STEP, {"capture": window}, key=key)
+
+
+# ---- the deck and the control script ----------------------------------------
+
+def node(pin):
+    return pin.lower()
+
+
+def number(value):
+    """A value for an alter vector: plain, never negative (see the module's docstring)."""
+    if value < 0:
+        raise ValueError(f"{value} in a PWL vector")
+    return f"{value:.12g}"
+
+
+def fixed_pwl(points, vdd, level, edges):
+    """The fixed source's PWL pairs: its start level, then each edge as the scaled waveform."""
+    pairs, now, last = [(0.0, level * vdd)], level, 0.0
+    for edge in sorted(edges, key=lambda edge: edge.middle):
+        times, shares = scaled_edge(points, edge.slew, 1)
+        if edge.start(points) <= last:
+            raise ValueError(f"edges of {edge.pin} overlap or start at 0 (at {edge.middle:.6g} s)")
+        step = 1 if edge.rising else -1
+        pairs += [(float(t + edge.middle), (now + step * float(share)) * vdd) for t, share in zip(times, shares)]
+        now += step
+        last = edge.end(points)
+    return " ".join(f"{number(t)} {number(round(v, 12))}" for t, v in pairs)
+
+
+def moving_base(points, vdd, slew):
+    """The moving edge's PWL about its middle (times may be negative), 0 V to vdd, as compose values, and
+    the mask that marks its times."""
+    times, shares = scaled_edge(points, slew, 1)
+    values, mask = ["0", "0"], ["0", "0"]
+    for t, share in zip(times, shares):
+        values += [f"({t:.12g})" if t < 0 else f"{t:.12g}", f"{share * vdd:.12g}"]
+        mask += ["1", "0"]
+    return " ".join(values), " ".join(mask)
+
+
+def sources(cell):
+    return [f"v{kind}_{node(pin)}" for pin in inputs(cell) for kind in ("f", "u", "d")]
+
+
+def text(the_plan, folder):
+    cell, corner = the_plan.cell, the_plan.corner
+    path = cell_data.netlist(cell)
+    ports = cell_data.ports(cell, path)
+    wires = {**dict.fromkeys(cell_data.GROUND, "0"), **dict.fromkeys(cell_data.POWER, "vpwr")}
+    wires |= {pin: node(pin) for pin in cell["pins"]}
+    lines = [f"* grims.char: {cell['name']} at {corner.name}: one instance, {len(the_plan.trials)} trials and "
+             f"{len(the_plan.searches)} searches of {bisect.STEPS} steps, one transient after another"]
+    if the_plan.devices:
+        lines.append(spice.models(corner.process))
+    lines += [f'.include "{os.path.relpath(path, folder)}"', f".temp {corner.temp:g}", spice.OPTIONS,
+              f"vdd vpwr 0 {corner.vdd:g}", "* each input: fixed + up - down (grims/char/flop.py)"]
+    for pin in inputs(cell):
+        lines += [f"vf_{node(pin)} {node(pin)} {node(pin)}_u pwl(0 0)", f"vu_{node(pin)} {node(pin)}_u {node(pin)}_d pwl(0 0)",
+                  f"vd_{node(pin)} 0 {node(pin)}_d pwl(0 0)"]
+    output = cell["flop"]["output"]
+    lines += [f"x0 {' '.join(wires[port] for port in ports)} {cell_data.subckt(cell)}",
+              f"cload {node(output)} 0 {min(cell['index_load_pf']) * 1e-12:.9g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Driver:
+    """The alter lines that take the instance from one trial's sources to the next's."""
+
+    def __init__(self, cell, points, vdd, load):
+        self.cell, self.points, self.vdd = cell, points, vdd
+        self.now = dict.fromkeys(sources(cell), "0 0") | {"cload": f"{load:.9g}"}
+
+    def set(self, trial, moving=None):
+        wanted = dict.fromkeys(sources(self.cell), "0 0") | {"cload": f"{trial.load:.9g}"}
+        for pin in inputs(self.cell):
+            wanted[f"vf_{node(pin)}"] = fixed_pwl(self.points, self.vdd, trial.start[pin],
+                                                  [edge for edge in trial.edges if edge.pin == pin])
+        lines = []
+        for source, value in wanted.items():
+            if source == moving:
+                continue
+            if self.now.get(source) != value:
+                lines.append(f"alter cload = {value}" if source == "cload" else f"alter @{source}[pwl] = [ {value} ]")
+                self.now[source] = value
+        if moving:
+            self.now[moving] = None  # the search leaves it at its last step
+        return lines
+
+
+def run_lines(trial):
+    return [f"tran {trial.step:.6g} {trial.stop:.12g} 0 {trial.step:.6g}"]
+
+
+def crossing(signal, value, start):
+    return f"v({signal}) VAL={value:.9g} TD={start:.12g} CROSS=1"
+
+
+def trial_measures(the_plan, trial):
+    cell, vdd = the_plan.cell, the_plan.corner.vdd
+    clock, data, output = cell["flop"]["clocked_on"], cell["flop"]["data"], node(cell["flop"]["output"])
+    name, lines = trial.name, []
+    if trial.kind == "clock_to_q":
+        for word in ("rise", "fall"):
+            start, end = trial.windows[f"q_{word}"]
+            lines += [f"meas tran {name}_d{word} TRIG {crossing(node(clock), vdd / 2, start)} TARG {crossing(output, vdd / 2, start)}",
+                      f"meas tran {name}_s{word} TRIG {crossing(output, 0.2 * vdd, start)} TARG {crossing(output, 0.8 * vdd, start)}"]
+        for what in ("q_rise", "q_fall", "idle_rise", "idle_fall"):
+            start, end = trial.windows[what]
+            lines.append(f"meas tran {name}_i{what} AVG i(vdd) FROM={start:.12g} TO={end:.12g}")
+        if trial.point == tuple(cell["capacitance_point"]):
+            for what, pin in (("q_rise", clock), ("idle_fall", clock), ("q_fall", clock), ("clock_fall", clock),
+                              ("idle_rise", clock), ("d_rise", data), ("d_fall", data)):
+                lines += charge_measures(the_plan, trial, what, pin)
+    elif trial.kind == "leakage":
+        for span, (start, end) in trial.windows.items():
+            lines.append(f"meas tran {name}_{span} AVG i(vdd) FROM={start:.12g} TO={end:.12g}")
+        lines.append(f"meas tran {name}_q FIND v({output}) AT={trial.windows['b'][1]:.12g}")
+    elif trial.kind == "capacitance":
+        flop = cell["flop"]
+        for what, pin in (("si_rise", flop["scan_in"]), ("si_fall", flop["scan_in"]), ("se_fall", flop["scan_enable"]),
+                          ("se_rise", flop["scan_enable"])):
+            lines += charge_measures(the_plan, trial, what, pin)
+    else:  # a reference
+        start, end = trial.windows["capture"]
+        lines += [f"meas tran {name}_nom TRIG {crossing(node(clock), vdd / 2, start)} TARG {crossing(output, vdd / 2, start)}",
+                  f"let {name}_delay = {name}_nom",
+                  f"meas tran {name}_end FIND v({output}) AT={end:.12g}"]
+    return lines
+
+
+def charge_measures(the_plan, trial, what, pin):
+    """Charge from the pin's source up to its 50 % crossing (q) and over the whole window (w)."""
+    start, end = trial.windows[what]
+    edge = next(edge for edge in trial.edges if edge.pin == pin and start <= edge.middle <= end)
+    return [f"meas tran {trial.name}_q{what} INTEG i(vf_{node(pin)}) FROM={start:.12g} TO={edge.middle:.12g}",
+            f"meas tran {trial.name}_w{what} INTEG i(vf_{node(pin)}) FROM={start:.12g} TO={end:.12g}"]
+
+
+def search_lines(the_plan, search, driver):
+    """One search: STEPS transients; ngspice moves the edge, judges each step and echoes
+    `@search NAME MIDDLE PASSED`; its bracket lives in the const plot. Each step stops `wait` after the
+    later of the clock edge's and the moved edge's ends (an edge that would come later is not run)."""
+    vdd, name, moving, points = the_plan.corner.vdd, search.name, search.moving, the_plan.points
+    output = node(the_plan.cell["flop"]["output"])
+    source = f"v{search.source[0]}_{node(moving.pin)}"
+    values, mask = moving_base(points, vdd, moving.slew)
+    fail_end, pass_end = search.window
+    sign = bisect.SIGNS[search.kind]
+    above = search.level == 1
+    half, rail = vdd / 2, (1 - SETTLED_SHARE) * vdd if above else SETTLED_SHARE * vdd
+    compare = "gt" if above else "lt"
+    clock_end = search.anchor + ramp(points, search.clock_slew) - lead(points, search.clock_slew)
+    moved_trail = ramp(points, moving.slew) - lead(points, moving.slew)
+    steps = search.trial.step
+    lines = [f"* search {name}: {search.about}; fails at {fail_end * 1e9:g} ns, passes at {pass_end * 1e9:g} ns",
+             *driver.set(search.trial, moving=source), "setplot const",
+             f"compose {name}_base values {values}", f"compose {name}_mask values {mask}",
+             *(f"let {name}_{what} = {value}" for what, value in (("lo", f"{fail_end:.12g}"), ("hi", f"{pass_end:.12g}"),
+                                                                  ("mid", "0"), ("ok", "0"), ("end", "0"), ("at", "0"))),
+             f"let {name}_pw = {name}_base",
+             f"repeat {bisect.STEPS}",
+             f"  let {name}_mid = ({name}_lo + {name}_hi) / 2",
+             f"  let {name}_pw = {name}_base + ({search.anchor:.12g} + ({sign}) * {name}_mid) * {name}_mask",
+             f"  alter @{source}[pwl] = [ $&{name}_pw ]",
+             # Q's last check: `wait` after the later end; its first: the clock + PUSH_OUT x nominal, kept
+             # between the clock's crossing and the last check (a failed reference gives -1)
+             f"  let {name}_end = {search.anchor:.12g} + ({sign}) * {name}_mid + {moved_trail:.12g}",
+             f"  let {name}_end = {name}_end + ({name}_end lt {clock_end:.12g}) * ({clock_end:.12g} - {name}_end) + {search.wait:.12g}",
+             f"  let {name}_at = {search.anchor:.12g} + {PUSH_OUT:g} * {search.reference}_delay",
+             f"  let {name}_at = {name}_at + ({name}_at lt {search.anchor:.12g}) * ({search.anchor:.12g} - {name}_at)",
+             f"  let {name}_at = {name}_at - ({name}_at gt {name}_end) * ({name}_at - {name}_end)",
+             f"  let {name}_stop = {name}_end + {TAIL:.6g}",
+             f"  tran {steps:.6g} $&{name}_stop 0 {steps:.6g}",
+             f"  meas tran {name}_qc FIND v({output}) AT=$&{name}_at",
+             f"  meas tran {name}_qe FIND v({output}) AT=$&{name}_end",
+             f"  let {name}_ok = ({name}_qc {compare} {half:.9g}) * ({name}_qe {compare} {rail:.9g})",
+             f"  echo @search {name} $&{name}_mid $&{name}_ok",
+             f"  let {name}_hi = {name}_ok * {name}_mid + (1 - {name}_ok) * {name}_hi",
+             f"  let {name}_lo = {name}_ok * {name}_lo + (1 - {name}_ok) * {name}_mid",
+             "  destroy all",
+             "end"]
+    return lines
+
+
+def control(the_plan, deck_name):
+    """The control lines that run the flop: load, every trial, every search, unload."""
+    cell, vdd = the_plan.cell, the_plan.corner.vdd
+    driver = Driver(cell, the_plan.points, vdd, min(cell["index_load_pf"]) * 1e-12)
+    lines = [f"source {deck_name}", "setplot const"]
+    for name in the_plan.references:  # a reference whose measure fails leaves -1 (its log names it)
+        lines += [f"let {name}_nom = -1", f"let {name}_delay = -1"]
+    for trial in the_plan.trials:
+        if trial.kind == "reference" and not any(line.startswith("option ") for line in lines):
+            lines.append(tolerances(SEARCH_TOLERANCES))
+        lines += [f"* {trial.name}: {trial.about}", *driver.set(trial), *run_lines(trial), *trial_measures(the_plan, trial),
+                  "destroy all"]
+    for search in the_plan.searches:
+        lines += search_lines(the_plan, search, driver)
+    return lines + [tolerances(DECK_TOLERANCES), "remcirc"]
+
+
+def option_values(text):
+    return dict(re.findall(r"(\w+)=(\S+)", text))
+
+
+DECK_TOLERANCES = {key: value for key, value in option_values(spice.OPTIONS).items() if key in SEARCH_TOLERANCES}
+
+
+def tolerances(values):
+    return "option " + " ".join(f"{key}={value}" for key, value in values.items())
+
+
+# ---- reading the log --------------------------------------------------------
+
+def searched(text):
+    """{search name: [(middle, passed)]} from the @search lines of a log."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["@search"]:
+            if len(words) != 4:
+                raise MeasureError(f"cannot read the search line {line.strip()!r}")
+            try:
+                middle, passed = float(words[2]), float(words[3])
+            except ValueError:
+                raise MeasureError(f"cannot read the search line {line.strip()!r}") from None
+            if passed not in (0, 1) or not math.isfinite(middle):
+                raise MeasureError(f"cannot read the search line {line.strip()!r}")
+            found.setdefault(words[1].lower(), []).append((middle, bool(passed)))
+    return found
+
+
+def charge(log, name, rising):
+    """The charge (C) the source gave: positive; on a rising input the source's current is negative."""
+    value = log.value(name)
+    value = -value if rising else value
+    if value <= 0:
+        raise MeasureError(f"measure {name}: input charge {value:.4g} C is not positive")
+    return value
+
+
+MAX_FAULTS = 24  # faults listed in one error; the rest are counted
+
+
+class Faults(list):
+    """Every fault of a reading, so that one error names them all."""
+
+    def attempt(self, where, action):
+        try:
+            return action()
+        except (MeasureError, ValueError) as error:
+            self.append(f"{where}: {error}")
+            return None
+
+    def raise_any(self, cell):
+        if self:
+            shown_faults = self[:MAX_FAULTS] + [f"... and {len(self) - MAX_FAULTS} more"] * (len(self) > MAX_FAULTS)
+            raise MeasureError(f"{cell['name']}: {len(self)} faults:\n  " + "\n  ".join(shown_faults))
+
+
+def read(the_plan, log, text):
+    """The flop's results entry (see grims.char.results). Raises MeasureError naming every failure: a
+    measure that failed or lies outside its window, a leakage state that did not settle or lost its
+    stored level, and each constraint point whose search never or always failed."""
+    cell, vdd = the_plan.cell, the_plan.corner.vdd
+    flop = cell["flop"]
+    clock, data, output = flop["clocked_on"], flop["data"], flop["output"]
+    faults = Faults()
+
+    leakage = {}
+    for trial, (when, _) in zip(the_plan.leakage, cell["leakage"]):
+        watts = faults.attempt(f"{trial.name} ({trial.about})", lambda: read_leakage(log, trial, vdd))
+        if watts is not None:
+            leakage[when] = (trial.state, watts)
+
+    def leaking(levels):
+        for state, watts in leakage.values():
+            if all(state[pin] == level for pin, level in levels.items()):
+                return watts
+        raise MeasureError(f"no leakage figure for the state {side_text(levels)}")
+
+    shape = (len(cell["index_slew_ns"]), len(cell["index_load_pf"]))
+    tables = {name: [[None] * shape[1] for _ in range(shape[0])]
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy_pj", "fall_energy_pj")}
+    clock_energy = {"rise_energy_pj": [None] * shape[0], "fall_energy_pj": [None] * shape[0]}
+    caps = {}
+    for trial in the_plan.clock_to_q:
+        faults.attempt(f"{trial.name} ({trial.about})",
+                       lambda: read_clock_to_q(the_plan, log, trial, leaking, tables, clock_energy, caps))
+    for what, pin, rising in (("si_rise", flop["scan_in"], 1), ("si_fall", flop["scan_in"], 0),
+                              ("se_fall", flop["scan_enable"], 0), ("se_rise", flop["scan_enable"], 1)):
+        faults.attempt(f"{the_plan.capacitance.name} ({the_plan.capacitance.about})",
+                       lambda: add_charge(caps, log, the_plan.capacitance, what, pin, rising, vdd))
+
+    for name, trial in the_plan.references.items():
+        faults.attempt(f"{name} ({trial.about})", lambda: read_reference(the_plan, log, name, trial))
+
+    logged, found = searched(text), {}
+    for search in the_plan.searches:
+        where = f"{search.table[1]} {search.table[2]} of {search.table[0]} at {search.point} ({search.name}: {search.about})"
+        result = faults.attempt("search", lambda: bisect.replay(where, *search.window, logged.get(search.name.lower(), [])))
+        if result:
+            found.setdefault(search.table, {}).setdefault(search.point, []).append(result.value)
+
+    described = {}
+    for pin, entry in cell["pins"].items():
+        described[pin] = dict(entry)
+        if entry["direction"] == "input":
+            got = caps.get(pin)
+            if not got or not got["rise"] or not got["fall"]:
+                faults.append(f"{pin}: no capacitance was measured")
+                continue
+            described[pin] |= {"rise_capacitance_pf": max(got["rise"]) / (vdd / 2) * 1e12,
+                               "fall_capacitance_pf": max(got["fall"]) / (vdd / 2) * 1e12,
+                               "capacitance_pf": (sum(got["whole_rise"]) / len(got["whole_rise"])
+                                                  + sum(got["whole_fall"]) / len(got["whole_fall"])) / 2 / vdd * 1e12}
+    faults.raise_any(cell)
+    described[clock]["clock"] = True
+    described[clock]["internal_energy"] = {"index_slew_ns": list(cell["index_slew_ns"]), **clock_energy}
+
+    constraints, slews = [], list(cell["constraint_slew_ns"])
+    for pin in [pin for pin in (data, flop["scan_in"], flop["scan_enable"]) if pin in constrained(cell)]:
+        for timing in ("setup_rising", "hold_rising"):
+            entry = {"related_pin": clock, "pin": pin, "timing_type": timing, "index_related_ns": slews,
+                     "index_constrained_ns": slews}
+            for edge in ("rise_constraint", "fall_constraint"):
+                values = found[(pin, timing, edge)]  # the worse of the levels stored, where a pin has two
+                entry[edge] = [[max(values[i, j]) * 1e9 for j in range(len(slews))] for i in range(len(slews))]
+            constraints.append(entry)
+    if clock in constrained(cell):
+        pulse = {"related_pin": clock, "pin": clock, "timing_type": "min_pulse_width", "index_related_ns": slews}
+        for edge in ("rise_constraint", "fall_constraint"):
+            pulse[edge] = [max(found[(clock, "min_pulse_width", edge)][i, 0]) * 1e9 for i in range(len(slews))]
+        constraints.append(pulse)
+
+    return {"netlist": shown_netlist(cell), "pins": described,
+            "leakage": [{"when": when, "power_nw": leakage[when][1] * 1e9 + 0.0} for when, _ in cell["leakage"]],
+            "arcs": [{"related_pin": clock, "pin": output, "timing_sense": "non_unate", "timing_type": "rising_edge",
+                      "index_slew_ns": list(cell["index_slew_ns"]), "index_load_pf": list(cell["index_load_pf"]), **tables}],
+            "ff": {key: flop[key] for key in ("clocked_on", "next_state", "data", "scan_in", "scan_enable")},
+            "constraints": constraints}
+
+
+def read_leakage(log, trial, vdd):
+    """The supply's power (W) in a leakage trial's state: settled, with Q at its stored level."""
+    a, b = (log.value(f"{trial.name}_{span}") for span in ("a", "b"))
+    if abs(a - b) > max(LEAK_AGREE * max(abs(a), abs(b)), LEAK_FLOOR):
+        raise MeasureError(f"the supply current is {-a:.4g} A, then {-b:.4g} A: not settled")
+    held = log.value(f"{trial.name}_q")
+    if abs(held - trial.state["Q"] * vdd) > SETTLED_SHARE * vdd:
+        raise MeasureError(f"Q is at {held:.4g} V, not the stored level")
+    watts = -vdd * (a + b) / 2
+    if watts < 0:
+        raise MeasureError(f"leakage is {watts:.3g} W, below zero")
+    return watts
+
+
+def read_clock_to_q(the_plan, log, trial, leaking, tables, clock_energy, caps):
+    """One clock-to-Q trial's delays, slews and energies into the tables, and charges at the
+    capacitance point."""
+    cell, vdd = the_plan.cell, the_plan.corner.vdd
+    flop = cell["flop"]
+    clock, data = flop["clocked_on"], flop["data"]
+    after = {"q_rise": {clock: 1, data: 1, "Q": 1}, "q_fall": {clock: 1, data: 0, "Q": 0},
+             "idle_fall": {clock: 0, data: 1, "Q": 1}, "idle_rise": {clock: 1, data: 0, "Q": 0}}
+    quiet = {flop["scan_enable"]: 0, flop["scan_in"]: 0}
+    i, j = trial.point
+    for word, rising in (("rise", 1), ("fall", 0)):
+        start, end = trial.windows[f"q_{word}"]
+        name = f"{trial.name}_d{word}"
+        within(name, log.field(name, "trig"), start, end)
+        within(name, log.field(name, "targ"), start, end)
+        tables[f"cell_{word}"][i][j] = log.value(name) * 1e9
+        name = f"{trial.name}_s{word}"
+        slew = signed_slew(name, log.value(name), rising)
+        last = latest(within(name, log.field(name, "trig"), start, end), within(name, log.field(name, "targ"), start, end))
+        if last + SETTLED_TAUS * slew / LN4 > end:
+            raise MeasureError(f"measure {name}: Q, at slew {slew * 1e12:.4g} ps, has not settled {SETTLED_TAUS} time "
+                               f"constants before its window ends; the settling rule in grims/char/flop.py does not hold")
+        tables[f"{word}_transition"][i][j] = slew * 1e9
+    for what in ("q_rise", "q_fall", "idle_rise", "idle_fall"):
+        start, end = trial.windows[what]
+        name = f"{trial.name}_i{what}"
+        length = interval(log, name, start, end, trial.step)
+        energy = -log.value(name) * vdd * length - leaking({**quiet, **after[what]}) * length
+        if what == "q_rise":
+            energy -= trial.load * vdd ** 2
+        if what.startswith("q_"):
+            tables[f"{what[2:]}_energy_pj"][i][j] = energy * 1e12
+        elif j == 0:  # the clock pin's own energy, by its slew, with the lightest Q load
+            clock_energy[f"{what.split('_')[1]}_energy_pj"][i] = energy * 1e12
+    if trial.point == tuple(cell["capacitance_point"]):
+        for what, pin, rising in (("q_rise", clock, 1), ("idle_fall", clock, 0), ("q_fall", clock, 1),
+                                  ("clock_fall", clock, 0), ("idle_rise", clock, 1), ("d_rise", data, 1), ("d_fall", data, 0)):
+            add_charge(caps, log, trial, what, pin, rising, vdd)
+
+
+def read_reference(the_plan, log, name, trial):
+    """A reference's CLK -> Q: both crossings in the capture's window, Q at its new level at the end."""
+    start, end = trial.windows["capture"]
+    measure = f"{name}_nom"
+    within(measure, log.field(measure, "trig"), start, end)
+    within(measure, log.field(measure, "targ"), start, end)
+    before, pin = dict(trial.key[0]), trial.key[1]
+    level = next_state(the_plan.cell, {**before, pin: 1 - before[pin]})
+    ended = log.value(f"{name}_end")
+    if abs(ended - level * the_plan.corner.vdd) > SETTLED_SHARE * the_plan.corner.vdd:
+        raise MeasureError(f"Q ends at {ended:.4g} V, not at its new level")
+    return log.value(measure)
+
+
+def add_charge(caps, log, trial, what, pin, rising, vdd):
+    got = caps.setdefault(pin, {"rise": [], "fall": [], "whole_rise": [], "whole_fall": []})
+    word = "rise" if rising else "fall"
+    got[word].append(charge(log, f"{trial.name}_q{what}", rising))
+    got[f"whole_{word}"].append(charge(log, f"{trial.name}_w{what}", rising))
+
+
+def interval(log, name, start, end, step):
+    """The length (s) over which ngspice took an AVG: from its own from= and to=, within a time step of
+    the planned window."""
+    begun, ended = log.field(name, "from"), log.field(name, "to")
+    if abs(begun - start) > step or abs(ended - end) > step:
+        raise MeasureError(f"measure {name}: ngspice took {begun:.7g} s to {ended:.7g} s, not the window "
+                           f"{start:.7g} s to {end:.7g} s")
+    return ended - begun
+
+
+def shown_netlist(cell):
+    return shown(cell_data.netlist(cell))

@@ -1,0 +1,150 @@
+"""grims.char.flop: the plan and control script of grims12t_sdff_1 (written, not run), and a small run of
+the keeper candidate (tests/cases/char/sdff_keeper.spice) at tt: one clock-to-Q point, D's setup and hold
+and the clock's pulse widths at one slew, all 32 leakage states. About 30 s."""
+
+import re
+
+import pytest
+from conftest import ROOT, need
+
+from grims.char import bisect, cells, corners, flop, results, session
+from grims.char.measure import Log, MeasureError
+from grims.char.waveform import lead, ramp
+
+WAVEFORM = [[0, 0], [0.03, 0.02], [0.3, 0.2], [0.71, 0.5], [1.3, 0.8], [2.9, 1]]
+SDFF = cells.CELLS["grims12t_sdff_1"]
+KEEPER = {**SDFF, "name": "grims12t_sdff_1", "netlist": "tests/cases/char/sdff_keeper.spice", "subckt": "sdff_keeper",
+          "index_slew_ns": (0.0531329,), "index_load_pf": (0.00356533,), "capacitance_point": (0, 0),
+          "constraint_slew_ns": (0.5,), "constrained": ("D", "CLK"),
+          # the keeper's slave takes 1.7 ns to take a 1 at tt, and it needs 2 ns of setup for D falling
+          "clock_to_q_ns": 4.0, "constraint_window_ns": 4.0}
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flop")
+    cell = {**SDFF, "netlist": KEEPER["netlist"], "subckt": "sdff_keeper"}
+    one = session.prepare(corners.corner("tt_025C_1v80"), [cell], WAVEFORM, folder)
+    return one.plans[0], (folder / "grims12t_sdff_1.cir").read_text(), one.script.read_text()
+
+
+def test_plan_counts(written):
+    plan = written[0]
+    assert len(plan.clock_to_q) == 49 and len(plan.leakage) == 32
+    # D and SI: setup and hold, rise and fall, 3 x 3; SE twice (storing either level); the clock's high
+    # and low pulses at 3 slews, storing either level.
+    assert len(plan.searches) == 2 * 2 * 9 * 4 + 2 * 3 * 2
+    tables = {search.table for search in plan.searches}
+    assert len(tables) == 3 * 2 * 2 + 2
+    # A capture is referenced by every search that ends in it: 2 paths (SE = 0, 1) for D and SI, 2 for SE,
+    # each storing either level, at 3 clock slews.
+    assert len(plan.references) == 4 * 2 * 3
+    assert {search.reference for search in plan.searches} == set(plan.references)
+
+
+def test_one_instance_three_sources_a_pin(written):
+    _, deck, _ = written
+    lines = deck.splitlines()
+    assert sum(line.startswith("x") for line in lines) == 1
+    assert "x0 clk d se si 0 0 vpwr vpwr q sdff_keeper" in lines
+    for pin in ("clk", "d", "se", "si"):
+        assert f"vf_{pin} {pin} {pin}_u pwl(0 0)" in lines and f"vd_{pin} 0 {pin}_d pwl(0 0)" in lines
+    include = next(line for line in lines if line.startswith(".include")).split('"')[1]
+    assert include.endswith("tests/cases/char/sdff_keeper.spice") and not include.startswith("/")
+
+
+def test_control_script(written):
+    plan, _, script = written
+    assert script.count("\nsource ") == 1  # one deck, one set of models
+    assert script.count(f"repeat {bisect.STEPS}\n") == len(plan.searches)
+    assert script.count("\ntran ") == len(plan.trials)
+    # searches and references at SEARCH_TOLERANCES, then the deck's again for whatever follows
+    options = re.findall(r"(?m)^option .*$", script)
+    assert options == [flop.tolerances(flop.SEARCH_TOLERANCES), flop.tolerances(flop.DECK_TOLERANCES)]
+    assert script.index(options[0]) < script.index(f"* {next(iter(plan.references))}:")
+    # every PWL that the script alters reads no "t -v": all values at or above 0
+    for vector in re.findall(r"alter @\S+\[pwl\] = \[ ([^\]$]*) \]", script):
+        assert all(float(word) >= 0 for word in vector.split())
+
+
+def test_search_trial_leaves_room_for_its_window(written):
+    """At either end of the window the moved edge starts after the preamble and ends before the check."""
+    plan = written[0]
+    for search in plan.searches:
+        earliest, latest = (bisect.edge_time(search.kind, search.anchor, value) for value in search.window)
+        earliest, latest = min(earliest, latest), max(earliest, latest)
+        fixed = [edge for edge in search.trial.edges if edge.pin == search.moving.pin]
+        starts = earliest - lead(WAVEFORM, search.moving.slew)
+        assert all(edge.end(WAVEFORM) <= starts + 1e-15 for edge in fixed if edge.middle < search.anchor - 1e-15), search.about
+        assert starts > 0
+
+
+def test_overlapping_edges_are_refused():
+    edges = [flop.Edge("CLK", 1e-9, 1e-9, True), flop.Edge("CLK", 1.5e-9, 1e-9, False)]
+    with pytest.raises(ValueError, match="overlap"):
+        flop.fixed_pwl(WAVEFORM, 1.8, 0, edges)
+
+
+@pytest.fixture(scope="module")
+def ran(tmp_path_factory):
+    need("ngspice")
+    found, one = session.run(corners.corner("tt_025C_1v80"), [KEEPER], WAVEFORM, tmp_path_factory.mktemp("keeper"))
+    return found["grims12t_sdff_1"], one
+
+
+def test_one_ngspice_process_one_thread(ran):
+    one = ran[1]
+    assert "set num_threads=1" in (one.folder / ".spiceinit").read_text()
+    assert one.log.read_text().count("@search") == bisect.STEPS * len(one.plans[0].searches)
+
+
+def test_clock_to_q(ran):
+    arc = ran[0]["arcs"][0]
+    assert (arc["related_pin"], arc["pin"], arc["timing_type"], arc["timing_sense"]) == ("CLK", "Q", "rising_edge", "non_unate")
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert 0 < arc[key][0][0] < KEEPER["clock_to_q_ns"] + ramp(WAVEFORM, 0.0531329), key
+    assert arc["rise_energy_pj"][0][0] > 0 and arc["fall_energy_pj"][0][0] > 0
+
+
+def test_constraints(ran):
+    found = {(c["pin"], c["timing_type"]): c for c in ran[0]["constraints"]}
+    window = KEEPER["constraint_window_ns"]
+    setup, hold = found["D", "setup_rising"], found["D", "hold_rising"]
+    for edge in ("rise_constraint", "fall_constraint"):
+        # inside the window, and the data must be steady for a while about the clock
+        assert -window < setup[edge][0][0] < window and -window < hold[edge][0][0] < window
+        assert setup[edge][0][0] + hold[edge][0][0] > 0
+    pulse = found["CLK", "min_pulse_width"]
+    assert 0 < pulse["rise_constraint"][0] < 2 * window and 0 < pulse["fall_constraint"][0] < 2 * window
+
+
+def test_pins_and_leakage(ran):
+    pins, leakage = ran[0]["pins"], ran[0]["leakage"]
+    for pin in ("CLK", "D", "SE", "SI"):
+        for key in ("rise_capacitance_pf", "fall_capacitance_pf", "capacitance_pf"):
+            assert 0.0005 < pins[pin][key] < 0.01, (pin, key)
+    assert pins["CLK"]["clock"] is True and len(pins["CLK"]["internal_energy"]["rise_energy_pj"]) == 1
+    assert [entry["when"] for entry in leakage] == [when for when, _ in SDFF["leakage"]]
+    assert all(0 < entry["power_nw"] < 1 for entry in leakage)
+
+
+def test_a_search_that_never_fails_is_an_error_naming_its_point(ran):
+    """The log of the run, with one search's steps all passing: the reader names it, gives no number."""
+    _, one = ran
+    plan, text = one.plans[0], one.log.read_text()
+    search = next(s for s in plan.searches if s.table == ("D", "setup_rising", "fall_constraint"))
+    middles = bisect.steps(*search.window, [True] * bisect.STEPS)
+    steps = iter(f"@search {search.name} {middle:.6g} 1" for middle in middles)
+    forged = re.sub(rf"(?m)^@search {search.name} .*$", lambda _: next(steps), text)
+    with pytest.raises(MeasureError, match=r"setup_rising fall_constraint of D at \(0, 0\) .*never fails inside its window"):
+        flop.read(plan, Log(forged), forged)
+
+
+def test_full_results_validate():
+    """The schema takes a full flop entry (tests/cases/liberty/results_sdff_tt.json) and refuses a
+    missing constraint."""
+    content = results.load(ROOT / "tests/cases/liberty/results_sdff_tt.json")
+    cell = content["cells"]["grims12t_sdff_1"]
+    cell["constraints"] = [c for c in cell["constraints"] if c["timing_type"] != "min_pulse_width"]
+    with pytest.raises(results.ResultsError, match="constraints lack"):
+        results.validate(content)

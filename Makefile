@@ -97,6 +97,9 @@ build/char/waveform.json: build/extracted/grims12t_inv_1.spice $(CHAR_SOURCES)
 	mkdir -p build/char
 	$(PYTHON) -m grims.char.waveform > build/char/waveform.log
 
+# Kept after the build: the Liberty fault and later runs read them (make would
+# delete them as intermediate files of the Liberty's chain).
+.SECONDARY: $(CORNERS:%=build/char/%/results.json)
 build/char/%/results.json: build/char/waveform.json $(EXTRACTED) $(CHAR_SOURCES)
 	$(PYTHON) -m grims.char.run --corner $*
 

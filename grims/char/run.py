@@ -4,7 +4,7 @@
     python3 -m grims.char.run --corner tt_025C_1v80      build/char/tt_025C_1v80/results.json
     python3 -m grims.char.run --corner tt_025C_1v80 --corner ss_100C_1v60 [--cells grims12t_inv_1 ...]
     python3 -m grims.char.run --corner tt_025C_1v80 --cells grims12t_sdff_1 \
-        --netlist grims12t_sdff_1=cells/grims12t_sdff_1/candidates/sdff_keeper.spice --folder /tmp/char
+        --netlist grims12t_sdff_1=cells/grims12t_sdff_1/candidates/sdff_clocked36.spice --folder build/scratch
 
 By default the cells of the library (signoff/grims12t.toml, [library] cells). --netlist puts a netlist
 (its first .subckt) in place of the cell's `signoff extract` one; --folder writes FOLDER/CORNER/ in

@@ -77,7 +77,7 @@ $(EXTRACTED) &: $(MAGS) $(NETLISTS)
 	signoff extract $(SIGNOFF_CONFIG) $(CELLS) > /dev/null
 
 # The lab's own extraction (Magic extract all, ext2spice cthresh 0), for the lab study.
-build/labext/%.spice: cells/$$*/$$*.mag tech/labext.tcl
+build/labext/%.spice: cells/$$*/$$*.mag tech/labext.tcl tech/extract.tcl
 	mkdir -p build/labext
 	GRIMS_CELL=$* GRIMS_OUT=build/labext GRIMS_SCRIPT=tech/labext.tcl $(MAGIC) > build/labext/$*.log 2>&1
 

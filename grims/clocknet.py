@@ -21,6 +21,8 @@ output is one flat subckt.
 import dataclasses
 import re
 
+from .netlist import text_statements
+
 # Transistor models of the kit: nfet_01v8, special_nfet_01v8, pfet_01v8_hvt, ...
 MOS = re.compile(r"sky130_fd_pr__\w*?([np])fet\w*", re.I)
 TWO_NODE = "RCL"  # element letters with two nodes and a value, kept through flattening
@@ -54,20 +56,11 @@ class Subckt:
 
 
 def statements(text):
-    """Token lists of the SPICE statements of text: comments dropped, continuations joined."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s[$;]\s|\s[$;]$", line, maxsplit=1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not found:
-                raise ClockNetError(f"line {number}: continuation line with no statement before it")
-            found[-1] += stripped[1:].split()
-            continue
-        found.append(stripped.split())
-    return found
+    """Token lists of the SPICE statements of text (grims.netlist.text_statements)."""
+    try:
+        return [statement.split() for _, statement in text_statements(text, required=False)]
+    except ValueError as error:
+        raise ClockNetError(str(error)) from None
 
 
 def subckts(text):

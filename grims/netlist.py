@@ -38,10 +38,17 @@ def _tokens(stmt, where):
 
 
 def spice_statements(path):
-    """(line number, statement) for each SPICE statement: comments and blank lines
-    dropped, '+' continuation lines joined, inline ' $ ' and ';' comments cut."""
+    """(line number, statement) for each SPICE statement of the file at PATH."""
+    return text_statements(_read_text(path), path)
+
+
+def text_statements(text, path="netlist", required=True):
+    """(line number, statement) for each SPICE statement of TEXT: comments and blank lines
+    dropped, '+' continuation lines joined, inline ' $ ' and ';' comments cut. PATH names
+    the text in errors. A text with no statement is an error when REQUIRED; a caller that
+    looks for a .subckt passes False and refuses the text itself."""
     statements = []
-    for number, line in enumerate(_read_text(path).splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         line = re.split(r"\s[$;]\s|\s[$;]$", line, maxsplit=1)[0].rstrip()
         stripped = line.lstrip()
         if not stripped or stripped.startswith("*"):
@@ -55,7 +62,7 @@ def spice_statements(path):
         if not (stripped[0].isalpha() or stripped[0] == "."):
             raise ValueError(f"{path}:{number}: not a SPICE statement: {stripped[:60]}")
         statements.append((number, stripped))
-    if not statements:
+    if required and not statements:
         raise ValueError(f"{path}: no SPICE statements")
     return statements
 

@@ -1,17 +1,10 @@
-# The lab's extraction (CPSC 465 Lab 3, "Tools introduction", steps 1 and 2):
-# Magic extract, then ext2spice with every capacitance above zero (the lab's
-# ext2spice -c0). Writes $GRIMS_OUT/CELL.spice from the committed .mag.
+# The lab's extraction of one cell (tech/extract.tcl), from its committed .mag.
+# Writes $GRIMS_OUT/CELL.spice.
 # Environment: GRIMS_CELL (cell name), GRIMS_OUT (output folder).
+source tech/extract.tcl
 set cell $::env(GRIMS_CELL)
 set out $::env(GRIMS_OUT)
 file mkdir $out
 addpath [file join cells $cell]
 load $cell
-select top cell
-extract path $out
-extract all
-ext2spice cthresh 0
-ext2spice format ngspice
-ext2spice subcircuit top on
-ext2spice -p $out -o [file join $out $cell.spice]
-if {![file exists [file join $out $cell.spice]]} { error "ext2spice wrote no $out/$cell.spice" }
+grims_lab_extract $out $cell

@@ -16,6 +16,7 @@ proc cell_width {cell} {
     return [expr {($x2 - $x1) * $unit}]
 }
 
+source tech/extract.tcl
 set out $::env(GRIMS_OUT)
 file mkdir $out
 cellname rename (UNNAMED) row
@@ -28,11 +29,4 @@ foreach cell $::env(GRIMS_ROW) {
 }
 flatten row_flat
 load row_flat
-select top cell
-extract path $out
-extract all
-ext2spice cthresh 0
-ext2spice format ngspice
-ext2spice subcircuit top on
-ext2spice -p $out -o [file join $out row.spice]
-if {![file exists [file join $out row.spice]]} { error "ext2spice wrote no $out/row.spice" }
+grims_lab_extract $out row

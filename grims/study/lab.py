@@ -50,6 +50,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from grims.char import spice
 from grims.netlist import spice_number, spice_statements
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -69,7 +70,7 @@ MEASURED_CYCLES = 2       # whole cycles averaged for power; delays from the fir
 TSTEP_PS = 1.0            # .tran step and maximum step
 NGSPICE_TIMEOUT_S = 600
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+SPICEINIT = spice.SPICEINIT  # the characteriser's: one thread, the kit's settings
 MEASURES = ["t_hl", "t_lh", "slew_d_rise", "slew_d_fall", "avgpwr"]
 # The Liberty thresholds this bench measures at (percent of supply).
 DELAY_PCT = 50.0

@@ -15,27 +15,19 @@ import subprocess
 import sys
 from pathlib import Path
 
+from grims.char import spice
+from grims.netlist import text_statements
+
 ROOT = Path(__file__).resolve().parents[2]
 ROW = ["grims12t_inv_1", "grims12t_tap_1", "grims12t_inv_1"]
 MOS = re.compile(r"sky130_fd_pr__\w*[np]fet\w*")
-
-
-def spice_lines(text):
-    """Statements of a SPICE netlist, continuation lines joined, comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def untied_bodies(netlist_text):
     """Transistors (X... d g s b model) whose body net differs from their source net.
     A netlist with no transistor is an error: there is nothing to judge."""
     found, count = 0, 0
-    for line in spice_lines(netlist_text):
+    for _, line in text_statements(netlist_text):
         words = line.split()
         if words[0][0] in "Xx" and len(words) >= 6 and MOS.fullmatch(words[5]):
             found += 1
@@ -70,14 +62,17 @@ X1 vgnd vpwr grims12t_tap_1
 .control
 op
 print -i(Vdd)
+quit
 .endc
 .end
 """)
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    found = re.findall(r"^-i\(vdd\)\s*=\s*(\S+)\s*$", run.stdout, re.M | re.I)
-    if run.returncode or len(found) != 1:
-        raise RuntimeError(f"ngspice gave no supply current (exit {run.returncode}): {run.stdout[-500:]} {run.stderr[-500:]}")
+    try:
+        log = spice.run(deck, folder)
+    except spice.SpiceError as error:
+        raise RuntimeError(str(error)) from None
+    found = re.findall(r"^-i\(vdd\)\s*=\s*(\S+)\s*$", log, re.M | re.I)
+    if len(found) != 1:
+        raise RuntimeError(f"ngspice gave no supply current: {log[-500:]}")
     return float(found[0]) * 1e12
 
 

@@ -15,4 +15,4 @@ The specification allows 60 minutes for `.ci/run`; the plan's targets (section 1
 
 Characterisation is the long step: each corner's one ngspice session spends about 8 s loading the kit's combined models, about 30 s on the two combinational cells (49 parallel inverter copies, maximum step half the smallest index slew), and the rest on grims12t_sdff_1: its 7 x 7 CLK-to-Q tables and 16 constraint tables of 3 x 3 points (setup and hold of D, SI and SE, both edges; pulse widths), each point a 12-step bisection of one-copy transients (`docs/study/characterisation.md`). On 2 cores it took 10 min 44 s, over the 10-minute target: a pending row. The build also runs the inverter cascade that gives the input edge (about 10 s, before the two sessions).
 
-Runs: the 8-core runs in clones outside the project's parent folder, where `../shared/lock` is absent and signoff's lock check is not applicable; the 2-core runs in a clone beside `shared/`, where the lock check ran and passed. The whole run stays at a quarter of the 60-minute limit.
+Runs: the 8-core runs in clones in a temporary folder, where the specification's locked files are not beside the clone and signoff's lock check is not applicable; the 2-core runs in a clone beside them, where the lock check ran and passed. The whole run stays at a quarter of the 60-minute limit.

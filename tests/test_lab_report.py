@@ -1,4 +1,4 @@
-"""docs/study/lab.md's writer (grims/study/lab_report.py) on a small signoff run made here."""
+"""doc/study/lab.md's writer (grims/study/lab_report.py) on a small signoff run made here."""
 
 import json
 

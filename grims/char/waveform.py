@@ -11,7 +11,7 @@ of the two shapes, time by time at each share, rounded to 4 significant digits.
 signoff takes one shape for both input edges: a rising edge follows it, a falling edge is its
 mirror in voltage, V = vdd (1 - share(t)). A real rising output has a longer tail than a
 falling one; the mean shape keeps the error of either edge to about half the difference (the
-lab study, docs/study/lab.md, measures what remains).
+lab study, doc/study/lab.md, measures what remains).
 
     python3 -m grims.char.waveform     writes build/char/waveform.json
 """

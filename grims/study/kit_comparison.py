@@ -1,6 +1,6 @@
 """Kit comparison: each Grims cell beside the kit's cell of the same function, from both Liberty files.
 
-    python3 -m grims.study.kit_comparison [--corner tt_025C_1v80] [--out docs/study/kit-comparison.md]
+    python3 -m grims.study.kit_comparison [--corner tt_025C_1v80] [--out doc/study/kit-comparison.md]
 
 Reads views/lib/grims12t__CORNER.lib and $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/
 sky130_fd_sc_hd__CORNER.lib in place. Tables are read at one stated point by bilinear
@@ -21,7 +21,7 @@ from .lab import _text, bilinear
 ROOT = Path(__file__).resolve().parents[2]
 OURS = "views/lib/grims12t__{corner}.lib"
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
-OUT = "docs/study/kit-comparison.md"
+OUT = "doc/study/kit-comparison.md"
 # (ours, the kit's, input or clock pin, output pin): cells of the same function.
 PAIRS = [("grims12t_inv_1", "sky130_fd_sc_hd__inv_1", "A", "Y"),
          ("grims12t_sdff_1", "sky130_fd_sc_hd__sdfxtp_1", "CLK", "Q")]

@@ -1,7 +1,7 @@
-"""Write docs/study/lab.md from a signoff run of the lab bench (grims/study/lab.py).
+"""Write doc/study/lab.md from a signoff run of the lab bench (grims/study/lab.py).
 
     python3 -m grims.study.lab_report [--report build/signoff/grims12t/report.json]
-                                      [--config signoff/grims12t.toml] [--out docs/study/lab.md]
+                                      [--config signoff/grims12t.toml] [--out doc/study/lab.md]
 
 signoff 1.6c keeps one value per spec row in report.json; the value at each corner is in
 spec/values.csv beside it, by row name. The config's [[spec]] rows map row names to the bench's
@@ -28,7 +28,7 @@ from grims.study import lab
 ROOT = lab.ROOT
 REPORT = "build/signoff/grims12t/report.json"
 CONFIG = "signoff/grims12t.toml"
-OUT = "docs/study/lab.md"
+OUT = "doc/study/lab.md"
 BENCH = "lab"
 
 # (label, simulated figure, Liberty figure, error figure, unit, format)

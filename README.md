@@ -42,7 +42,7 @@ Process: the SkyWater sky130A kit under `$PDK_ROOT` (device models from `libs.te
 | `grims/clocknet.py` | finds the clock inverters of a netlist by topology and moves them onto a separate clock supply (the plan's clock-energy measure) |
 | `blocks/ctrl/` | the routed control block: structural Verilog and the OpenROAD script |
 | `signoff/` | `grims12t.toml`, the locked `grims12t.limits.toml`, `pending` |
-| `docs/` | design review table, CI budget, study reports (`docs/study/`) |
+| `doc/` | design review table, CI budget, study reports (`doc/study/`) |
 | `tests/` | pytest tests; `cases/` the project's own test inputs, `fixtures/` files taken from elsewhere |
 
 Built files go to `build/` and are never committed. After a change to a cell's script: `make mag` rewrites the committed `.mag`; `make views-update` rewrites the committed LEF, Liberty, Verilog and `signoff/grims12t.waveform.toml` (the input edge that the characteriser and signoff share). signoff's `rebuilt` check holds each committed view equal to the one just built.
@@ -53,8 +53,8 @@ Built files go to `build/` and are never committed. After a change to a cell's s
 |---|---|---|---|
 | `grims12t_inv_1` | Y = !A | 3 | nfet 0.65 um, pfet_hvt 1.0 um |
 | `grims12t_tap_1` | well and substrate ties | 1 | no device; a bench stands in for logic |
-| `grims12t_sdff_1` | Q <= SE ? SI : D on CLK rise | 22 | transmission-gate master-slave, one local clock inverter, clocked feedback, clocked nfets at 0.36 um: chosen by `docs/study/flop-clock.md` for its clock energy (0.65 of the kit's sdfxtp_1 per cycle at tt, from schematics) |
+| `grims12t_sdff_1` | Q <= SE ? SI : D on CLK rise | 22 | transmission-gate master-slave, one local clock inverter, clocked feedback, clocked nfets at 0.36 um: chosen by `doc/study/flop-clock.md` for its clock energy (0.65 of the kit's sdfxtp_1 per cycle at tt, from schematics) |
 
 ## Characterisation
 
-`make models` runs it: `signoff extract` writes each cell's extracted netlist (`build/extracted/`), which is what signoff re-simulates; a cascade of `grims12t_inv_1` at tt gives the input edge (the mean of the middle stage's normalised rising and falling outputs); one ngspice session per corner (`build/char/CORNER/`, one thread, tt and ss in parallel) measures 7 x 7 delay, slew and internal-energy tables with the 49 table points as parallel copies of the cell, input capacitance and leakage in each input state. Input pins carry two capacitances: `rise_capacitance` and `fall_capacitance` are the charge drawn up to the pin's 50 % crossing over half the swing (the load a driver sees up to its delay threshold), `capacitance` the charge over the whole edge (for power). The lab study (`docs/study/lab.md`, made by `python3 -m grims.study.lab_report` after a signoff run) compares an inverter cascade on the lab's own extraction with the Liberty.
+`make models` runs it: `signoff extract` writes each cell's extracted netlist (`build/extracted/`), which is what signoff re-simulates; a cascade of `grims12t_inv_1` at tt gives the input edge (the mean of the middle stage's normalised rising and falling outputs); one ngspice session per corner (`build/char/CORNER/`, one thread, tt and ss in parallel) measures 7 x 7 delay, slew and internal-energy tables with the 49 table points as parallel copies of the cell, input capacitance and leakage in each input state. Input pins carry two capacitances: `rise_capacitance` and `fall_capacitance` are the charge drawn up to the pin's 50 % crossing over half the swing (the load a driver sees up to its delay threshold), `capacitance` the charge over the whole edge (for power). The lab study (`doc/study/lab.md`, made by `python3 -m grims.study.lab_report` after a signoff run) compares an inverter cascade on the lab's own extraction with the Liberty.

@@ -13,6 +13,6 @@ The specification allows 60 minutes for `.ci/run`; the plan's targets (section 1
 | make test (pytest) | 4 min | 17 s | 13 s | 36 s | 29 s | 87 s | 81 s |
 | total, wall | 52 min | 34 s | 39 s | 1 min 42 s | 1 min 50 s | 12 min 30 s | 14 min 45 s |
 
-Characterisation is the long step: each corner's one ngspice session spends about 8 s loading the kit's combined models, about 30 s on the two combinational cells (49 parallel inverter copies, maximum step half the smallest index slew), and the rest on grims12t_sdff_1: its 7 x 7 CLK-to-Q tables and 16 constraint tables of 3 x 3 points (setup and hold of D, SI and SE, both edges; pulse widths), each point a 12-step bisection of one-copy transients (`docs/study/characterisation.md`). On 2 cores it took 10 min 44 s, over the 10-minute target: a pending row. The build also runs the inverter cascade that gives the input edge (about 10 s, before the two sessions).
+Characterisation is the long step: each corner's one ngspice session spends about 8 s loading the kit's combined models, about 30 s on the two combinational cells (49 parallel inverter copies, maximum step half the smallest index slew), and the rest on grims12t_sdff_1: its 7 x 7 CLK-to-Q tables and 16 constraint tables of 3 x 3 points (setup and hold of D, SI and SE, both edges; pulse widths), each point a 12-step bisection of one-copy transients (`doc/study/characterisation.md`). On 2 cores it took 10 min 44 s, over the 10-minute target: a pending row. The build also runs the inverter cascade that gives the input edge (about 10 s, before the two sessions).
 
 Runs: the 8-core runs in clones in a temporary folder, where the specification's locked files are not beside the clone and signoff's lock check is not applicable; the 2-core runs in a clone beside them, where the lock check ran and passed. The whole run stays at a quarter of the 60-minute limit.

@@ -1,6 +1,6 @@
 # Characterisation: how the input edge and the pin capacitance were chosen
 
-The lab study (`docs/study/lab.md`) compares the middle stage of an inverter cascade with the Liberty lookup at the same input slew and load, within 5 % (the characteriser's issue). Two choices of the characteriser decide that comparison. Each was tried on the working tree of 2026-12-20 (after commit a869a86, uncommitted) by `signoff run signoff/grims12t.toml --only spec,arcs,liberty,logic`, tt and ss, and by ngspice runs of the cascade with one part swapped at a time (ideal source or real driver into the middle stage; real next stage or a grounded capacitor as its load), at tt.
+The lab study (`doc/study/lab.md`) compares the middle stage of an inverter cascade with the Liberty lookup at the same input slew and load, within 5 % (the characteriser's issue). Two choices of the characteriser decide that comparison. Each was tried on the working tree of 2026-12-20 (after commit a869a86, uncommitted) by `signoff run signoff/grims12t.toml --only spec,arcs,liberty,logic`, tt and ss, and by ngspice runs of the cascade with one part swapped at a time (ideal source or real driver into the middle stage; real next stage or a grounded capacitor as its load), at tt.
 
 | input edge | input pin capacitance | T_HL error, tt / ss | T_LH error, tt / ss | power error, tt / ss |
 |---|---|---|---|---|
@@ -27,4 +27,4 @@ Setup, hold and minimum pulse width are found by bisection, 12 steps per point, 
 
 A select pin (SE) and the clock's pulse widths are searched with the flop storing either level, and the table keeps the worse, as signoff's arcs check re-simulates them. Leakage is taken after a clocked preamble and a 1 ms quiet tail: the node inside a clocked feedback stack is kicked below ground by the last edge and takes microseconds to settle, so a short run reads 1.5 nA where the settled state leaks 20.5 pA (the same scratch run, candidate C at tt).
 
-Run time per corner with grims12t_sdff_1 (inv_1, tap_1 and sdff_1 in one session): see `docs/ci-budget.md`.
+Run time per corner with grims12t_sdff_1 (inv_1, tap_1 and sdff_1 in one session): see `doc/ci-budget.md`.

@@ -11,8 +11,24 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
 
-ifndef PDK_ROOT
-$(error PDK_ROOT is not set: it names the folder that holds sky130A)
+# Check the environment
+# Every target but deps, clean and pending needs the kit, the flow scripts and the tools;
+# make stops on the first one missing, with one line that names it.
+TOOLS := magic xschem netgen ngspice openroad klayout signoff
+ifneq ($(filter-out deps clean pending,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: set it to the folder that holds sky130A)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no sky130A kit)
+endif
+ifeq ($(FLOW_HOME),)
+$(error FLOW_HOME is not set: set it to the flow folder of OpenROAD-flow-scripts, whose sky130hd platform the control block reads)
+endif
+ifeq ($(wildcard $(FLOW_HOME)/platforms/sky130hd),)
+$(error FLOW_HOME=$(FLOW_HOME) holds no platforms/sky130hd)
+endif
+$(foreach tool,$(TOOLS),$(if $(shell command -v $(tool)),,$(error $(tool) is not on PATH: the build needs $(TOOLS))))
 endif
 
 PYTHON ?= python3

@@ -132,7 +132,7 @@ pending:
 	@cat signoff/pending
 
 test: cells ctrl
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v --durations=10 tests
 
 deps:
 	scripts/deps.sh

@@ -1,6 +1,8 @@
 import os
 import shutil
 import subprocess
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
@@ -36,3 +38,25 @@ def magic(script, env=None, cwd=ROOT):
 @pytest.fixture(scope="session")
 def root():
     return ROOT
+
+
+@pytest.fixture(scope="session")
+def progress(request):
+    """Context manager that names a long fixture's step as it starts and ends, with its time.
+
+    The lines bypass pytest's capture, so they show while the tool runs."""
+    plugins = request.config.pluginmanager
+    reporter, capture = plugins.get_plugin("terminalreporter"), plugins.get_plugin("capturemanager")
+
+    def say(line):
+        with capture.global_and_fixture_disabled():
+            reporter.write_line(line)
+
+    @contextmanager
+    def step(text):
+        say(f"[start] {text}")
+        began = time.monotonic()
+        yield
+        say(f"[done] {text} ({time.monotonic() - began:.1f} s)")
+
+    return step

@@ -86,9 +86,10 @@ def test_overlapping_edges_are_refused():
 
 
 @pytest.fixture(scope="module")
-def ran(tmp_path_factory):
+def ran(tmp_path_factory, progress):
     need("ngspice")
-    found, one = session.run(corners.corner("tt_025C_1v80"), [KEEPER], WAVEFORM, tmp_path_factory.mktemp("keeper"))
+    with progress("ngspice: characterising the sdff keeper at tt"):
+        found, one = session.run(corners.corner("tt_025C_1v80"), [KEEPER], WAVEFORM, tmp_path_factory.mktemp("keeper"))
     return found["grims12t_sdff_1"], one
 
 

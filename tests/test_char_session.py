@@ -32,11 +32,12 @@ OHMS, INPUT_PF, VDD = 1e3, 0.002, 1.8
 
 
 @pytest.fixture(scope="module")
-def ran(tmp_path_factory):
+def ran(tmp_path_factory, progress):
     need("ngspice")
     corner = corners.corner("tt_025C_1v80")
     assert corner.vdd == VDD  # the switch's thresholds are set for 1.8 V
-    found, one = session.run(corner, [SWITCH], WAVEFORM, tmp_path_factory.mktemp("switch"))
+    with progress("ngspice: characterising the switch inverter at tt"):
+        found, one = session.run(corner, [SWITCH], WAVEFORM, tmp_path_factory.mktemp("switch"))
     return found["char_switch"], one
 
 

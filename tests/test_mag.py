@@ -7,10 +7,11 @@ from conftest import CELLS, ROOT, magic
 
 
 @pytest.fixture(scope="module")
-def rebuilt(tmp_path_factory):
+def rebuilt(tmp_path_factory, progress):
     folder = tmp_path_factory.mktemp("mag")
-    for cell in CELLS:
-        magic(ROOT / f"cells/{cell}/{cell}.tcl", {"GRIMS_MAG_DIR": str(folder)})
+    with progress(f"magic: rebuilding {len(CELLS)} cell layouts"):
+        for cell in CELLS:
+            magic(ROOT / f"cells/{cell}/{cell}.tcl", {"GRIMS_MAG_DIR": str(folder)})
     return folder
 
 

@@ -68,20 +68,21 @@ def start_ngspice_op(tmp_path, netlist_path):
 
 
 @pytest.fixture(scope="module")
-def r2_sims(tmp_path_factory):
+def r2_sims(tmp_path_factory, progress):
     """{case: (netlist, ngspice returncode, log)} for both R2 cases.
 
     Loading the combined models takes about 10 s, so the two runs go side by side.
     """
     started = {}
-    for case in ("r2_special_nfet", "r2_bad_nfet"):
-        tmp = tmp_path_factory.mktemp(case)
-        path = netlist(CASES / case / f"{case}.sch", tmp)
-        started[case] = (path, start_ngspice_op(tmp, path))
     done = {}
-    for case, (path, proc) in started.items():
-        log, _ = proc.communicate(timeout=120)
-        done[case] = (path, proc.returncode, log)
+    with progress("xschem, ngspice: op points of the 2 R2 cases"):
+        for case in ("r2_special_nfet", "r2_bad_nfet"):
+            tmp = tmp_path_factory.mktemp(case)
+            path = netlist(CASES / case / f"{case}.sch", tmp)
+            started[case] = (path, start_ngspice_op(tmp, path))
+        for case, (path, proc) in started.items():
+            log, _ = proc.communicate(timeout=120)
+            done[case] = (path, proc.returncode, log)
     return done
 
 

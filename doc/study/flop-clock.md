@@ -1,6 +1,6 @@
 # Flop clock scheme: the grims12t_sdff_1 candidates against the kit's sdfxtp_1
 
-The plan's per-flop goal is an idle clock energy at most 0.70 of the kit's `sky130_fd_sc_hd__sdfxtp_1` at tt; its gate for layout is a projected block ratio at most 0.75 at tt; and a scan chain of like flops needs a positive hold-race margin at every corner. Three candidates were simulated. K meets the ratio (0.473) but cannot store a 1 at ss and takes 1.74 ns from CLK to a rising Q at tt. C works at both corners but its per-flop ratio, 0.702 at tt, misses the goal by 0.002. **C36, C with every clocked nfet at the template's least width (0.36 um), meets all three: per-flop ratio 0.649 at tt (0.626 at ss), projected block ratio 0.704, hold-race margins 230 ps (tt) and 370 ps (ss), and its shift chain passes at both corners. C36 is the circuit of grims12t_sdff_1.**
+The schematic goal for a flop is an idle clock energy at most 0.70 of the kit's `sky130_fd_sc_hd__sdfxtp_1` at tt; its gate for layout is a projected block ratio at most 0.75 at tt; and a scan chain of like flops needs a positive hold-race margin at every corner. Three candidates were simulated. K meets the ratio (0.473) but cannot store a 1 at ss and takes 1.74 ns from CLK to a rising Q at tt. C works at both corners but its per-flop ratio, 0.702 at tt, misses the goal by 0.002. **C36, C with every clocked nfet at the template's least width (0.36 um), meets all three: per-flop ratio 0.649 at tt (0.626 at ss), projected block ratio 0.704, hold-race margins 230 ps (tt) and 370 ps (ss), and its shift chain passes at both corners. C36 is the circuit of grims12t_sdff_1.**
 
 ## The run
 
@@ -8,12 +8,11 @@ Every figure on this page comes from one run, unless a row names another source:
 
 | | |
 |---|---|
-| command | `python3 -m grims.study.flopclock` (exit status 1: K fails at ss, see below) |
-| date | 2026-12-20 17:37 UTC |
-| git commit | 089debf with uncommitted changes (the candidates, `grims/clocknet.py` and the bench were not committed yet) |
+| command | `python3 -m grims.study.flopclock --jobs 4` (exit status 1: K fails at ss, see below) |
+| date | 2026-12-20 21:56 UTC |
+| git commit | de78de5, a clean clone |
 | outputs | `build/flopclock/results.json`, `build/flopclock/early.txt`, one folder per ngspice process under `build/flopclock/CORNER/` |
-| wall time | 333 s, 8 ngspice processes at once, one thread each |
-| earlier run | 17:22 UTC, same tree without C36: the same figures for K, C and the kit |
+| wall time | 298 s, 4 ngspice processes at once, one thread each, beside other runs on the machine |
 | models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`: tt at 25 C and 1.8 V; ss at 100 C and 1.6 V |
 | input edge | `build/char/waveform.json` "points" (the characteriser's shape), scaled by `grims.char.waveform.scaled_edge` to a 100 ps 20-80 % slew; a falling edge mirrors the rising shape |
 
@@ -37,8 +36,7 @@ Gate counts come from `clocknet.gate_counts`, and they match the candidates' own
 
 **K is faulty as drawn.** Its keepers fight every write of a 1. The unclocked keeper nfets (nfet_01v8, W 0.42 um, L 1.0 um) hold m and s low against the transmission gates and the hvt pfets that drive them: XI1P drives m, and XIMP drives s.
 - In this run: CLK-to-Q rise is 1736 ps at tt. At ss, K does not capture a 1 within a 5 ns half period: in both the energy and timing benches, Q stays at 0 V.
-- A hand-written diagnostic deck (`build/flopclock/probe_K_ss/probe.cir`, not in the repo; 100 ps linear ramps; same date and tree) took these write times for a 1: master 1.30 ns (tt) and 4.57 ns (ss); slave, from CLK 50 % to s 50 %, 1.51 ns (tt) and 5.35 ns (ss).
-- An earlier probe of the same kind at tt showed s held near 0.7 V for more than 1 ns after CLK rose, and xb pulled down to 1.4 V through the master gate.
+- Diagnostic decks that probed K's internal nodes were run before the bench was committed; they are not in the repository, and their figures are not kept here.
 
 K needs weaker keepers, for example a longer L or a keeper pfet/nfet ratio sized for writability. The candidate file was not edited.
 
@@ -79,7 +77,7 @@ Notes on the table:
   - The hold-fall search never fails down to -1 ns, for the same reason: the data edge reaches the master too late to corrupt it. Its hold time is below -1 ns.
   - K's margin comes from hold rise alone.
 - **K at ss.** No timing figure exists, because the flop does not capture a 1 with the data 3 ns ahead. The energy bench's D = 1 copy holds 0 V on Q through the measured window. The chain fails at every edge that should pass a 1.
-- **Sensitivity of the energies to the time step.** At a 1 ps largest step instead of 5 ps, K, C and the kit at tt move by 0.03 % at most: C is 14.619 fJ and the kit 20.825 fJ, a ratio of 0.702. These were separate runs of `run_energy` on the same date and tree.
+- **Time step.** The energy bench runs with a 5 ps largest step (`energy_max_step_ps` in results.json). A trial at 1 ps was run before the bench was committed and is not kept; it has not been repeated on a committed tree.
 
 ## The kit against its own Liberty
 

@@ -1,18 +1,4 @@
-"""grims.char: the characteriser. Tables for Liberty from ngspice runs on the extracted cells.
-
-Modules:
-    cells     the cells and their index data
-    corners   the corners, read from signoff/grims12t.limits.toml
-    spice     one ngspice run in its own folder, one thread
-    waveform  the input edge, taken from a cascade of grims12t_inv_1
-    deck      one cell's circuit: 49 copies per arc, leakage copies, measures
-    flop      a flip-flop: one instance, one trial after another (clock-to-Q, leakage, searches)
-    bisect    the search for a setup, hold or pulse width: 12 steps, its verdicts replayed
-    measure   ngspice log parsing; every failure raises MeasureError
-    session   one ngspice process per corner, every cell of that corner
-    results   results.json: schema, writing, validation
-    run       the command: python3 -m grims.char.run --corner NAME
-"""
+"""Grims characteriser."""
 
 from pathlib import Path
 

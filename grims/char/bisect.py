@@ -1,22 +1,4 @@
-"""The search for a constraint (setup, hold, minimum pulse width): a bisection of a fixed count of steps.
-
-A search looks for the least value (s) at which the cell still works, between a fail end, where it
-must fail, and a pass end, where it must work. Each of STEPS steps tries the middle of the bracket
-[lo, hi] (lo failed, hi passed): a pass moves hi there, a fail moves lo there. After STEPS steps the
-value is hi: on the passing side of the edge, within |pass end - fail end| / 2^STEPS of it.
-
-A search whose every step passes never failed inside its window; one whose every step fails always
-failed. Either is an error that names the search, never a number: the window is wrong, or the cell.
-
-Where the searched edge lies, by the value (the anchor is the clock edge's 50 % crossing):
-    setup   the data edge at anchor - value     (a larger setup is earlier data)
-    hold    the data edge at anchor + value     (a larger hold is later data)
-    high    the clock's fall at anchor + value  (the clock rose at the anchor)
-    low     the clock's fall at anchor - value  (the clock rises at the anchor)
-
-Two runners keep this rule: search() calls a Python function (tests); grims.char.flop writes the same
-steps in ngspice's control language, and replay() checks them, step by step, from the log.
-"""
+"""Constraint search by bisection."""
 
 import dataclasses
 import math

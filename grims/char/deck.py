@@ -1,23 +1,4 @@
-"""One cell's circuit at one corner, and the plan to read its measures back.
-
-Each arc's 7 x 7 table points run as 49 copies of the cell in one transient. A copy has its own
-input source (the scaled waveform at its slew: a rising input edge, then a falling one), its own
-load capacitor and its own supply source, which feeds both VPWR and VPB; VGND and VNB are ground.
-Copies share nothing else, so each copy's supply current is its own.
-
-Timing, all copies alike (a rule, not a trial):
-    each copy's window     W = ramp(slew) + SETTLE_TAUS * drive_ohms * (load + own_load)
-    first edge's middle    c1 = SETTLE_OFFSET + the longest lead (waveform time before 50 %)
-    second edge's middle   c2 = c1 + the longest W
-    a copy's edge window   [c - lead(slew), c - lead(slew) + W]
-    end of the run         c2 + the longest W - lead
-    largest time step      the smallest slew / STEPS_PER_SLEW
-Every crossing must fall inside its window, and the output must stay SETTLED_TAUS (from its
-measured slew) inside it; else the rule did not hold and the run is an error.
-
-Leakage: one more copy per input state, inputs tied to the rails, its own supply source; its DC
-operating point gives the supply power.
-"""
+"""Combinational cell decks."""
 
 import dataclasses
 import math
@@ -33,10 +14,8 @@ from .waveform import lead, ramp, scaled_edge
 SETTLE_OFFSET = 0.1e-9  # s, from the DC operating point (settled) to the first input edge
 SETTLE_TAUS = 10  # time constants of the output after the input ramp, in each window
 SETTLED_TAUS = 5  # time constants, from the measured slew, that must follow the last crossing
-# Time steps at most per smallest input slew. ngspice restarts its integration at every PWL corner
-# of every copy, and .measure AVG integrates the current by trapezoids, so the energy depends on the
-# largest step. On grims12t_inv_1 at tt, against a 1 ps step: 2 (5 ps) is within 1 % of rise_energy
-# (34 s a session); 1 (10 ps) within 2 % (24 s); delays and slews within 0.15 % at any of these.
+# Keep two time steps per smallest input slew, because the energy follows the largest step. Against a
+# 1 ps step on grims12t_inv_1 at tt, two keep rise_energy within 1 % and delays within 0.15 %.
 STEPS_PER_SLEW = 2
 LN4 = math.log(4)  # a 20-80 % slew of an RC edge over its time constant
 EDGES = ("fall", "rise")  # output edge names, by level after the edge
@@ -173,8 +152,7 @@ def text(the_plan, points, folder):
                       f"TARG v({output}) VAL={0.8 * vdd:.9g} {at}",
                       f".meas tran {the_plan.name('i', point, edge)} AVG i(vdd_{point.suffix}) FROM={start:.12g} TO={end:.12g}"]
             if (point.i, point.j) == tuple(cell["capacitance_point"]) and first_arc(cell, arc["related_pin"]) == point.arc:
-                # Charge up to the input's 50 % crossing (q: what delays the driver to its threshold)
-                # and over the whole window (w: what the driver's supply gives).
+                # Measure input charge to 50 % and whole
                 lines.append(f".meas tran {the_plan.name('q', point, edge)} INTEG i(vin_{point.suffix}) "
                              f"FROM={start:.12g} TO={the_plan.middles[edge]:.12g}")
                 lines.append(f".meas tran {the_plan.name('w', point, edge)} INTEG i(vin_{point.suffix}) "

@@ -1,41 +1,4 @@
-"""A positive-edge flip-flop at one corner: one instance, one transient ("trial") after another, all in
-the corner's ngspice session.
-
-The deck holds one instance. Each input pin is driven by three sources in series, pin = fixed + up -
-down: the fixed one carries the trial's set edges; up and down carry the one edge that a search moves,
-rising or falling, so that every source's PWL stays at or above 0 V (ngspice's `alter ... = [ ]`
-reads "t -v" as a difference). VPWR and VPB share one supply source; VGND and VNB are ground; Q has
-one load capacitor. Between trials the control script alters the sources that change and the load.
-
-Why one instance and not parallel copies: ngspice's time step serves every copy at once, so each
-copy's edges add time points to all the others. On grims12t_sdff_1's candidate at tt, nine setup
-copies in one transient took 3.4 s; the same nine as nine transients of one copy, 0.95 s.
-
-Trials, in this order (each from its own DC operating point at t = 0):
-    clock-to-Q   one per point (clock slew i, Q load j) of the 7 x 7 index. D and CLK move at the
-                 clock's slew, SE = SI = 0. CLK rises with D = 0 (Q takes 0: the opposite value,
-                 stored first), falls; D rises; CLK rises (Q rises: measured), falls (Q idle:
-                 measured); D falls; CLK rises (Q falls: measured), falls; rises (Q idle: measured).
-    leakage      one per state (CLK, D, SE, SI, stored Q): set by a clocked preamble (CLK rises with
-                 D = Q; the inputs then take the state's levels), then the supply's mean current over
-                 two spans of LEAK_SPAN after LEAK_WAIT (a quiet tail that reaches DC): the two must
-                 agree within LEAK_AGREE, and Q must still hold the stored level.
-    capacitance  SI and SE edges at the capacitance point's slew, CLK = 0 (D's and CLK's are taken
-                 from the clock-to-Q trial at that point).
-    reference    one per capture that a search needs: the data moved long before the clock (at the
-                 preamble slew); its CLK -> Q is the nominal delay.
-    search       one per constraint point and stored level: STEPS transients, bisected by ngspice's
-                 control language (grims.char.bisect); pass = Q beyond 50 % towards its new level at
-                 the clock's crossing + PUSH_OUT x nominal, and within SETTLED_SHARE of its rail at
-                 the trial's end.
-
-Windows (a rule, as in grims.char.deck): an edge that switches Q has ramp(slew) + clock_to_q +
-SETTLE_TAUS x drive_ohms x (load + own_load); any other, ramp(slew) + clock_to_q. Each crossing must
-lie in its window and Q must be settled SETTLED_TAUS (by its measured slew) before the window ends.
-
-Energies: supply energy over the window, less leakage in the state after the edge, less the load's
-C vdd^2 on a rising Q. The clock pin's own energy: the same on a clock edge that leaves Q idle.
-"""
+"""Flip-flop trials and constraint searches."""
 
 import dataclasses
 import math
@@ -51,17 +14,14 @@ from .waveform import lead, ramp, scaled_edge
 PREAMBLE_SLEW = 0.05e-9  # s, 20-80 %: the edges that set a trial up
 PUSH_OUT = 1.1  # a constraint point passes while CLK -> Q is at most 110 % of its nominal
 SETTLED_SHARE = 0.1  # at a search's end, Q lies within 10 % of the swing of its rail
-# Leakage: floating nodes inside clocked stacks, kicked past a rail by an edge, come back through
-# junction leakage in microseconds (the contention-free candidate's master stack node: -0.32 V, still
-# -0.14 V after 2 us). A quiet tail of milliseconds in a few large steps reaches DC: on that candidate
-# the two spans agree within 0.002 %, and equal the operating point held by .nodeset (20.47 pA).
+# Wait milliseconds before reading leakage. A floating node in a clocked stack, kicked past a rail by
+# the last edge, settles through junction leakage over microseconds, and a short run reads it high.
 LEAK_WAIT = 0.5e-3  # s after a leakage trial's last edge and clock_to_q, before the first span
 LEAK_SPAN = 0.25e-3  # s, each of the two spans
 LEAK_AGREE = 0.02  # the spans' mean currents agree within 2 % (settled), or within LEAK_FLOOR
 LEAK_FLOOR = 1e-14  # A
-# Largest time steps (s). On the keeper candidate at tt, against 5 ps: clock-to-Q at 20 ps and at 50 ps
-# gives delays within 0.6 % and energies within 1 %; searches at 50 ps with SEARCH_TOLERANCES within
-# 1 % (7 ps of 1.2 ns at most), in half the time of 20 ps with the deck's tolerances.
+# Largest time steps (s). Against 5 ps on the keeper candidate at tt, these keep delays within 0.6 %,
+# energies and searched constraints within 1 %.
 CLOCK_TO_Q_STEP = 20e-12
 LEAK_STEP = 0.1e-3
 SEARCH_STEP = 50e-12
@@ -252,7 +212,7 @@ def constraint_searches(cell, points, tag, light):
     def trail(slew):
         return ramp(points, slew) - lead(points, slew)
 
-    # (pin, static levels of the other inputs) of each data table; SE's twice: storing either level.
+    # Set side levels, SE twice
     sides = [(data, {enable: 0, scan_in: 0}), (scan_in, {enable: 1, data: 0}),
              (enable, {data: 0, scan_in: 1}), (enable, {data: 1, scan_in: 0})]
     sides = [(pin, side) for pin, side in sides if pin in constrained(cell)]
@@ -266,8 +226,7 @@ def constraint_searches(cell, points, tag, light):
                 table = (pin, timing, "rise_constraint" if rising else "fall_constraint")
                 for i, clock_slew in enumerate(slews):
                     for j, data_slew in enumerate(slews):
-                        # setup: pin moves to its new level at anchor - value; hold: it held the captured
-                        # level, and leaves it at anchor + value.
+                        # Set levels before and at capture
                         new = int(rising)
                         before = {clock: 0, **side, pin: 1 - new} if kind == "setup" else {clock: 0, **side, pin: new}
                         captured = {**before, pin: new} if kind == "setup" else {**before, pin: 1 - new}
@@ -281,7 +240,7 @@ def constraint_searches(cell, points, tag, light):
                             ready = free + q_lead + q_trail
                         anchor = ready + max(window + lead(points, data_slew), lead(points, clock_slew))
                         edges.append(Edge(clock, anchor, clock_slew, True))
-                        # the latest stop, that of a step at the window's far end (each step stops on its own)
+                        # Stop after the latest step
                         end = max(anchor + trail(clock_slew), anchor + window + trail(data_slew)) + bound + settle
                         name = f"{tag}s{len(found)}"
                         trial = Trial("search", name, "", before, edges, light, end + TAIL, SEARCH_STEP)
@@ -357,7 +316,7 @@ def node(pin):
 
 
 def number(value):
-    """A value for an alter vector: plain, never negative (see the module's docstring)."""
+    """A value for an alter vector: plain, never negative, since alter reads "t -v" as a difference."""
     if value < 0:
         raise ValueError(f"{value} in a PWL vector")
     return f"{value:.12g}"
@@ -512,8 +471,8 @@ def search_lines(the_plan, search, driver):
              f"  let {name}_mid = ({name}_lo + {name}_hi) / 2",
              f"  let {name}_pw = {name}_base + ({search.anchor:.12g} + ({sign}) * {name}_mid) * {name}_mask",
              f"  alter @{source}[pwl] = [ $&{name}_pw ]",
-             # Q's last check: `wait` after the later end; its first: the clock + PUSH_OUT x nominal, kept
-             # between the clock's crossing and the last check (a failed reference gives -1)
+             # Place Q's checks. The first is kept after the clock's crossing, because a failed reference
+             # leaves a delay of -1.
              f"  let {name}_end = {search.anchor:.12g} + ({sign}) * {name}_mid + {moved_trail:.12g}",
              f"  let {name}_end = {name}_end + ({name}_end lt {clock_end:.12g}) * ({clock_end:.12g} - {name}_end) + {search.wait:.12g}",
              f"  let {name}_at = {search.anchor:.12g} + {PUSH_OUT:g} * {search.reference}_delay",

@@ -1,14 +1,4 @@
-"""Values that ngspice writes to its log, read strictly.
-
-ngspice writes a measure as `name = value` (TRIG/TARG add `targ= t trig= t`, AVG and
-INTEG add `from= t to= t`) and `print` writes `name = value`. A measure that fails
-shows as one of
-    Error: measure  name  when(WHEN) : out of interval
-     .meas tran name ... failed!
-    name = failed
-or as no line at all. Each of these, a garbled number, a NaN or infinity, and a name
-that appears twice raises MeasureError naming the measure; nothing reads as zero.
-"""
+"""Strict reading of ngspice logs."""
 
 import math
 import re

@@ -1,18 +1,4 @@
-"""Characterise cells at corners: one ngspice session per corner, all corners in parallel.
-
-    python3 -m grims.char.waveform                       build/char/waveform.json (needed first)
-    python3 -m grims.char.run --corner tt_025C_1v80      build/char/tt_025C_1v80/results.json
-    python3 -m grims.char.run --corner tt_025C_1v80 --corner ss_100C_1v60 [--cells grims12t_inv_1 ...]
-    python3 -m grims.char.run --corner tt_025C_1v80 --cells grims12t_sdff_1 \
-        --netlist grims12t_sdff_1=cells/grims12t_sdff_1/candidates/sdff_clocked36.spice --folder build/scratch
-
-By default the cells of the library (signoff/grims12t.toml, [library] cells). --netlist puts a netlist
-(its first .subckt) in place of the cell's `signoff extract` one; --folder writes FOLDER/CORNER/ in
-place of build/char/CORNER/ (a scratch run).
-
-Exits non-zero on any failure; a corner that fails has no results.json after it.
-With --cells, the other cells of an earlier results.json (same corner and waveform) are kept.
-"""
+"""Characterise cells at corners."""
 
 import argparse
 import sys
@@ -41,9 +27,18 @@ def kept_cells(path, corner, points, found):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m grims.char.run", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="Characterise cells at corners: one ngspice session per corner, all corners in parallel.\n"
+                    "Needs build/char/waveform.json (python3 -m grims.char.waveform) first. Writes\n"
+                    "build/char/CORNER/results.json; a corner that fails leaves none, and the exit status is 1.",
+        epilog="example, a scratch run of a candidate netlist:\n"
+               "  python3 -m grims.char.run --corner tt_025C_1v80 --cells grims12t_sdff_1 \\\n"
+               "      --netlist grims12t_sdff_1=cells/grims12t_sdff_1/candidates/sdff_clocked36.spice --folder build/scratch")
     parser.add_argument("--corner", action="append", required=True, help="a corner of signoff/grims12t.limits.toml; repeat for more")
-    parser.add_argument("--cells", nargs="+", help="cells (default: the library's, from signoff/grims12t.toml)")
+    parser.add_argument("--cells", nargs="+",
+                        help="cells (default: the library's, from signoff/grims12t.toml); the other cells of an earlier "
+                             "results.json of the same corner and waveform are kept")
     parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                         help="characterise CELL from this netlist (its first .subckt), not build/extracted/CELL.spice")
     parser.add_argument("--folder", type=Path, default=BUILD, help="where CORNER/ goes (default build/char)")

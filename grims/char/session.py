@@ -1,18 +1,4 @@
-"""One ngspice process per corner, in build/char/CORNER/, that runs every cell of that corner.
-
-The folder holds one deck per cell (CELL.cir) and session.sp, whose control block sources each
-deck in turn, runs its DC leakage and its transient (a flop: its trials and searches, see
-grims.char.flop), and unloads it. Sessions of different corners share nothing, so they run in
-parallel as separate processes.
-
-Figures from a cell's measures:
-    delay      input 50 % to output 50 %, the first crossings after the window's start
-    slew       output 20 % to 80 % of vdd (slew_derate 1.0)
-    energy     -mean(i(supply)) * vdd * W  -  leakage(state after the edge) * W
-               -  C_load * vdd^2 when the output rises (the supply charges the load)
-    input cap  charge from the input source over the window / vdd
-    leakage    -vdd * i(supply) at the DC operating point, per input state
-"""
+"""Characterisation sessions, one per corner."""
 
 import dataclasses
 import time

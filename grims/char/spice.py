@@ -1,22 +1,17 @@
-"""One ngspice run (`ngspice -b`) in its own folder, on one thread.
-
-The folder gets a .spiceinit beside the deck: one thread, and the settings of the
-kit's spinit (ngbehavior=hsa, ng_nomodcheck). Decks name the models through
-$PDK_ROOT, which ngspice expands, so no deck holds a machine path.
-"""
+"""One ngspice run in its own folder."""
 
 import os
 import re
 import subprocess
 from pathlib import Path
 
-# numdgt: `print` writes 10 digits (leakage); .measure lines keep their own 6 to 7.
+# Print leakage to 10 digits
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 MODELS = '.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {process}'
-# Every deck: gear; charge and truncation tolerances fine enough for femtofarads and picoseconds
-# (tighter ones change no figure by 0.1 %); gmin 1e-15 S so that it adds no pW to leakage.
+# Tighten chgtol and trtol for femtofarads and picoseconds, and lower gmin to 1e-15 S so that it adds
+# no pW to leakage.
 OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-17 trtol=1 gmin=1e-15"
-# Lines that mean the run went wrong, whatever the measures say.
+# Fatal log lines
 FATAL = re.compile(r"(?im)^.*(timestep too small|simulation\(s\) aborted|singular matrix|"
                    r"could not find|unknown (model|subckt)|no such (file|vector)|cannot open|"
                    r"error on line|fatal|doAnalyses: ).*$")

@@ -1,20 +1,4 @@
-"""The input edge: the shape of a real grims12t_inv_1 output, normalised.
-
-A cascade of STAGES inverters (the extracted grims12t_inv_1, each loaded by the next, the last
-by one more) runs at tt, driven by a falling and then a rising ramp. The middle stage's output
-rises, then falls. For each edge, the time at which it has made each share of the swing in
-LEVELS (0 where it starts, 1 where it ends) gives a normalised shape: the 0 and 1 ends
-extrapolated linearly from the nearest two levels (the edge only approaches the rails), times
-shifted so that the first is 0 and scaled so that t(0.8) - t(0.2) = 1. The waveform is the mean
-of the two shapes, time by time at each share, rounded to 4 significant digits.
-
-signoff takes one shape for both input edges: a rising edge follows it, a falling edge is its
-mirror in voltage, V = vdd (1 - share(t)). A real rising output has a longer tail than a
-falling one; the mean shape keeps the error of either edge to about half the difference (the
-lab study, doc/study/lab.md, measures what remains).
-
-    python3 -m grims.char.waveform     writes build/char/waveform.json
-"""
+"""Input edge from an inverter cascade."""
 
 import argparse
 import json
@@ -124,8 +108,7 @@ def cascade_deck(corner, netlist, ports):
         wires = {**nodes, "A": f"n{stage - 1}", "Y": f"n{stage}"}
         lines.append(f"x{stage} {' '.join(wires[port] for port in ports)} {name}")
     middle = STAGES // 2 + 1
-    # Each level's crossing less the 50 % one: TRIG/TARG print the difference to 7 digits.
-    # rise: the output's rising edge, share s at s vdd; fall: its falling edge, share s at (1 - s) vdd.
+    # Measure each level from the 50 % crossing, because TRIG/TARG print the difference to 7 digits.
     for edge, begin, volts in (("rise", START, lambda s: s), ("fall", SECOND, lambda s: 1 - s)):
         for at, level in enumerate(LEVELS[1:-1]):
             lines.append(f".meas tran {edge}{at} TRIG v(n{middle}) VAL={0.5 * vdd:.6g} TD={begin:.6g} CROSS=1 "
@@ -166,7 +149,10 @@ def read(path=WAVEFORM_JSON):
 
 
 def main(argv=None):
-    argparse.ArgumentParser(description=__doc__.split("\n\n")[0]).parse_args(argv)
+    argparse.ArgumentParser(
+        prog="python3 -m grims.char.waveform",
+        description="Run a grims12t_inv_1 cascade at tt and write the characteriser's input edge, the mean of the "
+                    "middle stage's normalised rising and falling outputs, to build/char/waveform.json.").parse_args(argv)
     began = time.monotonic()
     try:
         content = make()

@@ -1,22 +1,4 @@
-"""The clock-supply rewrite of a cell netlist (architecture section 8: E_clk from VCLK).
-
-Clock nets are found by topology, from the clock port on. A clock inverter is an nfet and a
-pfet whose gates are on a clock net and which share one channel terminal (the output), the
-nfet's other terminal on the ground rail and the pfet's other terminal on the power rail. Its
-output is a clock net too, and the search repeats from there. Parallel fingers of one inverter
-(same gate, same output) count as one inverter with several devices. Terminals are taken in
-either order: the kit writes some devices source first (`X18 VGND a_27_47# a_193_47# VNB ...`).
-
-The rewrite moves each clock inverter's pfet power terminal, and nothing else (bodies stay on
-VPB), to a new supply port; every other device stays on the power rail.
-
-Input: SPICE text holding the subckt, flat or hierarchical; transistors are X or M lines whose
-model is `sky130_fd_pr__*fet*`; '+' continuation lines, '*' comments and ' $ ' / ' ; ' inline
-comments are read. A hierarchical subckt is flattened: instance paths join with '.', and the
-output is one flat subckt.
-
-    rewrite(text, "CLK")  ->  Rewrite(text, inverters, name, ports)
-"""
+"""Clock-supply rewrite of a cell netlist."""
 
 import dataclasses
 import re

@@ -1,16 +1,4 @@
-"""Liberty writer: one corner's characterisation results (grims.char) as one Liberty library.
-
-    python3 -m grims.liberty --results build/char/CORNER/results.json --lef-dir views/lef \\
-        --out views/lib/grims12t__CORNER.lib
-
-Units and header follow sky130_fd_sc_hd's Liberty. Areas come from the cell LEFs. A results file
-with a missing, non-finite or out-of-order figure is refused: nothing is written and the exit is 1.
-
-A flip-flop (results with "ff") is written as the kit writes sky130_fd_sc_hd__sdfxtp_1: an ff group
-("IQ", "IQ_N"), the clock pin with clock : "true", its own internal power and its min_pulse_width
-timing group, setup_rising and hold_rising groups on the data, scan-in and scan-enable pins, a
-rising_edge arc to the output, and a test_cell group (the non-scan view).
-"""
+"""Liberty writer."""
 
 import argparse
 import json
@@ -668,7 +656,13 @@ def liberty_text(results, lef_dir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m grims.liberty", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m grims.liberty",
+        description="Write one corner's characterisation results (grims.char) as one Liberty library, areas from the "
+                    "cell LEFs. A results file with a missing, non-finite or out-of-order figure is refused: nothing "
+                    "is written and the exit status is 1.",
+        epilog="example: python3 -m grims.liberty --results build/char/tt_025C_1v80/results.json --lef-dir views/lef "
+               "--out build/lib/grims12t__tt_025C_1v80.lib")
     parser.add_argument("--results", required=True, help="build/char/CORNER/results.json")
     parser.add_argument("--lef-dir", required=True, help="folder of the cell LEFs (CELL.lef)")
     parser.add_argument("--out", required=True, help="the Liberty file to write")

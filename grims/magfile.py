@@ -1,4 +1,4 @@
-"""Comparison of Magic .mag files, timestamps aside."""
+"""Magic .mag comparison."""
 
 from pathlib import Path
 

@@ -1,8 +1,4 @@
-"""Read SPICE netlists and xschem symbols: subckt ports, symbol pin order, R2 small nfets.
-
-Every reader raises ValueError on input it cannot parse; none returns an
-empty result for garbled text.
-"""
+"""SPICE netlist and xschem symbol readers."""
 
 import re
 from pathlib import Path

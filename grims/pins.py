@@ -1,4 +1,4 @@
-"""Pin access: where a met1 via (mcon) reaches a cell's li1 pin on the template's grid."""
+"""Pin access on the track grid."""
 
 import re
 from pathlib import Path

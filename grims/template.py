@@ -1,4 +1,4 @@
-"""The template numbers of tech/grims12t.mk, for Python."""
+"""Template numbers for Python."""
 
 import re
 from pathlib import Path

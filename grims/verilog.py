@@ -1,17 +1,4 @@
-"""Verilog models from a Liberty library: each cell's function, and its delays at one table point.
-
-    python3 -m grims.verilog --lib views/lib/grims12t__tt_025C_1v80.lib --out-dir views/verilog
-
-Writes OUT_DIR/CELL.v for each cell. Each timing arc becomes one specify path whose rise and fall
-delays are cell_rise and cell_fall at the tables' third slew and third load point. A Liberty file
-that lacks a table, a unit or a pin the model needs is refused: the exit is 1.
-
-A flip-flop (a cell with an ff group) becomes a reg set on the clock's rising edge to its next_state
-and a buffer to the output, with the edge-sensitive path (posedge CLK => (Q +: D)) and, for each
-constrained pin and edge, $setuphold(posedge CLK, posedge|negedge PIN, SETUP, HOLD) at the
-constraint tables' middle point (related and constrained slew index 1). Icarus parses the timing
-checks and warns that it does not run them.
-"""
+"""Verilog models from a Liberty library."""
 
 import argparse
 import math
@@ -495,7 +482,12 @@ def setuphold_faults(name, cell, specify):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m grims.verilog", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m grims.verilog",
+        description="Write OUT_DIR/CELL.v for each cell of a Liberty library: the cell's function, and specify delays "
+                    "at the tables' third slew and third load point. A Liberty file that lacks a table, a unit or a pin "
+                    "that a model needs is refused with exit status 1.",
+        epilog="example: python3 -m grims.verilog --lib views/lib/grims12t__tt_025C_1v80.lib --out-dir build/verilog")
     parser.add_argument("--lib", required=True, help="the Liberty file (views/lib/grims12t__CORNER.lib)")
     parser.add_argument("--out-dir", required=True, help="folder for CELL.v")
     args = parser.parse_args(argv)

@@ -1,12 +1,4 @@
-"""Writes signoff's [models] waveform from the characteriser's input edge.
-
-    python3 -m grims.waveform_config build/char/waveform.json OUT.toml
-
-The edge is build/char/waveform.json's "points": the mean of the normalised
-rising and falling output edges of the middle stage of a grims12t_inv_1 cascade
-at tt (grims.char.waveform).
-signoff re-simulates every table point with this same shape, scaled to each slew.
-"""
+"""signoff's waveform table from the input edge."""
 
 import json
 import math

@@ -1,15 +1,4 @@
-"""Stream the routed grims12t_ctrl DEF to GDS, with the cells' own GDS merged in.
-
-Run from the project root with a Python that has klayout.db:
-    $PYTHON_EXE blocks/ctrl/stream.py [--def D] [--out G] [--gds CELL.gds ...]
-
-Layers come from the kit's LEF/DEF map ($PDK_ROOT/sky130A/libs.tech/klayout/tech/
-sky130A.map): routing on the drawing purpose (xx/20), cuts on xx/44, DEF pins on
-the pin purpose (xx/16) and their names as text on the label purpose (xx/5).
-Pin shapes are also copied to drawing, so each pin is metal. Instances of the
-library cells are the cells of their GDS (written by Magic from the .mag), not
-LEF abstracts. Exits 1 if a cell has no layout or the top cell is missing.
-"""
+"""Control block GDS stream."""
 
 import argparse
 import os
@@ -24,7 +13,11 @@ PIN, DRAWING = 16, 20
 
 def main():
     pdk = os.environ["PDK_ROOT"]
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(
+        description="Stream the routed grims12t_ctrl DEF to GDS, with the cells' own GDS in place of their LEF "
+                    "abstracts. Layers follow the kit's LEF/DEF map, and pin shapes are copied to drawing so that each "
+                    "pin is metal. Run from the project root with a Python that has klayout.db; exits 1 when a cell "
+                    "has no layout or the top cell is missing.")
     ap.add_argument("--def", dest="def_file", default=f"build/ctrl/{TOP}.def")
     ap.add_argument("--out", default=f"build/ctrl/{TOP}.gds")
     ap.add_argument("--tech-lef", default=f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
@@ -33,7 +26,7 @@ def main():
     ap.add_argument("--map", default=f"{pdk}/sky130A/libs.tech/klayout/tech/sky130A.map")
     args = ap.parse_args()
 
-    # The cells' layouts, which replace the LEF macros of the same name.
+    # Read the cells' layouts
     cells = []
     for path in args.gds:
         lib = db.Layout()
@@ -57,19 +50,19 @@ def main():
     if top is None:
         sys.exit(f"ERROR: no cell {TOP} in {args.def_file}")
 
-    # The block's pins as metal too: the map puts DEF pins on xx/16 alone.
+    # Copy pins to drawing, because the map puts DEF pins on xx/16 alone
     for info in list(layout.layer_infos()):
         if info.datatype == PIN:
             drawing = layout.layer(db.LayerInfo(info.layer, DRAWING))
             top.shapes(drawing).insert(top.shapes(layout.layer(info)))
 
-    # Every cell placed must hold a layout, not an empty abstract.
+    # Refuse cells without layout
     used = {layout.cell(i).name for i in top.called_cells()}
     empty = sorted(name for name in used if layout.cell(name).is_empty())
     if empty:
         sys.exit(f"ERROR: cells with no layout: {', '.join(empty)}")
 
-    # Keep the top cell's tree only.
+    # Keep the top cell's tree
     for cell in list(layout.top_cells()):
         if cell.cell_index() != top.cell_index():
             cell.prune_cell()

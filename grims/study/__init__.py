@@ -1,1 +1,1 @@
-"""Studies: command benches that signoff runs at each corner, and the reports made from them."""
+"""Benches and studies."""

@@ -1,40 +1,4 @@
-"""Flop clock-scheme study: the two grims12t_sdff_1 candidates against the kit's sdfxtp_1.
-
-    python3 -m grims.study.flopclock [--jobs N] [--corner NAME ...]
-
-Candidates (ports CLK D SE SI VGND VNB VPB VPWR Q; the kit's SE = SCE, SI = SCD):
-    K    cells/grims12t_sdff_1/candidates/sdff_keeper.spice
-    C    cells/grims12t_sdff_1/candidates/sdff_clocked.spice
-    C36  cells/grims12t_sdff_1/candidates/sdff_clocked36.spice
-    kit  sky130_fd_sc_hd__sdfxtp_1, read in place from $PDK_ROOT
-and, for the block projection only, the kit's sedfxtp_1 and clkbuf_4.
-
-Benches, each at tt and ss, in build/flopclock/CORNER/ (one folder per ngspice process, one thread):
-    energy   CLK at PERIOD, data idle (SE = 0, SI = D), SETTLE then MEASURED cycles, Q on LOAD; the
-             netlist rewritten by grims.clocknet so that VCLK feeds the clock inverters. One copy per
-             stored state (D = 0, D = 1), each with its own sources. Per cycle:
-               E_vclk   the VCLK supply, less its leakage
-               E_pin    vdd x the charge the CLK pin draws from the start of each rising edge to the start
-                        of the falling one: what a CMOS driver's supply gives (an ideal source gets back on
-                        the falling edge what it gave on the rising one: its net work is E_pin_net)
-               E_total  VDD + VCLK + data sources + E_pin, each less its leakage
-             Leakage: the same copy with the clock stopped low, then high (mean of the two), late in
-             the same transient. The worse (larger) E_total of the two states is the study's figure.
-    timing   one ngspice process per candidate (-p, driven through a pipe): the data source's PWL is
-             altered between transients. CLK-to-Q (rise, fall) with data 3 ns before the edge; setup
-             and hold of D, data rising and falling, by bisection of the data edge's 50 % time about
-             the clock's 50 % time over [-WINDOW, +WINDOW], BISECTION_STEPS steps. A point passes
-             when Q has its new value at the end of the high phase and of the cycle and CLK-to-Q is
-             at most (1 + PUSH_OUT) x nominal. Setup: data moves later until it fails; hold: data
-             changes after the edge and moves earlier until it fails. No boundary in the window is
-             reported as such, never as a number.
-    chain    two like flops, Q of the first into D of the second, clocked by one ideal source; the
-             second must capture the first's old value at four edges (both Q directions).
-    driver   (tt) clkbuf_4 on a capacitor equal to a column's or a twin leaf's load: its own energy.
-
-Writes build/flopclock/results.json and build/flopclock/early.txt (K and kit clock energies at tt,
-as soon as both exist); prints a table. Exit status 1 on any failure.
-"""
+"""Flop clock-scheme study."""
 
 import argparse
 import concurrent.futures
@@ -246,7 +210,7 @@ def energy_states(candidate):
         levels = {"D": d, "SI": d, "SE": 0}
         if "DE" in candidate.pins:
             states.append((f"d{d}de1", {**levels, "DE": 1}))
-            # DE falls in the second settling cycle's low phase: the flop then holds its state by recirculation
+            # Drop DE while settling, so the flop holds by recirculation
             states.append((f"d{d}de0", {**levels, "DE": (1, [(FIRST + 1.6 * PERIOD, 0)])}))
         else:
             states.append((f"d{d}", levels))
@@ -635,16 +599,15 @@ def run_chain(candidate, corner, points, folder):
 
 CELL_H_UM = 4.08  # the 12-track row height
 COLUMN_FLOPS = 16
-# met2 over met1 (Magic's sky130A.tech, extract style ngspice: metal2->metal1 defaultoverlap 133.86 aF/um2,
-# defaultsideoverlap 67.05 aF/um per edge) at the minimum width 0.14 um: 133.86 x 0.14 + 2 x 67.05.
+# Price the column wire as met2 over met1 at its least width, from Magic's sky130A.tech (metal2->metal1
+# defaultoverlap 133.86 aF/um2, defaultsideoverlap 67.05 aF/um per edge).
 MET2_WIDTH_UM = 0.14
 WIRE_AF_PER_UM = 133.86 * MET2_WIDTH_UM + 2 * 67.05
-# the same wire over substrate only (the kit's tech LEF, met2: CPERSQDIST 16.9423e-6 pF/um2, EDGECAPACITANCE
-# 37.759e-6 pF/um): the low bound
+# Bound it below by the kit's tech LEF over substrate (met2 CPERSQDIST 16.9423e-6 pF/um2, EDGECAPACITANCE
+# 37.759e-6 pF/um).
 WIRE_LOW_AF_PER_UM = 16.9423 * MET2_WIDTH_UM + 2 * 37.759
-# The twin: 16 sdfxtp_1 (9.66 x 2.72 um) + 16 sedfxtp_1 (13.34 x 2.72 um) at 70 % placement density; two leaf
-# nets of 16 sinks, each over half the area; a net's length ~ 0.7 sqrt(n A) (a rectilinear Steiner tree on n
-# scattered points in area A).
+# Estimate the twin's leaf nets. Its 16 sdfxtp_1 (9.66 x 2.72 um) and 16 sedfxtp_1 (13.34 x 2.72 um) sit at
+# 70 % density, and each of two leaves spans half the area with a Steiner length of 0.7 sqrt(n A).
 TWIN_DENSITY = 0.70
 TWIN_AREA_UM2 = 16 * (9.66 * 2.72 + 13.34 * 2.72) / TWIN_DENSITY
 TWIN_LEAVES = 2
@@ -763,7 +726,12 @@ def write_early(path, found, facts):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m grims.study.flopclock",
+        description="Flop clock-scheme study: the grims12t_sdff_1 candidates against the kit's sdfxtp_1 at tt and ss "
+                    "(clock energy, CLK-to-Q, setup and hold, shift chain, block projection). Needs "
+                    "build/char/waveform.json. Writes build/flopclock/results.json and early.txt and prints a table; "
+                    "the exit status is 1 on any failure. Method: doc/study/flop-clock.md.")
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1), help="ngspice processes at once")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="corners (default: both)")
     args = parser.parse_args(argv)
@@ -835,7 +803,7 @@ def project(found, corner, points):
         if found[key]["energy"].get("E_total_worse_fj") is None:
             raise BenchError(f"no tt clock energy of {key}, so no projection")
         energy[key] = found[key]["energy"]["E_total_worse_fj"]
-    # the twin's sedff: the smaller of its DE = 1 and DE = 0 worse-state figures (the twin's cheaper case)
+    # Take the twin's cheaper sedff case
     sed = found["sedff"]["energy"]["states"]
     energy["sedff"] = min(max(sed[f"d{d}de{de}"]["E_total_fj"] for d in (0, 1)) for de in (0, 1))
     pins = {key: max(state["C_pin_ff"] for state in found[key]["energy"]["states"].values()) * 1e-15

@@ -1,12 +1,4 @@
-"""Kit comparison: each Grims cell beside the kit's cell of the same function, from both Liberty files.
-
-    python3 -m grims.study.kit_comparison [--corner tt_025C_1v80] [--out doc/study/kit-comparison.md]
-
-Reads views/lib/grims12t__CORNER.lib and $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/
-sky130_fd_sc_hd__CORNER.lib in place. Tables are read at one stated point by bilinear
-interpolation (grims.study.lab.bilinear, no extrapolation). Exit status 1 when a file, cell,
-pin or table is missing.
-"""
+"""Kit comparison page."""
 
 import argparse
 import os
@@ -143,7 +135,11 @@ def page(corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m grims.study.kit_comparison", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m grims.study.kit_comparison",
+        description="Write a page with each Grims cell beside the kit's cell of the same function, from "
+                    "views/lib/grims12t__CORNER.lib and the kit's sky130_fd_sc_hd__CORNER.lib read in place. "
+                    "The exit status is 1 when a file, cell, pin or table is missing.")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--out", default=OUT)
     args = parser.parse_args(argv)

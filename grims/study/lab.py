@@ -1,44 +1,4 @@
-"""Lab bench: CPSC 465 Integrated Circuit Design, Lab 3 ("Circuit simulation using Hspice, Awave"),
-step 2 of "Lab steps", on grims12t_inv_1, against the Liberty of the same corner.
-
-Run by signoff at each corner ([[bench]] lab, command "python3 -m grims.study.lab", cell
-grims12t_inv_1), from the project root, in $SIGNOFF_DIR. Exit status 1, and no figure, when anything
-fails: a missing file, an ngspice error, a failed .measure, a garbled number, a Liberty lookup
-outside its table.
-
-The cascade (the lab's step 2: "cascade the three inverters"), each stage the lab's own extraction
-build/labext/grims12t_inv_1.spice (Magic extract all, ext2spice cthresh 0: the lab's ext2spice -c0):
-
-    D_in -> stage 1 -> D -> stage 2 (middle, own supply VMID) -> Q -> stage 3 -> OUT3 -> stage 4 (load) -> OUT4
-
-Stage 4 only loads stage 3, so stage 3 sees what a stage in a chain sees; OUT4 is open. D_in is the
-characteriser's edge (build/char/waveform.json; a straight ramp until it exists) at SLEW_IN_PS 20-80 %.
-The measures follow the lab's input file (Appendix 2): T_HL and T_LH from D to Q at half supply,
-CROSS=1 after td (the start of the D_in edge of the measured cycle), and avgpwr, the average power of
-the middle stage's supply (VPWR and VPB) over whole cycles.
-
-The Liberty lookup (views/lib/grims12t__CORNER.lib, no fallback) takes the measured 20-80 % slew of
-D and the load: pin A of the stage driven (from the Liberty: rise_capacitance for T_LH,
-fall_capacitance for T_HL, capacitance for the power's C vdd^2). The middle stage's own
-capacitors on Y belong to its extracted netlist, which the Liberty was characterised on, so they are
-in its tables already and are not added to the load.
-
-Prints, as 'name = number':
-  t_hl_ps, t_lh_ps                middle stage, simulated: Q falling, Q rising
-  t_hl_lib_ps, t_lh_lib_ps        cell_fall, cell_rise of the Liberty at the same slew and load
-  t_hl_err_pct, t_lh_err_pct      |Liberty - simulation| / simulation
-  avg_power_uw                    middle stage's supply, simulated, over MEASURED_CYCLES periods
-  avg_power_lib_uw                (rise_power + fall_power + C_load vdd^2) / period + mean state leakage
-  avg_power_err_pct               |Liberty - simulation| / simulation
-  slew_in_rise_ps, slew_in_fall_ps  20-80 % slew of D, the middle stage's input, for each edge
-  load_ff                         the load's capacitance (Liberty pin A capacitance: for power)
-  load_rise_ff, load_fall_ff      the load of the delay lookups (pin A rise_ and fall_capacitance)
-  cap_{labext,signoff}_{inv_1,tap_1}_ff  sum of all C elements of each cell's extracted netlist
-
-Options: --liberty PATH ({corner} replaced) and --liberty-cell NAME read another Liberty, such as the
-kit's sky130_fd_sc_hd__CORNER.lib, cell sky130_fd_sc_hd__inv_1, as a stand-in. The log ($SIGNOFF_DIR's
-command.log, lines 'lab: ...') names the Liberty, the input edge and the load's parts.
-"""
+"""Lab bench on grims12t_inv_1."""
 
 import argparse
 import bisect
@@ -227,7 +187,7 @@ def deck(header, cell_netlist, ports, vdd, shape, corner):
     slew = SLEW_IN_PS * 1e-12
     edges = edge_times()
     points = pwl_points(shape, slew, vdd, edges)
-    # Start of the D_in edges of the measured cycle: rise (D falls, Q rises), fall (Q falls).
+    # Find the measured cycle's edges
     starts = _edge_starts(points, len(shape))
     td_lh = starts[2 * SETTLE_CYCLES]
     td_hl = starts[2 * SETTLE_CYCLES + 1]
@@ -462,7 +422,7 @@ class LibertyCell:
         if a.get("capacitance") is None:
             raise BenchError(f"{self.path}: pin {INPUT_PIN} has no capacitance")
         self.pin_cap_f = float(a.get("capacitance")) * self.cap_f
-        # Rise and fall capacitance where the Liberty gives them (the load of a rising and a falling output).
+        # Read rise and fall capacitance
         self.pin_cap_rise_f = float(a.get("rise_capacitance") or a.get("capacitance")) * self.cap_f
         self.pin_cap_fall_f = float(a.get("fall_capacitance") or a.get("capacitance")) * self.cap_f
         y = self._pin(cell, OUTPUT_PIN)
@@ -586,7 +546,11 @@ def run(liberty=None, liberty_cell=None, root=ROOT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m grims.study.lab", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m grims.study.lab",
+        description="Lab bench (CPSC 465 Lab 3, step 2): a grims12t_inv_1 cascade from the lab's extraction, its "
+                    "middle stage against the Liberty of the corner. Run by signoff at each corner, from the project "
+                    "root; prints 'name = number' figures, or exits with status 1 and no figure.")
     parser.add_argument("--liberty", help=f"Liberty path, {{corner}} replaced (default {LIBERTY})")
     parser.add_argument("--liberty-cell", help=f"the cell in that Liberty (default {CELL})")
     args = parser.parse_args(argv)

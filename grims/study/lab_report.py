@@ -1,14 +1,4 @@
-"""Write doc/study/lab.md from a signoff run of the lab bench (grims/study/lab.py).
-
-    python3 -m grims.study.lab_report [--report build/signoff/grims12t/report.json]
-                                      [--config signoff/grims12t.toml] [--out doc/study/lab.md]
-
-signoff 1.6c keeps one value per spec row in report.json; the value at each corner is in
-spec/values.csv beside it, by row name. The config's [[spec]] rows map row names to the bench's
-figures (lab.t_hl_ps, ...): every figure the page shows needs a row. The bench's log at each corner
-(spec/lab/CORNER/command.log) names the Liberty and the input edge it used.
-Exit status 1, and no page, when a file, a row or a value is missing.
-"""
+"""Lab study page writer."""
 
 import argparse
 import csv
@@ -208,10 +198,14 @@ def page(report_path, config, run=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m grims.study.lab_report", description=__doc__.splitlines()[0])
-    parser.add_argument("--report", default=REPORT)
-    parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--out", default=OUT)
+    parser = argparse.ArgumentParser(
+        prog="python3 -m grims.study.lab_report",
+        description="Write doc/study/lab.md from a signoff run of the lab bench: the values at each corner from "
+                    "spec/values.csv beside the report, by the config's [[spec]] rows. The exit status is 1, and no "
+                    "page is written, when a file, a row or a value is missing.")
+    parser.add_argument("--report", default=REPORT, help=f"signoff's report.json (default {REPORT})")
+    parser.add_argument("--config", default=CONFIG, help=f"the sign-off configuration (default {CONFIG})")
+    parser.add_argument("--out", default=OUT, help=f"the page to write (default {OUT})")
     parser.add_argument("--run", help="how the signoff run was made, for the page's run table")
     args = parser.parse_args(argv)
     try:

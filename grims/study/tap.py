@@ -1,13 +1,4 @@
-"""Bench of grims12t_tap_1, which has no logic: it stands in for signoff's logic and arcs.
-
-Run by signoff at each corner ([[bench]] tap, cell grims12t_tap_1), from the project root.
-Prints, as 'name = number':
-  leakage_pa                  current from VPWR to VGND at the corner's vdd, on the signed-off netlist, in pA
-  untied_bodies               transistors of a row inverter | tap | inverter, extracted flat by Magic (C only),
-                              whose body is not on the net of their source (their rail): the tap's well ties
-  untied_bodies_without_tap   the same row without the tap: shows that the count sees a missing tie
-Exit status 1 when a simulation or extraction fails.
-"""
+"""Tap cell bench."""
 
 import os
 import re

@@ -1,8 +1,4 @@
-# Grims 12-track library for SKY130.
-#   make         build the cells, views and blocks, then run signoff on the library
-#   make test    the project's own tests (pytest)
-#   make deps    install what is missing
-# Every number shared by tools comes from tech/grims12t.mk.
+# Grims 12-track library for SKY130
 
 include tech/grims12t.mk
 
@@ -33,17 +29,17 @@ build: cells views ctrl models
 
 cells: $(NETLISTS) $(GDS) $(LEFS) $(CELLS:%=build/mag/%.mag)
 
-# Template numbers for Tcl (Magic, OpenROAD), generated from the Make file.
+# Mirror the template numbers for Tcl
 tech/grims12t.tcl: tech/grims12t.mk
 	{ echo "# Generated from tech/grims12t.mk by 'make tech/grims12t.tcl'; do not edit."; \
 	  grep -E '^(#|GRIMS_|$$)' $< | sed -E 's/^(GRIMS_[A-Z0-9_]+) := (.*)$$/set \1 \2/'; } > $@
 
-# Schematic netlists (xschem, lvs_netlist mode).
+# Netlist the schematics
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist.sh
 	scripts/netlist.sh $* build/netlist
 
-# Layouts: each committed .mag is its script's output. 'make mag' rewrites
-# them in place; build/mag/ holds a fresh copy for comparison (tests).
+# Write the layouts. 'make mag' rewrites the committed .mag files, and build/mag/ holds fresh
+# copies that the committed ones must equal.
 mag: tech/grims12t.tcl
 	for c in $(CELLS); do GRIMS_SCRIPT=cells/$$c/$$c.tcl $(MAGIC) > /dev/null; done
 
@@ -51,7 +47,7 @@ build/mag/%.mag: cells/$$*/$$*.tcl tech/draw.tcl tech/grims12t.tcl
 	mkdir -p build/mag
 	GRIMS_MAG_DIR=build/mag GRIMS_SCRIPT=$< $(MAGIC) > build/mag/$*.log
 
-# GDS and LEF from the committed layout.
+# Write GDS and LEF
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.mag tech/views.tcl
 	mkdir -p build/gds build/lef
 	GRIMS_CELL=$* GRIMS_GDS=build/gds/$*.gds GRIMS_LEF=build/lef/$*.lef GRIMS_SCRIPT=tech/views.tcl $(MAGIC) > build/lef/$*.log
@@ -60,7 +56,7 @@ build/lef/$(GRIMS_SITE).lef: views/lef/$(GRIMS_SITE).lef
 	mkdir -p build/lef
 	cp $< $@
 
-# Committed views, refreshed from the build: 'make views-update', then commit.
+# Refresh the committed views
 views: $(LEFS)
 .PHONY: views-update
 views-update: $(LEFS) $(LIBS) build/char/grims12t.waveform.toml
@@ -70,13 +66,12 @@ views-update: $(LEFS) $(LIBS) build/char/grims12t.waveform.toml
 	$(MAKE) --no-print-directory $(VERILOG)
 	cp $(VERILOG) views/verilog/
 
-# The netlists that signoff simulates: characterise on these. One run for all
-# cells, since signoff extract works in one folder.
+# Extract as signoff does, in one run for all cells because signoff extract works in one folder
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 $(EXTRACTED) &: $(MAGS) $(NETLISTS)
 	signoff extract $(SIGNOFF_CONFIG) $(CELLS) > /dev/null
 
-# The lab's own extraction (Magic extract all, ext2spice cthresh 0), for the lab study.
+# Extract as the lab does
 build/labext/%.spice: cells/$$*/$$*.mag tech/labext.tcl tech/extract.tcl
 	mkdir -p build/labext
 	GRIMS_CELL=$* GRIMS_OUT=build/labext GRIMS_SCRIPT=tech/labext.tcl $(MAGIC) > build/labext/$*.log 2>&1
@@ -85,9 +80,7 @@ build/labext/%.spice: cells/$$*/$$*.mag tech/labext.tcl tech/extract.tcl
 extracted: $(EXTRACTED)
 labext: $(CELLS:%=build/labext/%.spice)
 
-# Characterisation (grims/char): the input edge from an inv_1 cascade at tt,
-# then one ngspice session per corner; Liberty per corner; Verilog from the
-# committed tt Liberty; signoff's [models] waveform from the edge.
+# Characterise, then write Liberty, Verilog and signoff's edge (doc/characteriser.md)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 CHAR_SOURCES := $(wildcard grims/char/*.py)
 LIBS := $(CORNERS:%=build/lib/grims12t__%.lib)
@@ -97,8 +90,8 @@ build/char/waveform.json: build/extracted/grims12t_inv_1.spice $(CHAR_SOURCES)
 	mkdir -p build/char
 	$(PYTHON) -m grims.char.waveform > build/char/waveform.log
 
-# Kept after the build: the Liberty fault and later runs read them (make would
-# delete them as intermediate files of the Liberty's chain).
+# Keep the results, which make would delete as intermediates, because the Liberty fault and later runs
+# read them.
 .SECONDARY: $(CORNERS:%=build/char/%/results.json)
 build/char/%/results.json: build/char/waveform.json $(EXTRACTED) $(CHAR_SOURCES)
 	$(PYTHON) -m grims.char.run --corner $*
@@ -118,8 +111,7 @@ models: $(LIBS) $(VERILOG) build/char/grims12t.waveform.toml labext
 
 -include blocks/ctrl/ctrl.mk
 
-# Sign-off: the verdict is signoff's last line; SIGNOFF OPEN passes only with
-# every failure on signoff/pending.
+# Sign off and list what is pending
 signoff: build
 	$(MAKE) --no-print-directory signoff-run pending
 

@@ -1,19 +1,17 @@
-# Drawing procedures shared by every cell's Magic Tcl script.
-# Lengths in um; Magic's internal unit here is 0.005 um (magscale 1 2).
-# Reads the template numbers from tech/grims12t.tcl.
+# Cell drawing procedures
 
 source [file join [file dirname [info script]] grims12t.tcl]
 
-# Paint LAYER over the box (x1 y1) (x2 y2).
-# Written into every .mag in place of the time of the run.
+# Stamp every .mag with a fixed time
 set GRIMS_MAG_TIMESTAMP 1
 
+# Paint a box, lengths in um
 proc grims_rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-# Start a new cell SITES sites wide, of LEF class CLASS; the generating script names itself.
+# Start a cell of SITES sites
 proc grims_begin {name sites generator {class CORE}} {
     global GRIMS_SITE_W GRIMS_CELL_H GRIMS_SITE
     cellname rename (UNNAMED) $name
@@ -25,8 +23,7 @@ proc grims_begin {name sites generator {class CORE}} {
     return $w
 }
 
-# Power rails: met1 and li1 of width GRIMS_RAIL_W centred on y = 0 (VGND) and
-# y = CELL_H (VPWR), joined by an mcon on each site's centre line.
+# Draw the power rails
 proc grims_rails {w} {
     global GRIMS_RAIL_W GRIMS_CELL_H GRIMS_SITE_W GRIMS_TRACK_X0
     set h [expr {$GRIMS_RAIL_W / 2.0}]
@@ -39,8 +36,7 @@ proc grims_rails {w} {
     }
 }
 
-# Wells and implants of a logic cell, equal in every cell (tech/template.md):
-# nwell above GRIMS_NWELL_Y, nsdm below GRIMS_IMPLANT_Y, psdm and hvtp above it.
+# Draw a logic cell's wells and implants
 proc grims_wells {w {hvtp 1}} {
     global GRIMS_IMPLANT_Y GRIMS_CELL_H grims_hints
     grims_well_bands $w
@@ -48,8 +44,7 @@ proc grims_wells {w {hvtp 1}} {
     if {$hvtp} { lappend grims_hints HVTP [list 0 $GRIMS_IMPLANT_Y $w $GRIMS_CELL_H] }
 }
 
-# The nwell band (GRIMS_NWELL_Y to CELL_H + NWELL_OVER) and the pwell below it.
-# X1 and X2 default to the cell's sides.
+# Draw the well bands
 proc grims_well_bands {w {x1 0} {x2 {}}} {
     global GRIMS_NWELL_Y GRIMS_NWELL_OVER GRIMS_CELL_H
     if {$x2 eq {}} { set x2 $w }
@@ -57,7 +52,7 @@ proc grims_well_bands {w {x1 0} {x2 {}}} {
     grims_rect pwell 0 0 $w $GRIMS_NWELL_Y
 }
 
-# A port: label NAME on LAYER over the box, made port INDEX with its class and use.
+# Make a labelled port
 proc grims_pin {name layer x1 y1 x2 y2 index class use} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -66,7 +61,7 @@ proc grims_pin {name layer x1 y1 x2 y2 index class use} {
     port use $use
 }
 
-# Rail ports: VGND and VPWR on their met1 rails, VNB on the pwell, VPB on the nwell.
+# Make the supply ports
 proc grims_supply_pins {w order} {
     global GRIMS_RAIL_W GRIMS_CELL_H GRIMS_NWELL_Y
     set h [expr {$GRIMS_RAIL_W / 2.0}]
@@ -76,23 +71,20 @@ proc grims_supply_pins {w order} {
     grims_pin VPB nwell 0 [expr {$GRIMS_CELL_H - 0.1}] $w $GRIMS_CELL_H [expr {[lsearch $order VPB] + 1}] inout power
 }
 
-# Where a cell's .mag goes: $GRIMS_MAG_DIR/CELL.mag when that variable is set
-# (the Makefile's rebuild into build/mag), else cells/CELL/CELL.mag.
+# Choose the .mag path
 proc grims_mag_path {name} {
     if {[info exists ::env(GRIMS_MAG_DIR)]} { return [file join $::env(GRIMS_MAG_DIR) $name] }
     return [file join cells $name $name]
 }
 
-# Set the abutment box and implant hints, then save the cell to PATH (.mag).
-# FIXED_BBOX is given in um. Magic 8.3.629 writes MASKHINTS_* properties with
-# no values (it reads them back correctly), so the hints are written into the
-# saved file here, in the file's units (magscale).
+# Save with abutment box and implant hints. Magic 8.3.629 writes MASKHINTS_* properties without
+# their values, so the values are written into the saved file here, in its own units (magscale).
 proc grims_save {path w} {
     global GRIMS_CELL_H grims_hints
     property FIXED_BBOX "0um 0um ${w}um ${GRIMS_CELL_H}um"
     foreach {layer area} $grims_hints { property MASKHINTS_$layer "0 0 1 1" }
     select top cell
-    # A fixed timestamp, so that the file depends on the script alone.
+    # Fix the timestamp, so that the file depends on the script alone
     cellname timestamp [cellname list self] $::GRIMS_MAG_TIMESTAMP
     save $path
     set f [open $path.mag r]

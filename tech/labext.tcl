@@ -1,7 +1,8 @@
-# The lab's extraction of one cell (tech/extract.tcl), from its committed .mag.
-# Writes $GRIMS_OUT/CELL.spice.
-# Environment: GRIMS_CELL (cell name), GRIMS_OUT (output folder).
+# Lab extraction of one cell
+
 source tech/extract.tcl
+
+# Read cell and folder from the environment
 set cell $::env(GRIMS_CELL)
 set out $::env(GRIMS_OUT)
 file mkdir $out

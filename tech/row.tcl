@@ -1,9 +1,6 @@
-# A row of cells side by side, flattened and extracted by Magic (C only), for
-# benches that judge what cells do together (the tap's well ties).
-# Environment: GRIMS_ROW (cell names, left to right), GRIMS_OUT (folder).
-# Writes $GRIMS_OUT/row.spice. Run from the project root through tech/batch.tcl.
+# Row extraction for benches
 
-# A cell's width in um, from the FIXED_BBOX of its committed .mag.
+# Read a cell's width from its .mag
 proc cell_width {cell} {
     set f [open [file join cells $cell $cell.mag]]
     set text [read $f]
@@ -17,6 +14,8 @@ proc cell_width {cell} {
 }
 
 source tech/extract.tcl
+
+# Place GRIMS_ROW left to right
 set out $::env(GRIMS_OUT)
 file mkdir $out
 cellname rename (UNNAMED) row
@@ -27,6 +26,8 @@ foreach cell $::env(GRIMS_ROW) {
     getcell $cell
     set x [expr {$x + [cell_width $cell]}]
 }
+
+# Flatten and extract to row.spice
 flatten row_flat
 load row_flat
 grims_lab_extract $out row

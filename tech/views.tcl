@@ -1,9 +1,12 @@
-# Writes the GDS and LEF of one cell from its committed .mag.
-# Environment: GRIMS_CELL (cell name), GRIMS_GDS and GRIMS_LEF (output files).
+# GDS and LEF of one cell
+
+# Read cell and outputs from the environment
 set cell $::env(GRIMS_CELL)
 addpath [file join cells $cell]
 load $cell
 select top cell
+
+# Write GDS and LEF
 gds write $::env(GRIMS_GDS)
 lef write $::env(GRIMS_LEF)
 foreach out [list $::env(GRIMS_GDS) $::env(GRIMS_LEF)] {

@@ -1,6 +1,4 @@
-# grims12t_ctrl, the routed test block: rules for the top Makefile, which
-# includes this file and runs from the project root. Logs: build/ctrl/*.log.
-#   make ctrl   ->  build/ctrl/grims12t_ctrl.{odb,def,v,gds}
+# Control block rules
 
 CTRL_DIR   := blocks/ctrl
 CTRL_OUT   := build/ctrl
@@ -15,7 +13,7 @@ PYTHON_EXE ?= python3
 .PHONY: ctrl
 ctrl: $(CTRL_OUT)/$(CTRL_TOP).gds
 
-# One OpenROAD run writes the .odb, .def and .v (grouped targets, Make 4.3+).
+# Place and route in one OpenROAD run (grouped targets need Make 4.3)
 $(CTRL_OUT)/$(CTRL_TOP).odb $(CTRL_OUT)/$(CTRL_TOP).def $(CTRL_OUT)/$(CTRL_TOP).v &: \
 		$(CTRL_DIR)/pnr.tcl $(CTRL_DIR)/ctrl.v tech/grims12t.tcl $(CTRL_LEF)
 	@mkdir -p $(CTRL_OUT)

@@ -1,13 +1,11 @@
-# grims12t_ctrl: floorplan, taps, power grid, placement and routing.
-# Run from the project root:  openroad -exit -no_init blocks/ctrl/pnr.tcl
-# Inputs and outputs come from the environment, with defaults relative to the
-# project root. Writes $OUT_DIR/grims12t_ctrl.{odb,def,v}. Exits 1 on any failure.
+# grims12t_ctrl place and route
 
 proc env_or {name default} {
   if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
   return $default
 }
 
+# Read paths from the environment
 set design    grims12t_ctrl
 set template  [env_or TEMPLATE_TCL tech/grims12t.tcl]
 set tech_lef  [env_or TECH_LEF $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]
@@ -20,25 +18,21 @@ set threads   [env_or THREADS 1]
 
 source $template
 
+# Set block parameters
 set tap_cell  grims12t_tap_1
 set util      0.45  ;# target core utilisation by the logic cells (taps come on top)
 set margin_x  10    ;# sites of die margin left and right, for the pins
 set margin_y  1     ;# rows of die margin below and above
 set signal_layers met1-met4
-set seed      42    ;# detailed_route -or_seed; place_pins (no -random) and
-                    ;# global_placement take no seed and are deterministic
-
-# met4 power straps, width as sky130hd. Two VPWR/VGND pairs across the core:
-# pitch half the core width, first VPWR centre a quarter pitch in, VGND half a
-# pitch after; whole sites, so every strap lies inside the core.
-set strap_w 1.60
+set seed      42    ;# detailed_route only; place_pins and global_placement are deterministic
+set strap_w   1.60  ;# met4 strap width, as sky130hd
 
 proc fail {msg} {
   puts stderr "ERROR: $msg"
   exit 1
 }
 
-# Elapsed time of each step, in the log.
+# Log each step's time
 set ::t_last [clock milliseconds]
 proc step_done {name} {
   set now [clock milliseconds]
@@ -48,8 +42,7 @@ proc step_done {name} {
 
 proc um {dbu} { return [expr {double($dbu) / [[ord::get_db_block] getDbUnitsPerMicron]}] }
 
-# Offset of a track grid whose first track lies at origin + first, reduced into
-# [0, pitch) as make_tracks wants it. On the 0.005 um manufacturing grid.
+# Reduce a track offset into [0, pitch)
 proc track_offset {origin first pitch} {
   set g 0.005
   set o [expr {round(($origin + $first) / $g)}]
@@ -66,7 +59,7 @@ proc main {} {
   file mkdir $out_dir
   set_thread_count $threads
 
-  # --- read -------------------------------------------------------------------
+  # Read the design
   read_lef $tech_lef
   read_lef $site_lef
   foreach lef $cell_lefs { read_lef $lef }
@@ -75,7 +68,7 @@ proc main {} {
   set block [ord::get_db_block]
   step_done read
 
-  # --- floorplan: core size from the cells' area and the target utilisation ---
+  # Size the core for the utilisation
   set cell_area 0.0
   foreach inst [$block getInsts] {
     set m [$inst getMaster]
@@ -86,7 +79,7 @@ proc main {} {
   set sites [expr {int(ceil($core_area / ($rows * $GRIMS_CELL_H) / $GRIMS_SITE_W))}]
   set core_w [expr {$sites * $GRIMS_SITE_W}]
   set core_h [expr {$rows * $GRIMS_CELL_H}]
-  # Core origin on the site grid: whole sites and whole rows from the die origin.
+  # Put the core origin on the site grid
   set core_x [expr {$margin_x * $GRIMS_SITE_W}]
   set core_y [expr {$margin_y * $GRIMS_CELL_H}]
   set die_w  [expr {$core_w + 2 * $core_x}]
@@ -100,8 +93,7 @@ proc main {} {
   puts [format "core %.2f x %.2f um (%d rows x %d sites), cells %.1f um2" \
           $core_w $core_h $rows $sites $cell_area]
 
-  # --- tracks: sky130hd pitches; li1/met2 columns and met1 rows on the template
-  # grid, counted from the core origin (so from every row's bottom edge).
+  # Make tracks, li1, met1 and met2 on the template grid
   set f [open $hd_tracks]
   set hd [read $f]
   close $f
@@ -119,24 +111,17 @@ proc main {} {
   }
   step_done floorplan
 
-  # --- taps ----------------------------------------------------------------------
-  # tapcell lays taps in a checkerboard (tapcell.cpp): inner rows get one every
-  # 2 x distance (rounded down to whole tap widths), alternate rows shifted by
-  # distance; the top and bottom rows get one every distance. We pass distance =
-  # half the template pitch (GRIMS_TAP_PITCH_SITES / 2 sites, 14.95 um now), so
-  # taps in a row stand at most one template pitch apart, centre to centre, the
-  # most latch-up allows (sky130hd passes 14 um for its 15 um rule). An inner
-  # row's first tap then lies a whole pitch from the row's start, twice the
-  # reach, and a core narrower than a pitch leaves such rows with none: the tap
-  # cell is also the endcap, so both ends of every row are tapped. signoff's
-# routed check judges the result: Magic's full rules hold LU.2 and LU.3.
+  # Place taps at half the template pitch. tapcell puts inner-row taps 2 x distance apart in a
+  # checkerboard, so taps in a row stand one template pitch (GRIMS_TAP_PITCH_SITES sites) apart, the
+  # most that latch-up allows. An inner row's first tap then lies a whole pitch from its start, so the
+  # tap is also the endcap, which taps both ends of every row.
   set tap_pitch [expr {$GRIMS_TAP_PITCH_SITES * $GRIMS_SITE_W}]
   set tap_distance [expr {$tap_pitch / 2.0}]
   tapcell -tapcell_master $tap_cell -endcap_master $tap_cell \
     -distance $tap_distance -tap_prefix TAP_ -endcap_prefix ENDCAP_
   step_done tapcell
 
-  # --- power grid ---------------------------------------------------------------
+  # Build the power grid
   add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
   add_global_connection -net VPWR -pin_pattern {^VPB$}
   add_global_connection -net VGND -pin_pattern {^VGND$} -ground
@@ -145,6 +130,7 @@ proc main {} {
   set_voltage_domain -name CORE -power VPWR -ground VGND
   define_pdn_grid -name core -voltage_domains CORE -pins met4
   add_pdn_stripe -grid core -layer met1 -width $GRIMS_RAIL_W -followpins
+  # Place two met4 strap pairs on whole sites, so that every strap lies inside the core
   set pitch_sites [expr {$sites / 2}]
   set strap_pitch [expr {$pitch_sites * $GRIMS_SITE_W}]
   set strap_off   [expr {round($pitch_sites / 4.0) * $GRIMS_SITE_W}]
@@ -154,9 +140,7 @@ proc main {} {
   pdngen
   step_done pdngen
 
-  # --- placement ----------------------------------------------------------------
-  # Pins: met2 on the top and bottom edges, met3 on the sides. place_pins is
-  # deterministic unless -random.
+  # Place pins and cells
   place_pins -hor_layers met3 -ver_layers met2
   global_placement -density [expr {$util + 0.15}] -skip_io
   step_done global_place
@@ -165,15 +149,13 @@ proc main {} {
   check_placement -verbose
   step_done detailed_place
 
-  # No fill cells yet: the tap cell fills every gap, before routing, so that
+  # Fill gaps with the tap cell, which stands in until fill cells exist. Fill before routing, so that
   # the router sees the final rows.
   filler_placement -prefix FILL_ $tap_cell
   check_placement -verbose
   step_done fill
 
-  # --- routing ------------------------------------------------------------------
-  # Signals on met1-met4. Cell pins are on li1: the detailed router reaches them
-  # with a via up to met1 (mcon).
+  # Route on met1 to met4, reaching li1 pins through mcon
   set_routing_layers -signal $signal_layers
   global_route -congestion_iterations 30
   step_done global_route
@@ -185,7 +167,7 @@ proc main {} {
   if {![design_is_routed -verbose]} { fail "nets left unrouted" }
   check_antennas
 
-  # --- final checks and outputs -------------------------------------------------
+  # Check and write outputs
   check_placement -verbose
   foreach net {VPWR VGND} {
     if {![check_power_grid -net $net]} { fail "power grid of $net is not connected" }

@@ -1,5 +1,4 @@
-"""grims.char.bisect on synthetic verdicts: a flop whose edge is known, one that never fails, one that
-always fails; setup, hold and pulse directions; the replay of logged steps."""
+"""Constraint bisection on synthetic verdicts."""
 
 import pytest
 

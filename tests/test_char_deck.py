@@ -1,4 +1,4 @@
-"""grims.char.deck and session files for the real cells, written but not run (no simulation)."""
+"""Decks of the real cells, written but not run."""
 
 import re
 

@@ -1,6 +1,4 @@
-"""grims.char.flop: the plan and control script of grims12t_sdff_1 (written, not run), and a small run of
-the keeper candidate (tests/cases/char/sdff_keeper.spice) at tt: one clock-to-Q point, D's setup and hold
-and the clock's pulse widths at one slew, all 32 leakage states. About 30 s."""
+"""Flip-flop deck and keeper run."""
 
 import re
 
@@ -85,6 +83,7 @@ def test_overlapping_edges_are_refused():
         flop.fixed_pwl(WAVEFORM, 1.8, 0, edges)
 
 
+# Run the keeper at tt, one point of each kind and all 32 leakage states (about 30 s)
 @pytest.fixture(scope="module")
 def ran(tmp_path_factory):
     need("ngspice")

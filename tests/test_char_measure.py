@@ -1,4 +1,4 @@
-"""grims.char.measure: every failed, missing, twice, garbled or non-finite measure is an error."""
+"""Strict reading of ngspice logs."""
 
 import shutil
 import subprocess

@@ -1,4 +1,4 @@
-"""grims.char.results: load() takes the schema and refuses anything else."""
+"""Results file schema."""
 
 import copy
 import json

@@ -1,10 +1,4 @@
-"""grims.char.session on a switch inverter whose figures are known by hand (tests/cases/char/char_switch.spice).
-
-The supply charges the load C through 1 kohm on the output's rise and gives nothing on its fall,
-so the supply's energy over a rising edge is C vdd^2 and the cell's own energy is 0 on both edges.
-Delay is RC ln 2, slew RC ln 4, input capacitance 2 fF, leakage vdd^2 / Roff of the open switch.
-Runs ngspice without device models: about a second.
-"""
+"""Session on a switch inverter."""
 
 import math
 
@@ -28,6 +22,9 @@ SWITCH = {
     "capacitance_point": (0, 0),
 }
 WAVEFORM = [[0, 0], [0.3, 0.2], [0.8, 0.5], [1.3, 0.8], [2.5, 1]]
+
+# Expect closed-form figures. The supply gives C vdd^2 on a rising output and nothing on a falling one,
+# so the cell's own energy is 0; delay is RC ln 2, slew RC ln 4, leakage vdd^2 / Roff of the open switch.
 OHMS, INPUT_PF, VDD = 1e3, 0.002, 1.8
 
 

@@ -1,4 +1,4 @@
-"""grims.char.spice and grims.char.run: a run that does not finish cleanly is an error, never a result."""
+"""ngspice runs that fail."""
 
 import shutil
 

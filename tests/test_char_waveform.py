@@ -1,4 +1,4 @@
-"""grims.char.waveform: scaled_edge against hand cases; normalising; signoff's waveform rule."""
+"""Input edge shapes."""
 
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""The clock-supply rewrite (grims.clocknet): clock inverters found by topology, pfet power moved to VCLK."""
+"""Clock-supply rewrite."""
 
 import pytest
 

@@ -1,5 +1,4 @@
-"""The flop clock-scheme bench (grims.study.flopclock): bisection, edges, energy parsing, and the
-energy bench against a hand calculation."""
+"""Flop clock-scheme bench."""
 
 import math
 import re
@@ -162,7 +161,7 @@ def test_a_flop_that_loses_its_state_gives_no_figure(deck):
     assert "flop_failure" in found["d1"] and "E_total_fj" not in found["d1"]
 
 
-# ---------------------------------------------------------------- the bench against a hand calculation
+# ---------------------------------------------------------------- the bench against closed-form figures
 
 # sky130 nfet_01v8 / pfet_01v8 gate oxide 4.148 nm: Cox = 3.9 e0 / tox = 8.33 fF/um2
 COX_FF_PER_UM2 = 3.9 * 8.854e-3 / 4.148e-3
@@ -170,7 +169,7 @@ COX_FF_PER_UM2 = 3.9 * 8.854e-3 / 4.148e-3
 
 def test_clock_energy_of_a_known_capacitor():
     """inv_cap: 10 fF on CLK, a minimum inverter (W 0.42 um, L 0.15 um each), 20 fF on its output ckb.
-    By hand, per cycle at 1.8 V: E_vclk = 20 fF vdd^2 = 64.8 fJ, plus the inverter's drain overlap;
+    In closed form, per cycle at 1.8 V: E_vclk = 20 fF vdd^2 = 64.8 fJ, plus the inverter's drain overlap;
     E_pin = (10 fF + the inverter's gates, 2 W L Cox = 1.05 fF) vdd^2 = 35.8 fJ. Both within 5 %:
     a factor of 2 anywhere (a half-swing charge, a missed or doubled cycle) fails."""
     need("ngspice")

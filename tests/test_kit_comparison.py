@@ -1,4 +1,4 @@
-"""Kit comparison: table lookups at a stated point, rows of a cell, refusals."""
+"""Kit comparison lookups."""
 
 import pytest
 

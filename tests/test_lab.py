@@ -1,7 +1,4 @@
-"""The lab bench's parts (grims/study/lab.py): Liberty lookup, .measure parser, capacitance sums, input edge.
-
-Cases in tests/cases/lab/. The parser test runs ngspice on an RC deck (no models); nothing is skipped.
-"""
+"""Lab bench parts."""
 
 import shutil
 from pathlib import Path

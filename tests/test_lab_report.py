@@ -1,4 +1,4 @@
-"""doc/study/lab.md's writer (grims/study/lab_report.py) on a small signoff run made here."""
+"""Lab study page."""
 
 import json
 

@@ -1,4 +1,4 @@
-"""Liberty writer (grims/liberty.py): reads back with the same figures, OpenSTA and Yosys read it, bad results are refused."""
+"""Liberty writer."""
 
 import copy
 import json

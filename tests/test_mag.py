@@ -1,4 +1,4 @@
-"""Each committed .mag equals what its Magic Tcl script writes, timestamps aside."""
+"""Committed layouts against their scripts."""
 
 import pytest
 

@@ -1,7 +1,4 @@
-"""xschem netlists of the cells, the R1 (no lvs_netlist) and R2 (nfet under 0.42 um) cases.
-
-Needs xschem 3.4.x and ngspice 45 on PATH and $PDK_ROOT; nothing is skipped.
-"""
+"""Schematic netlists of the cells."""
 
 import os
 import re

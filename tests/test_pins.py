@@ -1,4 +1,4 @@
-"""Every signal pin is reachable from met1 at one track point at least (template, section 1)."""
+"""Signal pin access from met1."""
 
 import pytest
 

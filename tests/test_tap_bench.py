@@ -1,4 +1,4 @@
-"""The tap bench: body ties counted from an extracted netlist, leakage and row extraction."""
+"""Tap bench."""
 
 import os
 

@@ -1,4 +1,4 @@
-"""Template numbers: one source (tech/grims12t.mk), read alike by Make, Tcl, LEF, Magic and OpenROAD."""
+"""Template numbers from one source."""
 
 import re
 import shutil

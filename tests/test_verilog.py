@@ -1,4 +1,4 @@
-"""Verilog models (grims/verilog.py): specify delays are the stated Liberty entries, Icarus compiles and runs them."""
+"""Verilog models."""
 
 import json
 import re

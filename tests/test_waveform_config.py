@@ -1,4 +1,4 @@
-"""The [models] waveform written for signoff from the characteriser's edge."""
+"""signoff's waveform table."""
 
 import tomllib
 

@@ -264,7 +264,7 @@ def energy_deck(candidate, corner, points, folder, plan=EnergyPlan(), states=Non
 
 
 def window_length(log, name, start, end, step):
-    """The span ngspice integrated over: its from= and to=, each within a time step of the plan."""
+    """The span ngspice integrated over: its from= and to=, each within a time step of its window."""
     begun, ended = log.field(name, "from"), log.field(name, "to")
     if abs(begun - start) > step or abs(ended - end) > step:
         raise MeasureError(f"measure {name}: ngspice took {begun:.7g} s to {ended:.7g} s, not {start:.7g} s to {end:.7g} s")

@@ -1,0 +1,1 @@
+"""Grims 12-track library tools."""

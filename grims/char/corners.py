@@ -1,4 +1,4 @@
-"""Corners, from the locked sign-off limits (each [[corner]]: name, process, vdd, temp)."""
+"""Corners from the sign-off limits."""
 
 import dataclasses
 import tomllib

@@ -54,7 +54,7 @@ A cascade of five extracted `grims12t_inv_1`, each loaded by the next and the la
 
 signoff takes one shape for both input edges. A rising edge follows it, and a falling edge is its mirror in voltage, V = vdd (1 - share(t)). A real rising output has a longer tail than a real falling one, so a mirrored rising shape makes a falling input edge slower in effect than the real one. The mean of the two shapes halves that error for either edge. The lab study (`doc/study/lab.md`) measures what remains.
 
-`build/char/waveform.json` holds the edge (`points`), both normalised shapes, the cascade's 20-80 % slews and the netlist it was taken from. `grims.waveform_config` writes the same points into `signoff/grims12t.waveform.toml` as signoff's `[models] waveform`, and the Liberty header repeats them.
+`build/char/waveform.json` holds the edge (`points`), both normalised shapes, the cascade's 20-80 % slews and the netlist it was taken from. `grims.waveform_config` writes the same points as signoff's `[models] waveform`, which `make views-update` copies to `signoff/grims12t.waveform.toml`. The Liberty header repeats them.
 
 ## Sessions
 
@@ -127,7 +127,7 @@ The energies are the supply's energy over the window, less the leakage of the st
 
 ### Constraint searches
 
-Setup and hold of D, SI and SE (for each edge) and the clock's high and low pulse widths are searched on a 3 x 3 index of clock slew and data slew. A point passes when the flop stores the right level with CLK-to-Q at most 110 % of its nominal. In the deck this means that Q is beyond 50 % towards its new level at the clock's crossing plus 1.1 x nominal, and within 10 % of the swing from its rail at the end of the step. SE, and the clock's pulse widths, are searched with the flop storing either level, and the table keeps the worse value, because signoff's arcs check re-simulates both.
+Setup and hold of D, SI and SE are searched for each edge of the pin on a 3 x 3 index of clock slew and data slew, and the clock's high and low pulse widths at the same 3 clock slews. A point passes when the flop stores the right level with CLK-to-Q at most 110 % of its nominal. In the deck this means that Q is beyond 50 % towards its new level at the clock's crossing plus 1.1 x nominal, and within 10 % of the swing from its rail at the end of the step. SE, and the clock's pulse widths, are searched with the flop storing either level, and the table keeps the worse value, because signoff's arcs check re-simulates both.
 
 A search looks for the least value at which the cell still works, between a fail end, where it must fail, and a pass end, where it must work. Each of the 12 steps tries the middle of the bracket. A pass moves the passing end there, and a fail moves the failing end there. The result is the passing end of the last bracket, within |pass end - fail end| / 2^12 of the boundary. A search whose every step passes, or whose every step fails, is an error that names the search, never a number, because either its window or the cell is wrong.
 

@@ -1,4 +1,4 @@
-* A switch inverter whose energy is known by hand: the supply charges the load through
+* A switch inverter whose energy follows from a hand calculation: the supply charges the load through
 * 1 kohm when A is low (S_up), ground discharges it when A is high (S_down); the two
 * never conduct together. Off: 1 Tohm up, 2 Tohm down, so each state's leakage differs.
 * A has 2 fF to VGND. Thresholds are for vdd = 1.8 V.

@@ -1,6 +1,6 @@
 * Energy bench check: the flop's ports, but a known clock load. CLK carries 10 fF and one
 * minimum inverter, whose output ckb carries 20 fF. Q = D through two unclocked inverters, so
-* the bench's stored-state check holds. By hand, per cycle at vdd: E_pin = (10 fF + the
+* the bench's stored-state check holds. A hand calculation, per cycle at vdd: E_pin = (10 fF + the
 * inverter's gate) vdd^2, E_vclk = (20 fF + the inverter's own output) vdd^2.
 .subckt inv_cap CLK D SE SI VGND VNB VPB VPWR Q
 Cclk CLK VGND 10f

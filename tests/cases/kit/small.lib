@@ -1,4 +1,4 @@
-/* Test input for grims.study.kit_comparison: one inverter, tables by hand. */
+/* Test input for grims.study.kit_comparison: one inverter with small tables. */
 library ("small") {
     time_unit : "1ns";
     capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-* tests/test_lab.py: capacitance sums by hand, units f, p and e-15.
+* tests/test_lab.py: capacitance sums small enough for a hand calculation, units f, p and e-15.
 .subckt lab_cell A Y VPWR VGND
 X0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 R0 A VGND 1k

@@ -48,7 +48,7 @@ So between the nfet zone (y <= 1.62) and the pfet zone (y >= 2.14) lies a 0.52 b
 
 `grims12t_tap_1` is one site wide. Its p+ tap (y 0.135 to 0.545) lies under VGND and its n+ tap (y 3.535 to 3.945) under VPWR, each 0.19 wide (x 0.135 to 0.325) with one licon (tap enclosure of licon 0.01 across and 0.12 along, licon.7). Both taps keep 0.135 from every cell edge, so taps side by side and in mirrored rows keep 0.27 apart (difftap.3). Its implants are its own: psdm from y = 0 to 0.67 and nsdm from 3.41 to 4.08, each 0.125 past its tap; it meets the neighbours' opposite implant edge to edge, which is legal (the deck forbids an overlap over active). Its nwell passes each side by 0.045 so that it covers the n+ tap by 0.18 (diff/tap.10) where a neighbour's band does not.
 
-The tap has no transistor, so Magic writes no areaid.sc (81/4) for it: Magic derives that layer from the scnfet, scpfet and scpfethvt devices and the abutment box. This departs from the plan's "every cell carries areaid.sc" and is on `signoff/pending`.
+The tap has no transistor, so Magic writes no areaid.sc (81/4) for it: Magic derives that layer from the scnfet, scpfet and scpfethvt devices and the abutment box. The template asks for areaid.sc in every cell, so the tap stands on `signoff/pending` (`grims:template:tap_areaid_sc`) until it carries one.
 
 ## Tap spacing
 

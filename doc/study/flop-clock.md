@@ -151,4 +151,4 @@ Tests:
   - the bisection on synthetic pass functions: a known edge found within one 0.49 ps step in both directions, and never-fails and always-fails as "none in window";
   - the edge shape;
   - energy parsing, which refuses failed, garbled, missing or mis-windowed measures;
-  - the energy bench on `inv_cap.spice`. By hand, 20 fF on the clock inverter's output gives E_vclk = 64.8 fJ; 10 fF on CLK plus the inverter's gates (2 W L Cox = 1.05 fF) gives E_pin = 35.8 fJ. The bench must agree within 5 %. It measured 66.8 fJ and 36.0 fJ.
+  - the energy bench on `inv_cap.spice`. A hand calculation gives: 20 fF on the clock inverter's output gives E_vclk = 64.8 fJ; 10 fF on CLK plus the inverter's gates (2 W L Cox = 1.05 fF) gives E_pin = 35.8 fJ. The bench must agree within 5 %. At de78de5 (`flopclock.run_energy` on the case, tt, in a clean clone) it measured 66.8 fJ and 36.0 fJ in both stored states.

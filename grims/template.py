@@ -74,16 +74,21 @@ def site_lef_mismatches(path, values):
     return wrong
 
 
-def mag_geometry_mismatches(path, values):
-    """A .mag's abutment box against the template: [] when it agrees.
-    Width a whole number of sites, height the cell height, origin at 0 0."""
+def mag_box(path):
+    """A .mag's abutment box (FIXED_BBOX) in um: x1, y1, x2, y2."""
     text = Path(path).read_text()
     scale = re.search(r"^magscale\s+(\d+)\s+(\d+)\s*$", text, re.M)
     unit = 0.01 * (int(scale.group(1)) / int(scale.group(2)) if scale else 1)
     box = re.search(r"^string FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s*$", text, re.M)
     if not box:
         raise ValueError(f"{path}: no FIXED_BBOX")
-    x1, y1, x2, y2 = (int(v) * unit for v in box.groups())
+    return tuple(int(v) * unit for v in box.groups())
+
+
+def mag_geometry_mismatches(path, values):
+    """A .mag's abutment box against the template: [] when it agrees.
+    Width a whole number of sites, height the cell height, origin at 0 0."""
+    x1, y1, x2, y2 = mag_box(path)
     wrong = []
     if abs(x1) > 1e-9 or abs(y1) > 1e-9:
         wrong.append(f"origin ({x1:g}, {y1:g}) is not (0, 0)")

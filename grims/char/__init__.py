@@ -1,7 +1,7 @@
 """grims.char: the characteriser. Tables for Liberty from ngspice runs on the extracted cells.
 
 Modules:
-    cells     the cells and their index data
+    cells     supplies, netlists and ports of a cell (its definition: grims.celldef)
     corners   the corners, read from signoff/grims12t.limits.toml
     spice     one ngspice run in its own folder, one thread
     waveform  the input edge, taken from a cascade of grims12t_inv_1

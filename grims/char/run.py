@@ -6,7 +6,8 @@
     python3 -m grims.char.run --corner tt_025C_1v80 --cells grims12t_sdff_1 \
         --netlist grims12t_sdff_1=cells/grims12t_sdff_1/candidates/sdff_clocked36.spice --folder build/scratch
 
-By default the cells of the library (signoff/grims12t.toml, [library] cells). --netlist puts a netlist
+By default the cells of the library (signoff/grims12t.toml, [library] cells); --cells takes any cell
+with a definition (cells/CELL/cell.toml). --netlist puts a netlist
 (its first .subckt) in place of the cell's `signoff extract` one; --folder writes FOLDER/CORNER/ in
 place of build/char/CORNER/ (a scratch run).
 
@@ -21,9 +22,9 @@ import time
 
 from pathlib import Path
 
+from .. import celldef
 from ..netlist import subckt_ports
 from . import BUILD, ROOT, WAVEFORM_JSON, shown
-from . import cells as cell_data
 from . import corners, results, session, spice, waveform
 from .measure import MeasureError
 
@@ -50,12 +51,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         every = [corners.corner(name) for name in dict.fromkeys(args.corner)]
-        names = args.cells or cell_data.library_cells()
-        unknown = [name for name in names if name not in cell_data.CELLS]
+        names = args.cells or celldef.library_cells()
+        unknown = [name for name in names if not celldef.definition_path(name).is_file()]
         if unknown:
-            raise ValueError(f"unknown cells: {', '.join(unknown)}")
+            raise ValueError(f"unknown cells: {', '.join(unknown)} (no cells/CELL/cell.toml)")
+        cells = {name: celldef.load(name) for name in names}
         points = waveform.read(WAVEFORM_JSON)
-        cells = {name: dict(cell_data.CELLS[name]) for name in names}
         for given in args.netlist:
             name, _, path = given.partition("=")
             if name not in cells or not path:

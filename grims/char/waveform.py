@@ -25,6 +25,7 @@ import time
 
 import numpy as np
 
+from .. import celldef
 from . import BUILD, WAVEFORM_JSON, shown
 from . import cells as cell_data
 from . import corners, spice
@@ -137,7 +138,7 @@ def cascade_deck(corner, netlist, ports):
 def make(folder=BUILD / "waveform", out=WAVEFORM_JSON):
     """Run the cascade; write and return the waveform file's content."""
     corner = corners.corner(CORNER)
-    cell = cell_data.CELLS[CELL]
+    cell = celldef.load(CELL)
     netlist = cell_data.netlist(cell)
     ports = cell_data.ports(cell)
     folder.mkdir(parents=True, exist_ok=True)

@@ -16,7 +16,14 @@ $(error PDK_ROOT is not set: it names the folder that holds sky130A)
 endif
 
 PYTHON ?= python3
-CELLS := grims12t_inv_1 grims12t_tap_1 grims12t_sdff_1
+# Library cells: [library] cells of the sign-off configuration, each with its cells/CELL/cell.toml.
+CELLS := $(shell $(PYTHON) -m grims.celldef list)
+ifneq ($(.SHELLSTATUS),0)
+$(error no cell list: '$(PYTHON) -m grims.celldef list' failed, see its message above)
+endif
+ifeq ($(strip $(CELLS)),)
+$(error no cell list: '$(PYTHON) -m grims.celldef list' printed no cell)
+endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC) tech/batch.tcl </dev/null
 SIGNOFF_CONFIG := signoff/grims12t.toml

@@ -1,11 +1,12 @@
 # grims12t_ctrl, the routed test block: rules for the top Makefile, which
 # includes this file and runs from the project root. Logs: build/ctrl/*.log.
+# The block places every row cell of the library (CELLS).
 #   make ctrl   ->  build/ctrl/grims12t_ctrl.{odb,def,v,gds}
 
 CTRL_DIR   := blocks/ctrl
 CTRL_OUT   := build/ctrl
 CTRL_TOP   := grims12t_ctrl
-CTRL_CELLS := grims12t_inv_1 grims12t_tap_1 grims12t_sdff_1
+CTRL_CELLS := $(CELLS)
 CTRL_LEF   := views/lef/grims12t_site.lef $(CTRL_CELLS:%=build/lef/%.lef)
 CTRL_GDS   := $(CTRL_CELLS:%=build/gds/%.gds)
 CTRL_THREADS ?= 1

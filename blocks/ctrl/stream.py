@@ -14,22 +14,27 @@ LEF abstracts. Exits 1 if a cell has no layout or the top cell is missing.
 import argparse
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
+# Put this checkout's grims first, ahead of an installed copy from another tree.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from grims import celldef
+
 TOP = "grims12t_ctrl"
-CELLS = ["grims12t_inv_1", "grims12t_tap_1"]
 PIN, DRAWING = 16, 20
 
 
 def main():
     pdk = os.environ["PDK_ROOT"]
+    cells = celldef.library_cells()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--def", dest="def_file", default=f"build/ctrl/{TOP}.def")
     ap.add_argument("--out", default=f"build/ctrl/{TOP}.gds")
     ap.add_argument("--tech-lef", default=f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
-    ap.add_argument("--lef", nargs="+", default=["views/lef/grims12t_site.lef"] + [f"build/lef/{c}.lef" for c in CELLS])
-    ap.add_argument("--gds", nargs="+", default=[f"build/gds/{c}.gds" for c in CELLS])
+    ap.add_argument("--lef", nargs="+", default=["views/lef/grims12t_site.lef"] + [f"build/lef/{c}.lef" for c in cells])
+    ap.add_argument("--gds", nargs="+", default=[f"build/gds/{c}.gds" for c in cells])
     ap.add_argument("--map", default=f"{pdk}/sky130A/libs.tech/klayout/tech/sky130A.map")
     args = ap.parse_args()
 

@@ -5,8 +5,10 @@ from pathlib import Path
 
 import pytest
 
+from grims import celldef
+
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = sorted(p.name for p in (ROOT / "cells").iterdir() if (p / f"{p.name}.tcl").exists())
+CELLS = celldef.library_cells()
 
 
 def need(tool):

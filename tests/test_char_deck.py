@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from grims.char import cells, corners, deck, session
+from grims import celldef
+from grims.char import corners, deck, session
 from grims.char.waveform import scaled_edge
 
 WAVEFORM = [[0, 0], [0.03, 0.02], [0.3, 0.2], [0.71, 0.5], [1.3, 0.8], [2.9, 1]]
@@ -21,7 +22,7 @@ def test_corners_from_the_limits():
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("deck")
-    one = session.prepare(corners.corner("ss_100C_1v60"), [cells.CELLS["grims12t_inv_1"], cells.CELLS["grims12t_tap_1"]],
+    one = session.prepare(corners.corner("ss_100C_1v60"), [celldef.load("grims12t_inv_1"), celldef.load("grims12t_tap_1")],
                           WAVEFORM, folder)
     return one, (folder / "grims12t_inv_1.cir").read_text(), (folder / "grims12t_tap_1.cir").read_text(), one.script.read_text()
 
@@ -82,13 +83,7 @@ def test_pwl_is_the_scaled_waveform(written):
 
 def test_default_cells_are_the_librarys():
     """python3 -m grims.char.run characterises by default the cells that signoff/grims12t.toml lists,
-    each of which grims.char.cells describes."""
-    listed = cells.library_cells()
-    assert {"grims12t_inv_1", "grims12t_tap_1"} <= set(listed) <= set(cells.CELLS)
-
-
-def test_flop_leakage_states():
-    states = cells.flop_leakage("CLK", ("D", "SE", "SI"), "Q")
-    assert len(states) == 32 and len({when for when, _ in states}) == 32
-    assert states[0] == ("!CLK&!D&!SE&!SI&!Q", {"CLK": 0, "D": 0, "SE": 0, "SI": 0, "Q": 0})
-    assert states[-1][0] == "CLK&D&SE&SI&Q"
+    each of which has its definition."""
+    listed = celldef.library_cells()
+    assert {"grims12t_inv_1", "grims12t_tap_1"} <= set(listed)
+    assert [cell["name"] for cell in celldef.library().values()] == listed

@@ -7,12 +7,13 @@ import re
 import pytest
 from conftest import ROOT, need
 
-from grims.char import bisect, cells, corners, flop, results, session
+from grims import celldef
+from grims.char import bisect, corners, flop, results, session
 from grims.char.measure import Log, MeasureError
 from grims.char.waveform import lead, ramp
 
 WAVEFORM = [[0, 0], [0.03, 0.02], [0.3, 0.2], [0.71, 0.5], [1.3, 0.8], [2.9, 1]]
-SDFF = cells.CELLS["grims12t_sdff_1"]
+SDFF = celldef.load("grims12t_sdff_1")
 KEEPER = {**SDFF, "name": "grims12t_sdff_1", "netlist": "tests/cases/char/sdff_keeper.spice", "subckt": "sdff_keeper",
           "index_slew_ns": (0.0531329,), "index_load_pf": (0.00356533,), "capacitance_point": (0, 0),
           "constraint_slew_ns": (0.5,), "constrained": ("D", "CLK"),

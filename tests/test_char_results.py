@@ -5,12 +5,13 @@ import json
 
 import pytest
 
+from grims import celldef
 from grims.char import results
-from grims.char.cells import INV_1_LOADS_PF, INV_1_SLEWS_NS
 from grims.char.corners import Corner
 from grims.char.results import ResultsError
 
 WAVEFORM = [[0, 0], [0.3, 0.2], [0.8, 0.5], [1.3, 0.8], [2.5, 1]]
+INV_1 = celldef.load("grims12t_inv_1")
 
 
 def grid(base):
@@ -19,7 +20,7 @@ def grid(base):
 
 def good():
     arc = {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate", "timing_type": "combinational",
-           "index_slew_ns": list(INV_1_SLEWS_NS), "index_load_pf": list(INV_1_LOADS_PF),
+           "index_slew_ns": list(INV_1["index_slew_ns"]), "index_load_pf": list(INV_1["index_load_pf"]),
            **{name: grid(0.01) for name in results.TABLES}}
     cells = {"grims12t_inv_1": {"netlist": "build/extracted/grims12t_inv_1.spice",
                                 "pins": {"A": {"direction": "input", "rise_capacitance_pf": 0.0024, "fall_capacitance_pf": 0.0024, "capacitance_pf": 0.0026},

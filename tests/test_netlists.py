@@ -11,12 +11,13 @@ from pathlib import Path
 
 import pytest
 
+from grims import celldef
 from grims.netlist import small_nfets, subckt_ports, symbol_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST_SH = ROOT / "scripts" / "netlist.sh"
 CASES = ROOT / "tests" / "cases"
-CELLS = sorted(d.name for d in (ROOT / "cells").iterdir() if d.is_dir() and any(d.glob("*.sch")))
+CELLS = celldef.library_cells()
 
 
 def pdk_root():

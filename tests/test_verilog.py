@@ -13,7 +13,7 @@ from grims import liberty, verilog
 
 CASES = ROOT / "tests/cases/liberty"
 LIB_NAME = "grims12t__tt_025C_1v80"
-CELLS = ["grims12t_inv_1", "grims12t_tap_1"]
+CELLS = sorted(json.loads((CASES / "results_tt.json").read_text())["cells"])
 # (A => Y) = (RISE,  // cell_rise at index_1[2] = S ns ..., index_2[2] = L pF ...
 #             FALL); // cell_fall ...
 DELAY = re.compile(r"([-\d.e+]+)[,)];?\s*// (cell_rise|cell_fall) at index_1\[(\d)\] = (\S+) ns .*index_2\[(\d)\] = (\S+) pF")

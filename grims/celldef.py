@@ -56,7 +56,8 @@ def library_cells(root=ROOT):
         raise DefinitionError(f"{where}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise DefinitionError(f"{where}: not TOML ({error})") from None
-    cells = config.get("library", {}).get("cells")
+    section = config.get("library")
+    cells = section.get("cells") if isinstance(section, dict) else None
     if not isinstance(cells, list) or not cells or not all(isinstance(name, str) and name for name in cells):
         raise DefinitionError(f"{where}: [library] cells is not a list of cell names")
     if len(set(cells)) != len(cells):
@@ -105,6 +106,7 @@ class Checker:
         raise DefinitionError(f"{self.where}: {message}")
 
     def check(self, name, data):
+        # Check the kind, width and pins
         unknown = sorted(set(data) - TOP_KEYS)
         if unknown:
             self.fail(f"unknown keys {', '.join(unknown)}")
@@ -119,7 +121,7 @@ class Checker:
         outputs = [pin for pin, entry in pins.items() if entry["direction"] == "output"]
         cell = {"name": name, "kind": kind, "sites": sites, "pins": pins}
 
-        # Row cells without logic: supplies alone
+        # Accept supplies alone in a tap or fill
         if kind in ("tap", "fill"):
             if inputs or outputs:
                 self.fail(f"a {kind} cell has supply pins alone")
@@ -129,6 +131,7 @@ class Checker:
             cell["leakage"] = self.leakage(data.get("leakage"), [], [])
             return cell
 
+        # Check the logic and its figures
         if not inputs or not outputs:
             self.fail(f"a {kind} cell needs an input and an output pin")
         function = data.get("function")

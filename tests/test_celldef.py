@@ -116,7 +116,7 @@ def test_listed_cell_without_folder_fails_the_command(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["[library]\ncells = []\n", "[library]\ncells = \"grims12t_inv_1\"\n",
-                                  '[library]\ncells = ["grims12t_inv_1", "grims12t_inv_1"]\n', "[library\n", "library = 3\n", ""])
+                                  '[library]\ncells = ["grims12t_inv_1", "grims12t_inv_1"]\n', "[library\n", "library = 3\n", '[library]\ncells = ["grims12t inv_1"]\n', ""])
 def test_bad_library_list_fails(tmp_path, text):
     root = tree(tmp_path)
     (root / celldef.SIGNOFF_CONFIG).write_text(text)

@@ -58,7 +58,8 @@ def library_cells(root=ROOT):
         raise DefinitionError(f"{where}: not TOML ({error})") from None
     section = config.get("library")
     cells = section.get("cells") if isinstance(section, dict) else None
-    if not isinstance(cells, list) or not cells or not all(isinstance(name, str) and re.fullmatch(r"[A-Za-z_]\w*", name) for name in cells):
+    named = isinstance(cells, list) and all(isinstance(name, str) and re.fullmatch(r"[A-Za-z_]\w*", name) for name in cells)
+    if not named or not cells:
         raise DefinitionError(f"{where}: [library] cells is not a list of cell names")
     if len(set(cells)) != len(cells):
         raise DefinitionError(f"{where}: [library] cells names a cell twice")

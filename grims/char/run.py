@@ -7,9 +7,9 @@ import time
 
 from pathlib import Path
 
+from .. import celldef
 from ..netlist import subckt_ports
 from . import BUILD, ROOT, WAVEFORM_JSON, shown
-from . import cells as cell_data
 from . import corners, results, session, spice, waveform
 from .measure import MeasureError
 
@@ -37,7 +37,7 @@ def main(argv=None):
                "      --netlist grims12t_sdff_1=cells/grims12t_sdff_1/candidates/sdff_clocked36.spice --folder build/scratch")
     parser.add_argument("--corner", action="append", required=True, help="a corner of signoff/grims12t.limits.toml; repeat for more")
     parser.add_argument("--cells", nargs="+",
-                        help="cells (default: the library's, from signoff/grims12t.toml); the other cells of an earlier "
+                        help="cells with a cells/CELL/cell.toml (default: the library's, from signoff/grims12t.toml); the other cells of an earlier "
                              "results.json of the same corner and waveform are kept")
     parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                         help="characterise CELL from this netlist (its first .subckt), not build/extracted/CELL.spice")
@@ -45,12 +45,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         every = [corners.corner(name) for name in dict.fromkeys(args.corner)]
-        names = args.cells or cell_data.library_cells()
-        unknown = [name for name in names if name not in cell_data.CELLS]
+        names = args.cells or celldef.library_cells()
+        unknown = [name for name in names if not celldef.definition_path(name).is_file()]
         if unknown:
-            raise ValueError(f"unknown cells: {', '.join(unknown)}")
+            raise ValueError(f"unknown cells: {', '.join(unknown)} (no cells/CELL/cell.toml)")
+        cells = {name: celldef.load(name) for name in names}
         points = waveform.read(WAVEFORM_JSON)
-        cells = {name: dict(cell_data.CELLS[name]) for name in names}
         for given in args.netlist:
             name, _, path = given.partition("=")
             if name not in cells or not path:

@@ -50,7 +50,13 @@ all: build signoff
 
 build: cells views ctrl models
 
-cells: $(NETLISTS) $(GDS) $(LEFS) $(CELLS:%=build/mag/%.mag)
+cells: build/celldef.ok $(NETLISTS) $(GDS) $(LEFS) $(CELLS:%=build/mag/%.mag)
+
+# Check each definition against its symbol and layout
+build/celldef.ok: $(foreach c,$(CELLS),cells/$(c)/cell.toml cells/$(c)/$(c).sym cells/$(c)/$(c).mag) grims/celldef.py
+	mkdir -p build
+	$(PYTHON) -m grims.celldef check $(CELLS)
+	touch $@
 
 # Mirror the template numbers for Tcl
 tech/grims12t.tcl: tech/grims12t.mk

@@ -83,18 +83,30 @@ A row of `signoff/pending` is `KEY  reason`. Keys `grims12t:CHECK:ITEM` are item
 
 A cell lives in its own folder, `cells/CELL/`, and is declared once, in `cells/CELL/cell.toml`. The list of library cells is the `cells` list of `[library]` in `signoff/grims12t.toml`; the Makefile, the characteriser, the control block and the tests all take it from there.
 
-1. Draw the schematic and symbol in xschem: `cells/CELL/CELL.sch` and `CELL.sym`, with the kit's pin names where a kit cell has the same function (A, Y, X, D, Q, CLK, VPWR, VGND, VPB, VNB). Use `pfet_01v8_hvt` and `nfet_01v8`, and `pfet_01v8`/`nfet_01v8` where a gate or channel carries the clock. An nfet under 0.42 um must be `special_nfet_01v8`.
-2. Write the layout as a Magic Tcl script, `cells/CELL/CELL.tcl`, with the procedures of `tech/draw.tcl` (`grims_begin`, `grims_wells`, `grims_rails`, `grims_rect`, `grims_pin`, `grims_supply_pins`, `grims_save`). Copy the shape of `cells/grims12t_inv_1/grims12t_inv_1.tcl`.
+1. Draw the schematic and symbol in xschem: `cells/CELL/CELL.sch` and `CELL.sym`, with the kit's pin names where a kit cell has the same function (A, Y, X, D, Q, CLK, VPWR, VGND, VPB, VNB). Use `nfet_01v8` and `pfet_01v8_hvt`, and `pfet_01v8` wherever a gate or channel carries the clock. An nfet under 0.42 um must be `special_nfet_01v8`.
+2. Write the layout as a Magic Tcl script, `cells/CELL/CELL.tcl`, with the procedures of `tech/draw.tcl` (`grims_begin`, `grims_wells`, `grims_rails`, `grims_rect`, `grims_pin`, `grims_supply_pins`, `grims_save`). `cells/grims12t_inv_1/grims12t_inv_1.tcl` shows the shape.
 3. Write `cells/CELL/cell.toml`: its kind, function, sites, pins, arcs and characterisation index (see below).
-4. Add CELL to `cells` in `signoff/grims12t.toml`.
-5. Run `make mag` to write `cells/CELL/CELL.mag` from the script, then `make` to build and sign off. A new row cell must also be used by the control block (`blocks/ctrl/ctrl.v`), because sign-off's `routed` check needs a block that uses every row cell.
-6. Run `make views-update` to copy the new LEF, Liberty and Verilog into `views/`, and commit the sources, the `.mag` and the views.
+4. Add CELL to `cells` in `[library]` of `signoff/grims12t.toml`.
+5. Run `make mag` to write `cells/CELL/CELL.mag` from the script, and `python3 -m grims.celldef check CELL` to compare the definition with the symbol and the layout.
+6. Use a new row cell in the control block (`blocks/ctrl/ctrl.v`): sign-off's `routed` check needs a block that uses every row cell.
+7. Run `make build` (netlists, GDS, LEF, characterisation), then `make views-update` to copy the new LEF, Liberty and Verilog into `views/`, and `make` to sign off. Commit the sources, the `.mag` and the views.
 
 `cell.toml` holds:
 
-CELL_TOML_TABLE
+| key | meaning |
+|---|---|
+| `kind` | `combinational`, `flop`, `tap` or `fill` |
+| `function` | combinational: `Y = EXPR` in Liberty syntax (`!`, `&`, `\|`, `^`, `a ? b : c`), outputs separated by `;`; flop: `Q <= EXPR on CLK rise`, whose truth table must equal `[ff] next_state`; none for a tap or fill |
+| `sites` | width in sites, which must equal the layout's width |
+| `leakage` | `"all"` (every level of the inputs, and of a flop's clock and stored output) or a list of states such as `[{A = 0}, {A = 1}]` |
+| `[pins]` | `NAME = {direction, kind}` for every pin of the symbol; kinds `data`, `clock`, `scan`, `scan_enable`, `power`, `ground`. The order of the signal pins is the characteriser's order |
+| `[[arcs]]` | combinational only: `related_pin`, `pin`, `timing_sense`, `timing_type = "combinational"`, and `side` (levels of the other inputs) where needed |
+| `[ff]` | flop only: `clocked_on`, `next_state`, `output`, `data`, `scan_in`, `scan_enable`; the output's Liberty function is the state `IQ` |
+| `[char]` | `index_slew_ns` and `index_load_pf` (the 7 x 7 table index), `drive_ohms` and `own_load_pf` (upper bounds that set how long each table point settles), `capacitance_point` (the index point where input capacitance is measured); a flop adds `constraint_slew_ns` (3 points), `clock_to_q_ns` and `constraint_window_ns` (the search window) |
 
-A definition is checked when it is read: a missing file, a garbled file, a pin that the symbol lacks or a width that disagrees with the layout stops the build with the file's name.
+`cells/grims12t_inv_1/cell.toml` and `cells/grims12t_sdff_1/cell.toml` are the two shapes to copy. Unknown keys are refused.
+
+`python3 -m grims.celldef check CELL` compares a definition with its symbol and layout, and `make` runs the same check first. A missing or garbled definition, a pin that the symbol lacks or a width that disagrees with the layout stops the build with the file's name.
 
 ## Re-characterising and refreshing views
 

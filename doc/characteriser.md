@@ -36,7 +36,7 @@ The command exits non-zero on any failure, and a corner that fails leaves no `re
 
 | module | role |
 |---|---|
-| `cells` | the cells as data: pins, arcs, leakage states, table indices, settling bounds |
+| `cells` | a cell's supplies, netlist and ports; its definition, `cells/CELL/cell.toml`, is read by `grims.celldef` |
 | `corners` | the corners, read from `signoff/grims12t.limits.toml` |
 | `spice` | one ngspice run in its own folder, on one thread |
 | `waveform` | the input edge, from a cascade of `grims12t_inv_1` |
@@ -82,7 +82,7 @@ All copies switch about the same two instants, so one transient serves the whole
 | end of the run | c2 + the longest (W - lead) |
 | largest time step | the smallest index slew / 2 |
 
-`drive_ohms` and `own_load_pf` are per-cell upper bounds (`grims/char/cells.py`). Every crossing must fall inside its window, and the output must stay settled for 5 time constants of its measured slew before the window ends. Otherwise the rule did not hold and the run is an error. The largest time step sets the accuracy of the energies, because ngspice restarts its integration at every PWL corner of every copy and `.measure AVG` integrates by trapezoids.
+`drive_ohms` and `own_load_pf` are per-cell upper bounds, set in `[char]` of the cell's `cell.toml`. Every crossing must fall inside its window, and the output must stay settled for 5 time constants of its measured slew before the window ends. Otherwise the rule did not hold and the run is an error. The largest time step sets the accuracy of the energies, because ngspice restarts its integration at every PWL corner of every copy and `.measure AVG` integrates by trapezoids.
 
 Leakage runs on one more copy per input state, its inputs tied to the rails and its own supply source, at the DC operating point.
 

@@ -111,7 +111,7 @@ labext: $(CELLS:%=build/labext/%.spice)
 
 # Characterise, then write Liberty, Verilog and signoff's edge (doc/characteriser.md)
 CORNERS := tt_025C_1v80 ss_100C_1v60
-CHAR_SOURCES := $(wildcard grims/char/*.py)
+CHAR_SOURCES := $(wildcard grims/char/*.py) grims/celldef.py $(CELLS:%=cells/%/cell.toml)
 LIBS := $(CORNERS:%=build/lib/grims12t__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 

@@ -49,13 +49,7 @@ def library_cells(root=ROOT):
     """The library's cells, as the sign-off configuration lists them ([library] cells)."""
     path = Path(root) / SIGNOFF_CONFIG
     where = shown(path, root)
-    try:
-        with open(path, "rb") as file:
-            config = tomllib.load(file)
-    except OSError as error:
-        raise DefinitionError(f"{where}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DefinitionError(f"{where}: not TOML ({error})") from None
+    config = read_toml(path, where)
     section = config.get("library")
     cells = section.get("cells") if isinstance(section, dict) else None
     named = isinstance(cells, list) and all(isinstance(name, str) and re.fullmatch(r"[A-Za-z_]\w*", name) for name in cells)
@@ -87,14 +81,18 @@ def definition(name, root=ROOT):
 def read(path, where=None):
     """The definition in PATH, checked; the cell's name is its folder's."""
     where = where or shown(path)
+    return Checker(where).check(Path(path).parent.name, read_toml(path, where))
+
+
+def read_toml(path, where):
+    """The TOML file at PATH; errors name it as WHERE."""
     try:
         with open(path, "rb") as file:
-            data = tomllib.load(file)
+            return tomllib.load(file)
     except OSError as error:
         raise DefinitionError(f"{where}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise DefinitionError(f"{where}: not TOML ({error})") from None
-    return Checker(where).check(Path(path).parent.name, data)
 
 
 class Checker:

@@ -34,7 +34,7 @@ You need the kit, OpenROAD-flow-scripts and the tools below on PATH. Set two var
 
 `make` stops at once, with one line, when `PDK_ROOT` or `FLOW_HOME` is unset or wrong, or when a tool is not on PATH:
 
-    Makefile:26: *** FLOW_HOME is not set: set it to the flow folder of OpenROAD-flow-scripts, whose sky130hd platform the control block reads.  Stop.
+    Makefile:22: *** FLOW_HOME is not set: set it to the flow folder of OpenROAD-flow-scripts, whose sky130hd platform the control block reads.  Stop.
 
 Then run, from the project's root:
 
@@ -46,9 +46,9 @@ Then run, from the project's root:
 
     == step build
     ...
-    == step build: 335 s
+    == step build: 357 s
 
-On all cores of an 8-core machine the whole run takes about 7 minutes, most of it characterisation; `doc/ci-budget.md` gives the timed runs. A good run ends its sign-off step with
+The whole run took about 7 minutes on 8 cores and on 2 (`doc/ci-budget.md`), most of it characterisation. A good run ends its sign-off step with
 
     SIGNOFF OPEN grims12t (not signed off): 12 passed; open: spec; not applicable: lock, goals
 

@@ -1,18 +1,31 @@
 # CI budget
 
-The specification allows 60 minutes for `.ci/run`; the plan's targets (section 11) are for 2 cores. Each column is one full `.ci/run` on a clean clone with an empty HOME, timed by the step lines that `.ci/run` prints (whole seconds) and by `time` around it. All runs on 2026-12-20.
+`.ci/run` must end within 60 minutes, and the machine that CI runs on may have only 2 cores, so every step has a target on 2 cores. Each run below is one full `.ci/run` on a clean clone with an empty HOME. Step times are the `== step NAME: N s` lines that `.ci/run` prints, characterisation times are the lines that `grims.char.run` prints per corner, and the total is `/usr/bin/time` around the whole run. A step over its target is a row of `signoff/pending`.
 
-| step | target, 2 cores | e6ab071, 8 cores | e6ab071, `taskset -c 0,1` | 294fcb6, 8 cores | 294fcb6, `taskset -c 0,1` | c40c259, 8 cores | c40c259, `taskset -c 0,1` |
-|---|---|---|---|---|---|---|---|
-| cells | | inv_1, tap_1 | inv_1, tap_1 | inv_1, tap_1 | inv_1, tap_1 | inv_1, tap_1, sdff_1 | inv_1, tap_1, sdff_1 |
-| make deps (installed: a check only) | 1 min | 1 s | 1 s | 1 s | 1 s | 1 s | 1 s |
-| build: netlists, layouts, GDS, LEF, control block, extraction, characterisation, Liberty, Verilog | 3 min (cells) + 3 min (control block) + 10 min (characterisation) | 4 s | 3 s | 51 s | 56 s | 606 s | 678 s |
-| of which characterisation, tt and ss sessions in parallel | 10 min | not built | not built | tt 31.1 s, ss 35.4 s | tt 35.4 s, ss 36.8 s | tt 581 s, ss 555 s | tt 644 s, ss 644 s (**over**) |
-| datapath tiling, twin ORFS run | 6 min | not built yet | not built yet | not built yet | not built yet | not built yet | not built yet |
-| signoff run, whole, library configuration (with its benches and faults) | 25 min | 12 s | 21 s | 14 s | 24 s | 55 s | 125 s |
-| make test (pytest) | 4 min | 17 s | 13 s | 36 s | 29 s | 87 s | 81 s |
-| total, wall | 52 min | 34 s | 39 s | 1 min 42 s | 1 min 50 s | 12 min 30 s | 14 min 45 s |
+## Latest runs
 
-Characterisation is the long step: each corner's one ngspice session spends about 8 s loading the kit's combined models, about 30 s on the two combinational cells (49 parallel inverter copies, maximum step half the smallest index slew), and the rest on grims12t_sdff_1: its 7 x 7 CLK-to-Q tables and 16 constraint tables of 3 x 3 points (setup and hold of D, SI and SE, both edges; pulse widths), each point a 12-step bisection of one-copy transients (`doc/study/characterisation.md`). On 2 cores it took 10 min 44 s, over the 10-minute target: a pending row. The build also runs the inverter cascade that gives the input edge (about 10 s, before the two sessions).
+Both runs were made on 2026-12-20 on an 8-core machine: one on all cores (`taskset -c 0-7`) with nothing else running, and one on two (`taskset -c 0,1`, where `nproc` gives 2 and the build runs `make -j2`) while every other process was held to the other six cores. Commit d56c3bb differs from 54ed17f only in a Make dependency and a refactor of one reader, neither of which changes what a clean build runs.
 
-Runs: the 8-core runs in clones in a temporary folder, where the specification's locked files are not beside the clone and signoff's lock check is not applicable; the 2-core runs in a clone beside them, where the lock check ran and passed. The whole run stays at a quarter of the 60-minute limit.
+| step | target, 2 cores | d56c3bb, 8 cores | 54ed17f, `taskset -c 0,1` |
+|---|---|---|---|
+| make deps (installed: a check only) | 1 min | 1 s | 0 s |
+| build: netlists, layouts, GDS, LEF, control block, extraction, characterisation, Liberty, Verilog | 3 min (cells) + 3 min (control block) + 10 min (characterisation) | 357 s | 308 s |
+| of which characterisation, tt and ss sessions in parallel | 10 min | tt 345.6 s, ss 328.8 s | tt 293.3 s, ss 282.9 s |
+| datapath tiling, twin flow run | 6 min | not built yet | not built yet |
+| signoff run, whole, library configuration (with its benches and faults) | 25 min | 28 s | 67 s |
+| make test (pytest, 370 tests) | 4 min | 48 s | 49 s |
+| total, wall | 52 min | 7 min 15 s | 7 min 5 s |
+
+Characterisation is the long step. Each corner's single ngspice session loads the kit's combined models, runs the two combinational cells with their 49 table points as parallel copies, and spends the rest on grims12t_sdff_1: its 7 x 7 CLK-to-Q tables and 16 constraint tables of 3 x 3 points, each point a 12-step search (`doc/characteriser.md`). The sessions are single-threaded, so more cores do not shorten them; the 8-core run was slower per session than the 2-core run on the same machine.
+
+Both runs were made in clones in a temporary folder, where the specification's locked files are not beside the clone, so signoff's `lock` check reports N/A. `signoff lock` run in the project's own checkout passes.
+
+## Earlier runs
+
+| commit | cells | 8 cores | `taskset -c 0,1` | characterisation per corner, 2 cores |
+|---|---|---|---|---|
+| e6ab071 | inv_1, tap_1 | 34 s | 39 s | not built |
+| 294fcb6 | inv_1, tap_1 | 1 min 42 s | 1 min 50 s | tt 35.4 s, ss 36.8 s |
+| c40c259 | inv_1, tap_1, sdff_1 | 12 min 30 s | 14 min 45 s | tt 644 s, ss 644 s |
+
+At c40c259 characterisation took 644 s a corner on 2 cores, over its 10-minute target. At 54ed17f, with the same cells and the same committed Liberty, it took under 5 minutes a corner, so the budget row that the c40c259 run opened is closed. The cause of the difference was not looked into.

@@ -7,9 +7,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
 
-# Check the environment
-# Every target but deps, clean and pending needs the kit, the flow scripts and the tools;
-# make stops on the first one missing, with one line that names it.
+PYTHON ?= python3
+
+# Check the environment and list the cells
+# Every target but deps, clean and pending needs the kit, the flow scripts, the tools and the
+# cell list; make stops on the first one missing, with one line that names it. deps runs before
+# the Python packages that the cell list reads are installed.
 TOOLS := magic xschem netgen ngspice openroad klayout signoff
 ifneq ($(filter-out deps clean pending,$(or $(MAKECMDGOALS),all)),)
 ifeq ($(PDK_ROOT),)
@@ -25,16 +28,13 @@ ifeq ($(wildcard $(FLOW_HOME)/platforms/sky130hd),)
 $(error FLOW_HOME=$(FLOW_HOME) holds no platforms/sky130hd)
 endif
 $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool)),,$(error $(tool) is not on PATH: the build needs $(TOOLS))))
-endif
-
-PYTHON ?= python3
-# Library cells: [library] cells of the sign-off configuration, each with its cells/CELL/cell.toml.
 CELLS := $(shell $(PYTHON) -m grims.celldef list)
 ifneq ($(.SHELLSTATUS),0)
 $(error no cell list: '$(PYTHON) -m grims.celldef list' failed, see its message above)
 endif
 ifeq ($(strip $(CELLS)),)
 $(error no cell list: '$(PYTHON) -m grims.celldef list' printed no cell)
+endif
 endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC) tech/batch.tcl </dev/null

@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from liberty.boolean_functions import parse_boolean_function
+
 from . import template
 from .netlist import symbol_ports
 
@@ -19,16 +21,15 @@ PIN_KINDS = {"data": ("input", "output"), "clock": ("input",), "scan": ("input",
              "power": ("inout",), "ground": ("inout",)}
 SUPPLY_KINDS = ("power", "ground")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
-TOP_KEYS = {"kind", "function", "sites", "leakage", "pins", "arcs", "char", "ff"}
+TOP_KEYS = {"kind", "function", "sites", "leakage", "pins", "arcs", "char"}
 ARC_KEYS = ("related_pin", "pin", "timing_sense", "timing_type", "side")
 CHAR_KEYS = ("index_slew_ns", "index_load_pf", "drive_ohms", "own_load_pf", "capacitance_point")
 FLOP_CHAR_KEYS = ("constraint_slew_ns", "clock_to_q_ns", "constraint_window_ns")
-FF_KEYS = ("clocked_on", "next_state", "output", "data", "scan_in", "scan_enable")
+# A flop's inputs by role: the pin of each kind
 FF_PIN_KINDS = {"clocked_on": "clock", "data": "data", "scan_in": "scan", "scan_enable": "scan_enable"}
 # A flop's output pin has Liberty's ff state (grims.liberty FF_STATE) as its function.
 FLOP_STATE = "IQ"
 FLOP_FUNCTION = re.compile(r"^(\w+)\s*<=\s*(.+?)\s+on\s+(\w+)\s+rise$")
-TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[01]|[!&|^?:()]|\S)")
 
 
 class DefinitionError(ValueError):
@@ -124,7 +125,7 @@ class Checker:
         if kind in ("tap", "fill"):
             if inputs or outputs:
                 self.fail(f"a {kind} cell has supply pins alone")
-            for key in ("function", "arcs", "char", "ff"):
+            for key in ("function", "arcs", "char"):
                 if key in data:
                     self.fail(f"a {kind} cell has no {key}")
             cell["leakage"] = self.leakage(data.get("leakage"), [], [])
@@ -138,17 +139,14 @@ class Checker:
             self.fail("function is missing")
         cell["function"] = function
         if kind == "combinational":
-            if "ff" in data:
-                self.fail("a combinational cell has no ff")
             cell["outputs"] = self.combinational(function, inputs, outputs)
             cell["arcs"] = self.arcs(data.get("arcs"), inputs, outputs)
             cell["char"] = self.char(data.get("char"), CHAR_KEYS)
             stored = []
         else:
             if data.get("arcs"):
-                self.fail("a flop's arc comes from its ff (clocked_on to output); give no arcs")
-            cell["ff"] = self.ff(data.get("ff"), pins, outputs)
-            self.flop_function(function, cell["ff"])
+                self.fail("a flop's arc runs from its clock to its output; give no arcs")
+            cell["ff"] = self.ff(function, pins, outputs)
             cell["outputs"] = {cell["ff"]["output"]: FLOP_STATE}
             cell["arcs"] = []
             cell["char"] = self.char(data.get("char"), CHAR_KEYS + FLOP_CHAR_KEYS)
@@ -180,9 +178,14 @@ class Checker:
     def expression(self, text, pins, what):
         """Every truth value of a Liberty expression over PINS: {levels: 0 or 1}."""
         try:
-            return {levels: evaluate(text, dict(zip(pins, levels))) for levels in itertools.product((0, 1), repeat=len(pins))}
-        except ValueError as error:
-            self.fail(f"{what} {text!r}: {error}")
+            parsed = parse_boolean_function(text)
+        except Exception as error:
+            self.fail(f"{what} {text!r} cannot be parsed as a Liberty function ({type(error).__name__})")
+        strangers = sorted(str(symbol) for symbol in parsed.free_symbols if str(symbol) not in pins)
+        if strangers:
+            self.fail(f"{what} {text!r}: {', '.join(strangers)} is no input pin")
+        return {levels: int(bool(parsed.subs({symbol: bool(levels[pins.index(str(symbol))]) for symbol in parsed.free_symbols})))
+                for levels in itertools.product((0, 1), repeat=len(pins))}
 
     def combinational(self, function, inputs, outputs):
         """{output: Liberty function} from "Y = expression" statements, separated by ';'."""
@@ -254,34 +257,27 @@ class Checker:
         found["capacitance_point"] = tuple(point)
         return found
 
-    def ff(self, ff, pins, outputs):
-        if not isinstance(ff, dict) or set(ff) != set(FF_KEYS) or not all(isinstance(value, str) for value in ff.values()):
-            self.fail(f"a flop needs [ff] with exactly {', '.join(FF_KEYS)}")
-        for key, kind in FF_PIN_KINDS.items():
-            entry = pins.get(ff[key])
-            if entry is None or entry["direction"] != "input" or entry["kind"] != kind:
-                self.fail(f"ff {key} {ff[key]!r} is no input pin of kind {kind}")
-        if len({ff[key] for key in FF_PIN_KINDS}) != len(FF_PIN_KINDS):
-            self.fail("ff names a pin twice")
-        if outputs != [ff["output"]]:
-            self.fail(f"ff output {ff['output']!r} must be the flop's one output pin")
-        inputs = [pin for pin, entry in pins.items() if entry["direction"] == "input"]
-        if set(inputs) != {ff[key] for key in FF_PIN_KINDS}:
-            self.fail(f"inputs {', '.join(inputs)} are not the ff's clock, data, scan in and scan enable")
-        self.expression(ff["next_state"], [ff["data"], ff["scan_in"], ff["scan_enable"]], "ff next_state")
-        return {key: ff[key] for key in FF_KEYS}
-
-    def flop_function(self, function, ff):
-        """"Q <= expression on CLK rise", agreeing with the ff."""
+    def ff(self, function, pins, outputs):
+        """The flop's ff: clock, output and next state from "Q <= expression on CLK rise", roles from pin kinds."""
         found = FLOP_FUNCTION.match(function.strip())
         if not found:
             self.fail(f"function {function!r} is not 'OUTPUT <= expression on CLOCK rise'")
-        output, expression, clock = found.groups()
-        if output != ff["output"] or clock != ff["clocked_on"]:
-            self.fail(f"function {function!r} disagrees with ff output {ff['output']} or clocked_on {ff['clocked_on']}")
-        pins = [ff["data"], ff["scan_in"], ff["scan_enable"]]
-        if self.expression(expression, pins, "function") != self.expression(ff["next_state"], pins, "ff next_state"):
-            self.fail(f"function {function!r} and ff next_state {ff['next_state']!r} differ")
+        output, next_state, clock = found.groups()
+        if outputs != [output]:
+            self.fail(f"function {function!r}: {output} must be the flop's one output pin")
+        ff = {"output": output, "next_state": next_state}
+        for key, kind in FF_PIN_KINDS.items():
+            named = [pin for pin, entry in pins.items() if entry["direction"] == "input" and entry["kind"] == kind]
+            if len(named) != 1:
+                self.fail(f"a flop needs one input pin of kind {kind}, not {len(named)}")
+            ff[key] = named[0]
+        if clock != ff["clocked_on"]:
+            self.fail(f"function {function!r}: {clock} is not the clock pin {ff['clocked_on']}")
+        inputs = [pin for pin, entry in pins.items() if entry["direction"] == "input"]
+        if len(inputs) != len(FF_PIN_KINDS):
+            self.fail(f"inputs {', '.join(inputs)} are not one clock, data, scan in and scan enable")
+        self.expression(next_state, [ff["data"], ff["scan_in"], ff["scan_enable"]], "function")
+        return {key: ff[key] for key in ("clocked_on", "next_state", "output", "data", "scan_in", "scan_enable")}
 
     def leakage(self, leakage, inputs, stored):
         """(when, levels) of each state: the inputs' levels, clock first, then a flop's stored output."""
@@ -308,75 +304,6 @@ class Checker:
 
 def positive(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
-
-
-def evaluate(text, levels):
-    """A Liberty expression (! & | ^, a ? b : c, parentheses, 0 and 1) at the pins' LEVELS."""
-    tokens = TOKEN.findall(text)
-    if "".join(tokens) != re.sub(r"\s", "", text):
-        raise ValueError("cannot be read")
-    at = 0
-
-    def peek():
-        return tokens[at] if at < len(tokens) else None
-
-    def take(wanted=None):
-        nonlocal at
-        token = peek()
-        if token is None or (wanted and token != wanted):
-            raise ValueError(f"expected {wanted or 'more'} at token {at + 1}")
-        at += 1
-        return token
-
-    def choice():
-        condition = either()
-        if peek() != "?":
-            return condition
-        take("?")
-        high = choice()
-        take(":")
-        low = choice()
-        return high if condition else low
-
-    def either():
-        value = exclusive()
-        while peek() == "|":
-            take()
-            value |= exclusive()
-        return value
-
-    def exclusive():
-        value = both()
-        while peek() == "^":
-            take()
-            value ^= both()
-        return value
-
-    def both():
-        value = single()
-        while peek() == "&":
-            take()
-            value &= single()
-        return value
-
-    def single():
-        token = take()
-        if token == "!":
-            return 1 - single()
-        if token == "(":
-            value = choice()
-            take(")")
-            return value
-        if token in ("0", "1"):
-            return int(token)
-        if token in levels:
-            return levels[token]
-        raise ValueError(f"{token!r} is no input pin")
-
-    value = choice()
-    if peek() is not None:
-        raise ValueError(f"unexpected {peek()!r}")
-    return value
 
 
 def characteriser(cell):

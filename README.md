@@ -96,12 +96,11 @@ A cell lives in its own folder, `cells/CELL/`, and is declared once, in `cells/C
 | key | meaning |
 |---|---|
 | `kind` | `combinational`, `flop`, `tap` or `fill` |
-| `function` | combinational: `Y = EXPR` in Liberty syntax (`!`, `&`, `\|`, `^`, `a ? b : c`), outputs separated by `;`; flop: `Q <= EXPR on CLK rise`, whose truth table must equal `[ff] next_state`; none for a tap or fill |
+| `function` | combinational: `Y = EXPR`, a Liberty function of the inputs, outputs separated by `;`; flop: `Q <= EXPR on CLK rise`, where EXPR is the Liberty ff group's `next_state` and CLK the clock pin; none for a tap or fill. Expressions are read by the Liberty parser that the Liberty writer uses |
 | `sites` | width in sites, which must equal the layout's width |
 | `leakage` | `"all"` (every level of the inputs, and of a flop's clock and stored output) or a list of states such as `[{A = 0}, {A = 1}]` |
-| `[pins]` | `NAME = {direction, kind}` for every pin of the symbol; kinds `data`, `clock`, `scan`, `scan_enable`, `power`, `ground`. The order of the signal pins is the characteriser's order |
+| `[pins]` | `NAME = {direction, kind}` for every pin of the symbol; kinds `data`, `clock`, `scan`, `scan_enable`, `power`, `ground`. The order of the signal pins is the characteriser's order. A flop has one input of each kind clock, data, scan and scan_enable, which gives its ff roles, and its output's Liberty function is the state `IQ` |
 | `[[arcs]]` | combinational only: `related_pin`, `pin`, `timing_sense`, `timing_type = "combinational"`, and `side` (levels of the other inputs) where needed |
-| `[ff]` | flop only: `clocked_on`, `next_state`, `output`, `data`, `scan_in`, `scan_enable`; the output's Liberty function is the state `IQ` |
 | `[char]` | `index_slew_ns` and `index_load_pf` (the 7 x 7 table index), `drive_ohms` and `own_load_pf` (upper bounds that set how long each table point settles), `capacitance_point` (the index point where input capacitance is measured); a flop adds `constraint_slew_ns` (3 points), `clock_to_q_ns` and `constraint_window_ns` (the search window) |
 
 `cells/grims12t_inv_1/cell.toml` and `cells/grims12t_sdff_1/cell.toml` are the two shapes to copy. Unknown keys are refused.

@@ -3,14 +3,8 @@
 import argparse
 import os
 import sys
-from pathlib import Path
 
 import klayout.db as db
-
-# Import grims from this checkout. The block's Python ($PYTHON_EXE, which has klayout.db) need not have
-# grims installed, and an installed copy may belong to another tree.
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from grims import celldef
 
 TOP = "grims12t_ctrl"
 PIN, DRAWING = 16, 20
@@ -18,7 +12,6 @@ PIN, DRAWING = 16, 20
 
 def main():
     pdk = os.environ["PDK_ROOT"]
-    cells = celldef.library_cells()
     ap = argparse.ArgumentParser(
         description="Stream the routed grims12t_ctrl DEF to GDS, with the cells' own GDS in place of their LEF "
                     "abstracts. Layers follow the kit's LEF/DEF map, and pin shapes are copied to drawing so that each "
@@ -27,8 +20,8 @@ def main():
     ap.add_argument("--def", dest="def_file", default=f"build/ctrl/{TOP}.def")
     ap.add_argument("--out", default=f"build/ctrl/{TOP}.gds")
     ap.add_argument("--tech-lef", default=f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
-    ap.add_argument("--lef", nargs="+", default=["views/lef/grims12t_site.lef"] + [f"build/lef/{c}.lef" for c in cells])
-    ap.add_argument("--gds", nargs="+", default=[f"build/gds/{c}.gds" for c in cells])
+    ap.add_argument("--lef", nargs="+", required=True, help="the site LEF and every cell's LEF (blocks/ctrl/ctrl.mk)")
+    ap.add_argument("--gds", nargs="+", required=True, help="every cell's GDS")
     ap.add_argument("--map", default=f"{pdk}/sky130A/libs.tech/klayout/tech/sky130A.map")
     args = ap.parse_args()
 

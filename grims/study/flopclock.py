@@ -80,6 +80,8 @@ CANDIDATES = {
                    "TG master-slave, one local clock inverter, clocked tristate feedback"),
     "C36": Candidate("C36", "sdff_clocked36", "cells/grims12t_sdff_1/candidates/sdff_clocked36.spice", OURS_PINS,
                      "C with every clocked nfet at 0.36 um (special_nfet_01v8)"),
+    "G": Candidate("G", "sdff_gated", "cells/grims12t_sdff_1/candidates/sdff_gated.spice", OURS_PINS,
+                   "C36 with an AOI22 input in place of its transmission-gate mux and inverter"),
     "kit": Candidate("kit", "sky130_fd_sc_hd__sdfxtp_1", KIT_SPICE, KIT_PINS,
                      "the kit's scan flop: two clock inverters, clocked feedback"),
 }

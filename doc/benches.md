@@ -90,6 +90,7 @@ When either Liberty file is missing, or a cell, pin or table of the kit's, the e
 | K | `cells/grims12t_sdff_1/candidates/sdff_keeper.spice` |
 | C | `cells/grims12t_sdff_1/candidates/sdff_clocked.spice` |
 | C36 | `cells/grims12t_sdff_1/candidates/sdff_clocked36.spice` |
+| G | `cells/grims12t_sdff_1/candidates/sdff_gated.spice` |
 | kit | `sky130_fd_sc_hd__sdfxtp_1`, read in place from the kit's `sky130_fd_sc_hd.spice` under `$PDK_ROOT` |
 
 The candidates' ports are CLK, D, SE, SI, VGND, VNB, VPB, VPWR and Q, and the kit's SCE and SCD stand for SE and SI. The kit's `sedfxtp_1` and `clkbuf_4` take part only in the block projection.

@@ -1,6 +1,6 @@
 # Flop clock scheme: the grims12t_sdff_1 candidates against the kit's sdfxtp_1
 
-The schematic goal for a flop is an idle clock energy at most 0.70 of the kit's `sky130_fd_sc_hd__sdfxtp_1` at tt; its gate for layout is a projected block ratio at most 0.75 at tt; and a scan chain of like flops needs a positive hold-race margin at every corner. Three candidates were simulated. K meets the ratio (0.473) but cannot store a 1 at ss and takes 1.74 ns from CLK to a rising Q at tt. C works at both corners but its per-flop ratio, 0.702 at tt, misses the goal by 0.002. **C36, C with every clocked nfet at the template's least width (0.36 um), meets all three: per-flop ratio 0.649 at tt (0.626 at ss), projected block ratio 0.704, hold-race margins 230 ps (tt) and 370 ps (ss), and its shift chain passes at both corners. C36 is the circuit of grims12t_sdff_1.**
+The schematic goal for a flop is an idle clock energy at most 0.70 of the kit's `sky130_fd_sc_hd__sdfxtp_1` at tt; its gate for layout is a projected block ratio at most 0.75 at tt; and a scan chain of like flops needs a positive hold-race margin at every corner. Three clock schemes were simulated. K meets the ratio (0.473) but cannot store a 1 at ss and takes 1.74 ns from CLK to a rising Q at tt. C works at both corners but its per-flop ratio, 0.702 at tt, misses the goal by 0.002. **C36, C with every clocked nfet at the template's least width (0.36 um), meets all three: per-flop ratio 0.649 at tt (0.626 at ss), projected block ratio 0.704, hold-race margins 230 ps (tt) and 370 ps (ss), and its shift chain passes at both corners. C36 is the circuit of grims12t_sdff_1.** A fourth candidate, G, is C36 with its inputs on transistor gates; it is compared with C36 under "Inputs on gates (candidate G)".
 
 ## The run
 
@@ -8,15 +8,15 @@ Every figure on this page comes from one run, unless a row names another source:
 
 | | |
 |---|---|
-| command | `python3 -m grims.study.flopclock --jobs 4` (exit status 1: K fails at ss, see below) |
-| date | 2026-12-20 21:56 UTC |
-| git commit | de78de5, a clean clone |
+| command | `python3 -m grims.study.flopclock --jobs 3` (exit status 1: K fails at ss, see below) |
+| date | 2026-12-20 23:00 UTC |
+| git commit | 0ebd93f, a clean working tree |
 | outputs | `build/flopclock/results.json`, `build/flopclock/early.txt`, one folder per ngspice process under `build/flopclock/CORNER/` |
-| wall time | 298 s, 4 ngspice processes at once, one thread each, beside other runs on the machine |
+| wall time | 474 s, 3 ngspice processes at once, one thread each, on a shared machine |
 | models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`: tt at 25 C and 1.8 V; ss at 100 C and 1.6 V |
 | input edge | `build/char/waveform.json` "points" (the characteriser's shape), scaled by `grims.char.waveform.scaled_edge` to a 100 ps 20-80 % slew; a falling edge mirrors the rising shape |
 
-What was run: clock energy (K, C, C36, sdfxtp_1 at tt and ss; sedfxtp_1 at tt only), CLK-to-Q, setup and hold of D, the two-flop shift chain (all at tt and ss), and clkbuf_4 on the projection's loads (tt).
+What was run: clock energy (K, C, C36, G, sdfxtp_1 at tt and ss; sedfxtp_1 at tt only), CLK-to-Q, setup and hold of D, the two-flop shift chain (all at tt and ss), and clkbuf_4 on the projection's loads (tt).
 
 What was not run:
 - Layout netlists. Every figure comes from a netlist without parasitics: the candidates' SPICE and the kit's `sky130_fd_sc_hd.spice`, which has no drain areas (AS/AD) and no wire capacitance. The kit's tt Liberty gives sdfxtp_1 about 2.2 times the clock energy measured here (see "The kit against its own Liberty").
@@ -70,7 +70,7 @@ Energies are in fJ per cycle and times in ps. "ratio" is E_total (worse state) o
 | ss | kit | 16.10 | 16.10 | 16.10 | 1 | 12.80 / 12.80 | 3.30 / 3.30 | 375.5 / 324.9 | 138.2 / 222.2 | -106.9 / -124.5 | 431.8 | pass |
 
 Notes on the table:
-- **VDD gives nothing with data idle.** E_vdd is between -0.002 and +0.006 fJ for every flop, so E_total = E_vclk + E_pin here. The C1 effect, a clocked gate recharging a node from VDD, does not show in these three netlists.
+- **VDD gives nothing with data idle.** E_vdd is between -0.002 and +0.008 fJ for every flop, so E_total = E_vclk + E_pin here. The C1 effect, a clocked gate recharging a node from VDD, does not show in these three netlists.
 - **The VCLK-only figure flatters our flops.** Their CLK pin carries the transmission gates directly. By VCLK alone, C would be at most 6.23 / 16.50 = 0.38 of the kit at tt, and K at most 0.27, against 0.70 and 0.47 by E_total.
 - **K's entries at tt.**
   - The setup-fall search fails even at -1 ns: a 0 reaches Q only after the master has been written to 1, which is slow.
@@ -138,6 +138,29 @@ C's 0.747 meets the 0.75 gate with 0.003 to spare, less than the uncertainty in 
 **Chosen: C36.** It is the only candidate that works at both corners and meets the per-flop goal and the layout gate. Its margin to the block gate is 0.046, more than the twin-wire uncertainty of the table above except in the "halved" case (0.033 left). These are schematic figures; the block ratio after layout is the clock-load study's (`clockload` bench, not built yet).
 
 **After layout** (`doc/study/kit-comparison.md`, both cells' Liberty, each characterised on its extracted layout): grims12t_sdff_1 takes 35.9 fJ per cycle at tt (CLK internal 17.3 fJ plus 5.74 fF x 1.8 V^2 on its pin) against sdfxtp_1's 45.5 fJ: 0.79, above the 0.70 goal. Its extracted CLK net is 5.74 fF against 2.41 fF in the schematic: the layout's met1 CLK line across the 22-site cell costs more than the circuit saved. The miss is on `signoff/pending`; a layout with the clocked devices gathered near the CLK pin is the next step.
+
+## Inputs on gates (candidate G)
+
+The template asks that every input pin reach transistor gates only. In C36, D and SI enter the scan mux's transmission gates, so each pin sees a diffusion junction and, through whichever gate SE opens, the mux node x and the input inverter's gates. The pin's capacitance then depends on the state of SE and of the other data input, which one Liberty pin capacitance cannot describe. `signoff/pending` carries this as `grims:template:sdff_1_inputs_on_gates`.
+
+G (`sdff_gated` in `cells/grims12t_sdff_1/candidates/sdff_gated.spice`) keeps C36's clock inverter, master, slave and output stage. An AOI22, xb = !(D seb + SI SE), takes the place of the mux and its inverter, so D, SI and SE reach gates only. The clock nets carry the same gates as C36's (CLK 6, ckb 4), and `grims.clocknet` finds the same single clock inverter. The AOI22 does in one stage what C36 does in two, but it pulls xb low through two nfets in series (W 0.42 um) and high through two hvt pfets in series (W 0.64 um).
+
+The figures come from the run of "The run" (`python3 -m grims.study.flopclock --jobs 3` at commit 0ebd93f, 2026-12-20 23:00 UTC). Energies are in fJ per cycle and times in ps. "rise" and "fall" name the data edge, as in "Figures".
+
+| corner | flop | E_total worse | ratio to kit | CLK-to-Q rise / fall | setup rise / fall | hold rise / fall | hold-race margin | chain |
+|---|---|---|---|---|---|---|---|---|
+| tt | G | 13.50 | **0.648** | 187.5 / 147.1 | 105.5 / 209.0 | -61.5 / -140.1 | **208.6** | pass |
+| tt | C36 | 13.50 | 0.649 | 187.6 / 147.2 | 118.7 / 186.0 | -83.0 / -129.4 | 230.2 | pass |
+| tt | kit | 20.82 | 1 | 236.6 / 203.8 | 76.7 / 149.9 | -62.5 / -103.0 | 266.3 | pass |
+| ss | G | 10.08 | **0.626** | 302.5 / 245.6 | 167.0 / 286.1 | -85.9 / -226.1 | **331.5** | pass |
+| ss | C36 | 10.08 | 0.626 | 302.6 / 245.7 | 188.0 / 258.8 | -124.5 / -209.0 | 370.3 | pass |
+| ss | kit | 16.10 | 1 | 375.5 / 324.9 | 138.2 / 222.2 | -106.9 / -124.5 | 431.8 | pass |
+
+The clock side is unchanged. G's E_total is within 0.01 fJ of C36's at both corners, its CLK-to-Q within 0.1 ps, and its projected block ratio at tt is 0.704 (580.6 fJ against the twin's 825.0 fJ), as C36's.
+
+The input side moves the data edges. A rising D now reaches the master sooner. Setup rise falls by 13.2 ps (tt) and 21.0 ps (ss), and hold rise grows by 21.5 ps (tt) and 38.6 ps (ss). Because a falling D must pull xb up through the two series pfets, setup fall grows by 23.0 ps (tt) and 27.3 ps (ss), and hold fall shrinks by 10.7 ps and 17.1 ps. Hold rise sets G's hold-race margin at both corners.
+
+G keeps a positive hold-race margin at both corners, 208.6 ps at tt and 331.5 ps at ss, about 10 % below C36's 230.2 ps and 370.3 ps, and its shift chain passes at both. Its worse setup, with D falling, is 209.0 ps at tt and 286.1 ps at ss, longer than C36's by 23.0 ps (12 %) and 27.3 ps (11 %). These are schematic figures like the rest of the page; G has no layout yet.
 
 ## Reproducing
 

@@ -3,7 +3,7 @@
 import pytest
 
 from grims.study import kit_comparison as kc
-from conftest import ROOT
+from conftest import ROOT, pdk_root
 
 SMALL = ROOT / "tests/cases/kit/small.lib"
 
@@ -43,3 +43,61 @@ def test_missing_cell_and_file_fail(small, tmp_path):
         small.cell("small_nand")
     with pytest.raises(kc.ComparisonError):
         kc.Library(tmp_path / "none.lib")
+
+
+# ---------------------------------------------------------------- bench and LEF rows
+
+RESULTS = ROOT / "tests/cases/kit/flop_layout_results.json"
+SMALL_LEF = ROOT / "tests/cases/kit/small.lef"
+
+
+def test_lef_area():
+    assert kc.lef_area(SMALL_LEF, "small_inv") == pytest.approx(1.38 * 4.08)
+
+
+@pytest.mark.parametrize("macro, message", [("small_nand", "no MACRO"), ("small_nosize", "no readable SIZE")])
+def test_lef_area_of_a_missing_macro_or_size_fails(macro, message):
+    with pytest.raises(kc.ComparisonError, match=message):
+        kc.lef_area(SMALL_LEF, macro)
+
+
+def test_bench_rows_are_bench_on_both_sides():
+    rows = kc.bench_rows(kc.bench_results(RESULTS), "tt_025C_1v80", "sdff", "sdfxtp")
+    assert rows == {"CLK pin capacitance, E_pin / vdd^2 (fF)": ("flop layout bench", 4.0, 2.0),
+                    "clock energy per cycle, D held, worse state (fJ)": ("flop layout bench", 30.0, 50.0)}
+    assert kc.ratio_of(30.0, 50.0) == "0.60"
+
+
+def test_a_bench_flop_with_no_figure_gives_no_ratio():
+    rows = kc.bench_rows(kc.bench_results(RESULTS), "ss_100C_1v60", "sdff", "sdfxtp")
+    for source, ours, kit in rows.values():
+        assert ours.startswith("no figure (MeasureError") and kit.startswith("no figure (d1: Q")
+        assert kc.ratio_of(ours, kit) == "-"
+
+
+def test_missing_or_garbled_bench_results_fail(tmp_path):
+    with pytest.raises(kc.ComparisonError, match="flop_layout"):
+        kc.bench_results(tmp_path / "results.json")
+    (tmp_path / "results.json").write_text('{"corners": {}}')
+    with pytest.raises(kc.ComparisonError, match="unreadable"):
+        kc.bench_results(tmp_path / "results.json")
+    results = kc.bench_results(RESULTS)
+    with pytest.raises(kc.ComparisonError, match="no corner"):
+        kc.bench_rows(results, "ff_n40C_1v95", "sdff", "sdfxtp")
+    results["corners"]["tt_025C_1v80"]["sdff"] = {"held": {"E_flop_fj": 30.0}}
+    with pytest.raises(kc.ComparisonError, match="unreadable"):
+        kc.bench_rows(results, "tt_025C_1v80", "sdff", "sdfxtp")
+
+
+def test_page_divides_like_by_like():
+    pdk_root()
+    text = kc.page("tt_025C_1v80", results_path=RESULTS)
+    tables = [block for block in text.split("\n\n") if block.startswith("| figure")]
+    liberty = [block for block in tables if block.startswith("| figure | Grims, Liberty | kit, Liberty |")]
+    bench = [block for block in tables if block.startswith("| figure | source, both sides |")]
+    assert len(liberty) == 2 and len(bench) == 1 and len(tables) == 3
+    sources = [line.split("|")[2].strip() for line in bench[0].splitlines()[2:]]
+    assert sources == ["flop layout bench", "flop layout bench", "LEF"]
+    assert "Liberty" not in bench[0]
+    assert "| clock energy per cycle, D held, worse state (fJ) | flop layout bench | 30 | 50 | 0.60 |" in bench[0]
+    assert "git commit 0000000" in text

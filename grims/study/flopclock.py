@@ -117,7 +117,7 @@ def clock_edges(count, first=FIRST, period=PERIOD):
 
 # ---------------------------------------------------------------- runs
 
-def run_facts():
+def run_facts(module="grims.study.flopclock"):
     """The run's name: command, date, commit (with 'with uncommitted changes' when dirty)."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
@@ -126,13 +126,13 @@ def run_facts():
                                capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise BenchError(f"git: {error}") from None
-    return {"command": " ".join(["python3 -m grims.study.flopclock", *sys.argv[1:]]),
+    return {"command": " ".join([f"python3 -m {module}", *sys.argv[1:]]),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "commit": commit + (" with uncommitted changes" if dirty else "")}
 
 
-def header(corner, includes, title):
-    return [f"* grims.study.flopclock: {title} at {corner.name}", spice.models(corner.process), *includes,
+def header(corner, includes, title, bench="grims.study.flopclock"):
+    return [f"* {bench}: {title} at {corner.name}", spice.models(corner.process), *includes,
             f".temp {corner.temp:g}", spice.OPTIONS]
 
 

@@ -433,14 +433,17 @@ def main(argv=None):
     # Run every flop at every corner
     lock = threading.Lock()
 
+    def say(line):
+        with lock:
+            print(f"{BENCH}: {line}", flush=True)
+
     def job(name, key):
-        print(f"{BENCH}: start {name} {FLOPS[key].cell}", flush=True)
+        say(f"start {name} {FLOPS[key].cell}")
         found = flopclock.attempt(run_flop, FLOPS[key], netlists[key], driver, corners[name], points,
                                   OUT / name / key)
         with lock:
             results["corners"][name][key] = found
-        print(f"{BENCH}: done {name} {FLOPS[key].cell}" + (f" ({found['error']})" if "error" in found else ""),
-              flush=True)
+        say(f"done {name} {FLOPS[key].cell}" + (f" ({found['error']})" if "error" in found else ""))
 
     with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
         for future in [pool.submit(job, name, key) for name in corners for key in FLOPS]:

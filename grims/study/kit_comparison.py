@@ -212,7 +212,9 @@ def page(corner, results_path=None, kit_lef=None):
         if mine in BENCH_KEYS:
             rows = bench_rows(results, corner, *BENCH_KEYS[mine])
             rows["area (um2)"] = ("LEF", lef_area(ROOT / OURS_LEF.format(cell=mine), mine), lef_area(kit_lef, theirs))
-            lines += ["| figure | source, both sides | Grims | kit | Grims / kit |", "|---|---|---|---|---|"]
+            lines += ["Measured by the flop layout bench at this corner, with each cell's area from its own "
+                      "library's LEF:", "",
+                      "| figure | source, both sides | Grims | kit | Grims / kit |", "|---|---|---|---|---|"]
             for name, (source, value, reference) in rows.items():
                 lines.append(f"| {name} | {source} | {shown_value(value)} | {shown_value(reference)} | "
                              f"{ratio_of(value, reference)} |")

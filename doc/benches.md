@@ -74,12 +74,14 @@ The input is SPICE text that holds the subckt, flat or hierarchical. Transistors
 
 `python3 -m grims.study.kit_comparison` writes `doc/study/kit-comparison.md`, each Grims cell beside the kit's cell of the same function. It reads `views/lib/grims12t__CORNER.lib` and the kit's `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib` in place. Every table is read at one stated point by the lab bench's bilinear lookup, which never extrapolates.
 
+Every ratio on the page divides like by like. The first table of a pair holds Liberty figures on both sides. For grims12t_sdff_1 a second table holds the flop layout bench's figures for both flops (CLK pin capacitance and clock energy with D held, from `build/flop_layout/results.json`) and each cell's area from its own library's LEF (`views/lef/` and the kit's `sky130_fd_sc_hd.lef`). Run the flop layout bench first, at the corner you ask for.
+
 | option | default |
 |---|---|
 | `--corner` | `tt_025C_1v80` |
 | `--out` | `doc/study/kit-comparison.md` |
 
-When either Liberty file is missing, or a cell, pin or table of the kit's, the exit status is 1. A Grims cell that cannot be compared yet is listed on the page with the reason.
+When either Liberty file is missing, or a cell, pin or table of the kit's, the exit status is 1. The same holds for a missing or unreadable `results.json`, a corner or flop it lacks, and a LEF macro with no SIZE. A Grims cell that cannot be compared yet is listed on the page with the reason, and so is a flop for which the bench gave no figure.
 
 ## Flop clock study
 
@@ -102,3 +104,21 @@ Every bench runs at tt and ss, each ngspice process in its own folder under `bui
 | `--corner NAME` | `tt_025C_1v80` or `ss_100C_1v60`; repeat for both (default both) |
 
 The command needs `build/char/waveform.json`. It writes `build/flopclock/results.json` with every figure and the run's command, date and commit, and prints a table. `build/flopclock/early.txt` holds the tt clock energies of K and the kit as soon as both exist, before the other benches end. The exit status is 1 when any bench failed or any flop failed.
+
+## Flop layout bench
+
+`python3 -m grims.study.flop_layout` measures the clock energy of grims12t_sdff_1, sdfxtp_1 and sedfxtp_1 from their extracted netlists, each CLK driven by the kit's clkbuf_1. `doc/study/flop-layout.md` gives its method and figures.
+
+The bench does not extract. It reads `build/extracted/CELL.spice`, as `signoff extract` writes it, for the three flops and the driver, and stops with the command to run when a netlist is missing or older than its layout. The layout of our cell is `cells/CELL/CELL.mag`, and a kit cell's is its `.mag` and the kit's GDS under `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/`. To make the netlists, run from the project's root:
+
+    make build/netlist/grims12t_sdff_1.spice
+    signoff extract signoff/grims12t.toml grims12t_sdff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1
+
+Each flop at each corner is one batch ngspice run on one thread, in its own folder `build/flop_layout/CORNER/FLOP/`. A run that fails stops no other run.
+
+| option | meaning |
+|---|---|
+| `--jobs N` | ngspice processes at once (default 3) |
+| `--corner NAME` | `tt_025C_1v80` or `ss_100C_1v60`; repeat for both (default both) |
+
+The command needs `build/char/waveform.json`. It writes `build/flop_layout/results.json` with every figure, the SHA-256 of each netlist it read and the run's command, date and commit, and prints a table. The exit status is 1 when a run failed or a flop lost its state.

@@ -184,7 +184,7 @@ def test_q_that_does_not_follow_d_is_a_flop_failure(deck):
 # ---------------------------------------------------------------- the bench against hand calculations
 
 def test_pin_energy_of_a_known_capacitor(tmp_path):
-    """cap_flop: 10 fF on CLK and nothing else clocked. By hand, per cycle at 1.8 V:
+    """cap_flop: 10 fF on CLK and nothing else clocked. In closed form, per cycle at 1.8 V:
     E_pin = 10 fF x 3.24 V^2 = 32.4 fJ, within 5 % (a factor of 2 fails), and no VDD energy."""
     need("ngspice")
     pdk_root()
@@ -193,7 +193,7 @@ def test_pin_energy_of_a_known_capacitor(tmp_path):
     hand = 10 * corner.vdd ** 2
     assert found["clock_inverters"] is None and found["extracted_ff"] == {"CLK": pytest.approx(10.0)}
     for tag, state in found["states"].items():
-        print(f"cap_flop {tag}: E_pin {state['E_pin_fj']:.3f} fJ against {hand:.3f} fJ by hand")
+        print(f"cap_flop {tag}: E_pin {state['E_pin_fj']:.3f} fJ against {hand:.3f} fJ in closed form")
         assert state["E_pin_fj"] == pytest.approx(hand, rel=0.05), tag
         assert abs(state["E_vdd_fj"]) < 0.05 * hand, tag
         assert state["E_vclk_fj"] is None, tag
@@ -203,7 +203,7 @@ def test_pin_energy_of_a_known_capacitor(tmp_path):
 
 
 def test_clock_inverter_energy_of_a_known_load(tmp_path):
-    """inv_cap: 10 fF on CLK, a minimum inverter, 20 fF on its output ckb. By hand, per cycle at 1.8 V:
+    """inv_cap: 10 fF on CLK, a minimum inverter, 20 fF on its output ckb. In closed form, per cycle at 1.8 V:
     E_vclk = 20 fF vdd^2 = 64.8 fJ plus the inverter's own output; E_pin = (10 fF + 2 W L Cox = 1.05 fF)
     vdd^2 = 35.8 fJ. Both within 5 %."""
     need("ngspice")

@@ -26,7 +26,8 @@ ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "flop_layout"
 EXTRACTED = ROOT / "build" / "extracted"
 CONFIG = "signoff/grims12t.toml"
-KIT_LAYOUTS = ("sky130A/libs.ref/sky130_fd_sc_hd/mag/{cell}.mag", "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+KIT_LAYOUTS = ("sky130A/libs.ref/sky130_fd_sc_hd/mag/{cell}.mag",
+               "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 CORNERS = flopclock.CORNERS
 BENCH = "grims.study.flop_layout"
 
@@ -124,8 +125,6 @@ def net_capacitance(text, cell, nets):
     for words in clocknet.flat(every, top):
         if words[0][0].upper() != "C":
             continue
-        if len(words) < 4:
-            raise BenchError(f"capacitor {words[0]} has no value")
         ends = {words[1].lower(), words[2].lower()}
         for net in nets:
             if net.lower() in ends and len(ends) == 2:
@@ -174,8 +173,8 @@ def q_checks(case, plan=EnergyPlan()):
 # ---------------------------------------------------------------- deck
 
 def prepared(flop, netlist, folder):
-    """(include line, ports, clock inverter facts) of the flop: the clocknet rewrite when it finds the
-    clock inverters, else the extracted netlist as it is."""
+    """(include line, subckt name, ports, clock inverter facts) of the flop: the clocknet rewrite when it
+    finds the clock inverters, else the extracted netlist as it is."""
     text = Path(netlist).read_text()
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -326,7 +325,7 @@ def toggle_split(states, every):
             "E_pin_fj": state["E_pin_fj"], "E_vclk_fj": state["E_vclk_fj"], "E_vdd_held_fj": vdd_held,
             "E_clock_fj": clock, "E_data_fj": state["E_vdd_fj"] - vdd_held,
             "note": None if state["E_vclk_fj"] is not None else
-            "no clock inverter found, so its energy is not measured apart: it is inside E_vdd_held_fj"}
+            "no clock inverter found, so its energy is not measured apart: it is inside both VDD figures"}
 
 
 def run_flop(flop, netlist, driver, corner, points, folder):

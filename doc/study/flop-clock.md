@@ -137,7 +137,7 @@ C's 0.747 meets the 0.75 gate with 0.003 to spare, less than the uncertainty in 
 
 **Chosen: C36.** It is the only candidate that works at both corners and meets the per-flop goal and the layout gate. Its margin to the block gate is 0.046, more than the twin-wire uncertainty of the table above except in the "halved" case (0.033 left). These are schematic figures; the block ratio after layout is the clock-load study's (`clockload` bench, not built yet).
 
-**After layout** (`doc/study/kit-comparison.md`, both cells' Liberty, each characterised on its extracted layout): grims12t_sdff_1 takes 35.9 fJ per cycle at tt (CLK internal 17.3 fJ plus 5.74 fF x 1.8 V^2 on its pin) against sdfxtp_1's 45.5 fJ: 0.79, above the 0.70 goal. Its extracted CLK net is 5.74 fF against 2.41 fF in the schematic: the layout's met1 CLK line across the 22-site cell costs more than the circuit saved. The miss is on `signoff/pending`; a layout with the clocked devices gathered near the CLK pin is the next step.
+**After layout** (`doc/study/kit-comparison.md`, both cells' Liberty, each characterised on its extracted layout): grims12t_sdff_1 takes 35.9 fJ per cycle at tt (CLK internal 17.3 fJ plus 5.74 fF x 1.8 V^2 on its pin) against sdfxtp_1's 45.5 fJ: 0.79, above the 0.70 goal. Its extracted CLK net is 5.74 fF against 2.41 fF in the schematic: the layout's met1 CLK line across the 22-site cell costs more than the circuit saved. The miss is on `signoff/pending`; a layout with the clocked devices gathered near the CLK pin is the next step. `doc/study/flop-layout.md` measures both flops from `signoff extract` on one bench, each CLK driven by clkbuf_1: 0.705 at tt.
 
 ## Reproducing
 

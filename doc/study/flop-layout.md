@@ -1,0 +1,150 @@
+# Flop clock energy after layout
+
+This bench measures grims12t_sdff_1 against the kit's `sky130_fd_sc_hd__sdfxtp_1` with both flops taken from `signoff extract`, so that both carry the parasitic capacitance of their own layout, extracted the same way. Each flop's CLK is driven by the kit's `sky130_fd_sc_hd__clkbuf_1`, itself extracted the same way. The kit's `sky130_fd_sc_hd__sedfxtp_1` is measured beside them. Where the flop clock study (`doc/study/flop-clock.md`) chose the circuit from netlists without parasitics, this bench judges the layout.
+
+**Today's layout does not meet either bar.** At tt, grims12t_sdff_1 takes 34.46 fJ per cycle with D held, 0.705 of sdfxtp_1's 48.86 fJ, against a bar of 0.60 (goal 0.55). Its CLK pin is 5.76 fF against a bar of 4.0 fF (goal 3.5 fF). The flop is being redrawn (`doc/roadmap.md`, flop core redrawn), and the redrawn layout is judged by running this bench again.
+
+| bar (specification) | limit | goal | today, tt | met |
+|---|---|---|---|---|
+| sdff_1's figure with D held over sdfxtp_1's | at most 0.60 | 0.55 | 0.705 | no |
+| sdff_1's extracted CLK pin capacitance | at most 4.0 fF | 3.5 fF | 5.76 fF | no |
+
+## What is measured
+
+Each flop is measured in one testbench per corner. Every data case has its own flop copy, its own clkbuf_1 and its own sources, so no case loads another.
+
+- **Clock.** An ideal source drives the clkbuf_1 input with the study's edge: the characteriser's shape from `build/char/waveform.json`, scaled to a 100 ps 20-80 % slew, at a 10 ns period and 50 % duty. The clkbuf_1 output drives the flop's CLK through a 0 V source, which senses the pin's current.
+- **Cycles.** Two cycles settle the flop, then four whole periods are integrated. After them the clock stops, first low and then high, and each supply's leakage is the mean of its current over 7.5 ns with the clock stopped low and over 10 ns with it stopped high. Q carries 5 fF. The largest time step is 5 ps.
+- **Stored state.** The bench reads Q at the end of the window, with the clock stopped low and with it stopped high. While D toggles, Q is read 0.5 ns before the end of every measured high phase. A Q off its expected value by more than 10 % of vdd is a flop failure, and that case gets no figure.
+
+| case | D | SE | SI | DE (sedfxtp_1 only) |
+|---|---|---|---|---|
+| D held 0 | 0 | 0 | 0 | 1 |
+| D held 1 | 1 | 0 | 1 | 1 |
+| D toggling | changes every cycle, 1 ns after the falling clock edge | 0 | 0 | 1 |
+| D held with DE = 0 (sedfxtp_1) | 0 or 1 | 0 | as D | 1, then 0 from 18 ns, after two clock edges have loaded D, so the flop holds by recirculation |
+
+The figures, each per cycle and each less its leakage:
+
+| figure | what it is |
+|---|---|
+| E_vclk | the energy from the supply of the local clock inverters. `grims.clocknet` moves their pfets onto a supply of their own (VCLK). |
+| E_vdd | the energy from the flop's VPWR, the clock inverters excepted |
+| E_pin | vdd times the charge that the CLK pin draws from the driver, from the start of each rising input edge to the start of the falling one, as the study's E_pin. The clkbuf_1 output edges lag the input, so each window holds one whole rising output edge and no falling one. |
+| **figure** | E_vdd + E_vclk + E_pin. With D held, the figure is that of the worse (larger) stored state. |
+| driver | the clkbuf_1's own supply energy. It contains the charge that it gives the pin, so it is reported beside the figure and never added to it. |
+| ratio | the figure over sdfxtp_1's at the same corner, from the same bench |
+| C_pin | E_pin / vdd^2, the larger of the two held states |
+
+The clock inverters were found on all three extracted netlists: CLK -> ckb in grims12t_sdff_1, and CLK -> a_27_47 -> a_193_47 in both kit flops. If a redrawn netlist hides them from the rewrite, the bench still gives the figure (E_vdd then holds the inverters' energy), reports E_vclk as not measured, and records the rewrite's reason in `results.json`.
+
+## Figures at tt (25 C, 1.8 V)
+
+Energies in fJ per cycle. The state in brackets is the worse held state.
+
+| flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | D toggling | driver, D held |
+|---|---|---|---|---|---|---|
+| grims12t_sdff_1 | 34.43 | 34.46 | **34.46** (D = 1) | **0.705** | 83.89 | 35.68 |
+| sky130_fd_sc_hd__sdfxtp_1 | 48.86 | 48.85 | **48.86** (D = 0) | 1 | 96.05 | 23.20 |
+| sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | 121.73 | 23.20 |
+| sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | not run | 23.20 |
+
+The figure's parts in the worse held state:
+
+| flop | E_vclk | E_vdd | E_pin |
+|---|---|---|---|
+| grims12t_sdff_1 | 15.77 | 0.02 | 18.67 |
+| sky130_fd_sc_hd__sdfxtp_1 | 42.25 | 0.01 | 6.60 |
+| sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 52.88 | 0.01 | 6.60 |
+
+Our flop spends less than half of sdfxtp_1's energy in its clock inverter, because it has one inverter where the kit has two, but its pin costs almost three times as much. The six gates on CLK and the CLK wire, which crosses the cell beside ckb, make the difference.
+
+## Figures at ss (100 C, 1.6 V)
+
+| flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | D toggling | driver, D held |
+|---|---|---|---|---|---|---|
+| grims12t_sdff_1 | 27.04 | 27.03 | **27.04** (D = 0) | **0.702** | 66.25 | 28.34 |
+| sky130_fd_sc_hd__sdfxtp_1 | 38.53 | 38.54 | **38.54** (D = 1) | 1 | 76.06 | 18.77 |
+| sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 47.11 | 46.59 | **47.11** (D = 0) | 1.222 | 96.49 | 18.77 |
+| sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 47.11 | 46.59 | **47.11** (D = 0) | 1.222 | not run | 18.77 |
+
+## D toggling: the clock's part and the data's
+
+With D toggling, the figure splits into the part that the clock causes and the data's own switching. The clock's part is E_pin and E_vclk of the toggling case plus E_vdd with D held (the mean of the two held states), which is the energy that clocked nodes draw from VDD. The data's own switching is E_vdd with D toggling less E_vdd with D held. The two parts add up to the toggling figure. The data's part includes Q's 5 fF load, which switches every cycle.
+
+| corner | flop | E_pin | E_vclk | E_vdd, D held | clock's part | data's own switching | D toggling |
+|---|---|---|---|---|---|---|---|
+| tt | grims12t_sdff_1 | 18.53 | 15.65 | 0.01 | 34.19 | 49.70 | 83.89 |
+| tt | sky130_fd_sc_hd__sdfxtp_1 | 6.60 | 42.01 | 0.01 | 48.62 | 47.43 | 96.05 |
+| tt | sky130_fd_sc_hd__sedfxtp_1 | 6.60 | 52.31 | 0.01 | 58.93 | 62.81 | 121.73 |
+| ss | grims12t_sdff_1 | 14.29 | 12.56 | 0.01 | 26.86 | 39.38 | 66.25 |
+| ss | sky130_fd_sc_hd__sdfxtp_1 | 5.10 | 33.28 | 0.01 | 38.39 | 37.67 | 76.06 |
+| ss | sky130_fd_sc_hd__sedfxtp_1 | 5.10 | 41.53 | 0.01 | 46.64 | 49.85 | 96.49 |
+
+## CLK pin capacitance
+
+C_pin is measured by the bench. The extracted capacitance of a net is the sum of every capacitor in the extracted netlist with a terminal on that net, so a capacitor between CLK and ckb counts on both. It holds the wiring and the diffusion that Magic extracts, and no gate capacitance, which the transistor models carry.
+
+| flop | C_pin, tt | C_pin, ss | extracted on CLK | extracted on the local clock nets | gates on CLK, on the local clock nets |
+|---|---|---|---|---|---|
+| grims12t_sdff_1 | **5.76 fF** | 5.62 fF | 2.51 fF | ckb 2.38 fF | 6, ckb 4 |
+| sky130_fd_sc_hd__sdfxtp_1 | 2.04 fF | 1.99 fF | 0.49 fF | a_27_47 3.02 fF, a_193_47 2.64 fF | 2, 6 and 4 |
+| sky130_fd_sc_hd__sedfxtp_1 | 2.04 fF | 1.99 fF | 0.49 fF | a_27_47 4.10 fF, a_193_47 3.67 fF | 2, 6 and 4 |
+
+In grims12t_sdff_1, 0.84 fF of the CLK net's 2.51 fF lies between CLK and ckb, which swings the other way, so the driver pays for it about twice. Note that the energy bar and the pin bar move together. If the pin came down to 4.0 fF and nothing else changed, the figure at tt would be 34.46 - (5.76 - 4.0) x 3.24 = 28.76 fJ, or 0.589 of sdfxtp_1's. That is arithmetic on this run's figures, not a measurement.
+
+### The Liberty figures
+
+For reference, the Liberty files give the figures below, read by `grims.study.kit_comparison` at its 53 ps CLK slew (CLK internal power, rise plus fall, plus the pin capacitance times vdd^2). They come from other benches and are never divided into the bench's figures. The only ratios on this page are bench over bench.
+
+| cell | Liberty | CLK capacitance, tt | CLK energy per cycle, tt | CLK capacitance, ss | CLK energy per cycle, ss |
+|---|---|---|---|---|---|
+| grims12t_sdff_1 | `views/lib/grims12t__CORNER.lib` | 5.74 fF | 35.91 fJ | 5.60 fF | 28.44 fJ |
+| sky130_fd_sc_hd__sdfxtp_1 | the kit's `sky130_fd_sc_hd__CORNER.lib` | 1.776 fF | 45.46 fJ | 1.656 fF | 35.46 fJ |
+| sky130_fd_sc_hd__sedfxtp_1 | the kit's `sky130_fd_sc_hd__CORNER.lib` | 1.767 fF | 54.97 fJ | 1.699 fF | 41.28 fJ |
+
+Our own Liberty and the bench agree on our CLK pin (5.74 and 5.76 fF at tt). For sdfxtp_1 the bench gives 2.04 fF against the kit's Liberty 1.776 fF. The two come from different extractions and methods, which is why this page divides only bench by bench. `doc/study/kit-comparison.md` sets both kinds of figure side by side, each ratio within its own kind.
+
+## Hand-calculation check
+
+Two stand-in flops in `tests/cases/` have a clock load whose energy follows from C vdd^2 alone. The tests run them through the same bench at tt, driven by a two-inverter buffer sized as clkbuf_1 (`tests/cases/flop_layout/buffer.spice`), and require every case to fall within 5 % of the closed-form figure, so a factor of 2 anywhere fails.
+
+| stand-in | figure | closed form, per cycle at 1.8 V | measured, every case |
+|---|---|---|---|
+| `flop_layout/cap_flop.spice`: 10 fF on CLK, 10 fF from VPWR to ground, Q = D through 1 kOhm | E_pin | 10 fF x 3.24 V^2 = 32.40 fJ | 32.395 fJ |
+| `clocknet/inv_cap.spice`: 10 fF on CLK, one minimum inverter, 20 fF on its output | E_pin | (10 fF + 2 W L Cox = 1.05 fF) x 3.24 V^2 = 35.8 fJ | 35.98 fJ |
+| the same | E_vclk | 20 fF x 3.24 V^2 = 64.8 fJ, plus the inverter's own output | 66.83 fJ |
+
+The measured figures come from `python3 -m pytest tests/test_flop_layout.py -k known -s` at git commit 4e45937 (clean tree), with `build/char/waveform.json` present. In cap_flop no clock inverter exists, so the bench reports E_vclk as not measured, and its E_vdd stays below 5 % of E_pin.
+
+## The run
+
+| | |
+|---|---|
+| command | `python3 -m grims.study.flop_layout --jobs 3` (exit status 0) |
+| date | 2026-12-20 23:10 UTC |
+| git commit | 820d077, clean tree |
+| wall time | 95 s, 3 ngspice processes at once, one thread each, on a shared machine |
+| outputs | `build/flop_layout/results.json`, one folder per ngspice run under `build/flop_layout/CORNER/FLOP/` |
+| models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`: tt at 25 C and 1.8 V, ss at 100 C and 1.6 V |
+| netlists | from `signoff extract signoff/grims12t.toml grims12t_sdff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1`, with the layouts of 820d077. SHA-256 (first 12 digits): grims12t_sdff_1 3d4028a51d4f, sdfxtp_1 1ce0027c8be3, sedfxtp_1 4bafdb2f4226, clkbuf_1 5e681757c627 |
+
+## Reproducing
+
+The bench does not extract. It reads `build/extracted/CELL.spice` and stops, naming the command to run, when a netlist is missing or older than its layout (our `.mag`, or the kit's `.mag` and GDS). From the project's root:
+
+    make build/netlist/grims12t_sdff_1.spice
+    signoff extract signoff/grims12t.toml grims12t_sdff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1
+    python3 -m grims.study.flop_layout --jobs 3    # about 2 min on 3 cores; --corner NAME
+    python3 -m grims.study.kit_comparison          # rewrites doc/study/kit-comparison.md
+    python3 -m pytest tests/test_flop_layout.py
+
+`results.json` holds the SHA-256 of every netlist read, so you can tell which layout a figure belongs to. `doc/benches.md` lists the options.
+
+`tests/test_flop_layout.py` covers:
+- the two hand-calculation checks above;
+- a missing extracted netlist, one older than its layout, and a cell with no layout, each of which fails;
+- the capacitance sums on the clock nets, and a garbled capacitor value, which fails;
+- the data cases, and Q's expected values while D toggles;
+- the worse-state pick with unequal values in both orders, a lost state that leaves no figure, and a toggling split that adds up and shows no zero for a part it did not measure;
+- log reading, which refuses a failed, garbled or missing measure, a wrong integration window and a negative pin charge.

@@ -3,391 +3,395 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << checkpaint >>
-rect -1260 -1308 3284 2124
+rect -1260 -1308 3008 2124
 << nwell >>
-rect 0 392 2024 854
+rect 0 392 1748 854
 << pwell >>
-rect 0 0 2024 392
+rect 0 0 1748 392
 << scnmos >>
-rect 105 60 135 144
-rect 242 60 272 144
-rect 503 60 533 144
-rect 600 60 630 144
-rect 765 68 795 140
-rect 849 68 879 140
-rect 966 60 996 144
-rect 1050 60 1080 144
-rect 1228 68 1258 140
-rect 1312 68 1342 140
-rect 1436 60 1466 144
-rect 1520 60 1550 144
-rect 1734 60 1764 190
-rect 1870 68 1900 140
+rect 846 246 876 318
+rect 932 246 962 318
+rect 1154 246 1184 318
+rect 1240 246 1270 318
+rect 1338 246 1368 318
+rect 80 58 110 142
+rect 166 58 196 142
+rect 252 58 282 142
+rect 338 58 368 142
+rect 436 58 466 142
+rect 632 58 662 142
+rect 742 58 772 142
+rect 932 58 962 130
+rect 1492 58 1522 142
+rect 1602 58 1632 188
 << scpmos >>
-rect 765 429 795 513
-rect 849 429 879 513
-rect 1228 429 1258 513
-rect 1312 429 1342 513
-rect 1870 429 1900 513
+rect 932 684 962 768
+rect 846 428 876 512
+rect 932 428 962 512
+rect 1154 428 1184 512
+rect 1240 428 1270 512
 << scpmoshvt >>
-rect 105 672 135 756
-rect 242 672 272 756
-rect 503 672 533 756
-rect 600 628 630 756
-rect 966 672 996 756
-rect 1050 628 1080 756
-rect 1436 672 1466 756
-rect 1520 628 1550 756
-rect 1734 569 1764 769
+rect 436 684 466 768
+rect 1338 684 1368 768
+rect 80 440 110 568
+rect 166 440 196 568
+rect 252 440 282 568
+rect 338 440 368 568
+rect 632 428 662 512
+rect 742 428 772 512
+rect 1602 568 1632 768
+rect 1492 428 1522 512
 << ndiff >>
-rect 27 132 105 144
-rect 27 98 35 132
-rect 69 98 105 132
-rect 27 60 105 98
-rect 135 132 242 144
-rect 135 98 171 132
-rect 205 98 242 132
-rect 135 60 242 98
-rect 272 132 355 144
-rect 272 98 313 132
-rect 347 98 355 132
-rect 272 60 355 98
-rect 409 132 503 144
-rect 409 98 417 132
-rect 451 98 503 132
-rect 409 60 503 98
-rect 533 132 600 144
-rect 533 98 544 132
-rect 578 98 600 132
-rect 533 60 600 98
-rect 630 140 710 144
-rect 904 140 966 144
-rect 630 132 765 140
-rect 630 98 653 132
-rect 687 98 765 132
-rect 630 68 765 98
-rect 795 132 849 140
-rect 795 98 805 132
-rect 839 98 849 132
-rect 795 68 849 98
-rect 879 68 966 140
-rect 630 60 710 68
-rect 904 60 966 68
-rect 996 132 1050 144
-rect 996 98 1006 132
-rect 1040 98 1050 132
-rect 996 60 1050 98
-rect 1080 140 1180 144
-rect 1372 140 1436 144
-rect 1080 132 1228 140
-rect 1080 98 1116 132
-rect 1150 98 1228 132
-rect 1080 68 1228 98
-rect 1258 132 1312 140
-rect 1258 98 1268 132
-rect 1302 98 1312 132
-rect 1258 68 1312 98
-rect 1342 68 1436 140
-rect 1080 60 1180 68
-rect 1372 60 1436 68
-rect 1466 132 1520 144
-rect 1466 98 1476 132
-rect 1510 98 1520 132
-rect 1466 60 1520 98
-rect 1550 132 1628 144
-rect 1550 98 1586 132
-rect 1620 98 1628 132
-rect 1550 60 1628 98
-rect 1682 132 1734 190
-rect 1682 98 1690 132
-rect 1724 98 1734 132
-rect 1682 60 1734 98
-rect 1764 140 1840 190
-rect 1764 132 1870 140
-rect 1764 98 1800 132
-rect 1834 98 1870 132
-rect 1764 68 1870 98
-rect 1900 132 1956 140
-rect 1900 98 1910 132
-rect 1944 98 1956 132
-rect 1900 68 1956 98
-rect 1764 60 1840 68
+rect 793 299 846 318
+rect 793 265 801 299
+rect 835 265 846 299
+rect 793 246 846 265
+rect 876 299 932 318
+rect 876 265 887 299
+rect 921 265 932 299
+rect 876 246 932 265
+rect 962 299 1015 318
+rect 962 265 973 299
+rect 1007 265 1015 299
+rect 962 246 1015 265
+rect 1101 299 1154 318
+rect 1101 265 1109 299
+rect 1143 265 1154 299
+rect 1101 246 1154 265
+rect 1184 299 1240 318
+rect 1184 265 1195 299
+rect 1229 265 1240 299
+rect 1184 246 1240 265
+rect 1270 246 1338 318
+rect 1368 289 1425 318
+rect 1368 255 1379 289
+rect 1413 255 1425 289
+rect 1368 246 1425 255
+rect 27 117 80 142
+rect 27 83 35 117
+rect 69 83 80 117
+rect 27 58 80 83
+rect 110 58 166 142
+rect 196 117 252 142
+rect 196 83 207 117
+rect 241 83 252 117
+rect 196 58 252 83
+rect 282 58 338 142
+rect 368 117 436 142
+rect 368 83 379 117
+rect 413 83 436 117
+rect 368 58 436 83
+rect 466 117 521 142
+rect 466 83 479 117
+rect 513 83 521 117
+rect 466 58 521 83
+rect 579 117 632 142
+rect 579 83 587 117
+rect 621 83 632 117
+rect 579 58 632 83
+rect 662 117 742 142
+rect 662 83 697 117
+rect 731 83 742 117
+rect 662 58 742 83
+rect 772 117 825 142
+rect 1552 142 1602 188
+rect 772 83 783 117
+rect 817 83 825 117
+rect 772 58 825 83
+rect 879 117 932 130
+rect 879 83 887 117
+rect 921 83 932 117
+rect 879 58 932 83
+rect 962 117 1015 130
+rect 962 83 973 117
+rect 1007 83 1015 117
+rect 962 58 1015 83
+rect 1439 117 1492 142
+rect 1439 83 1447 117
+rect 1481 83 1492 117
+rect 1439 58 1492 83
+rect 1522 117 1602 142
+rect 1522 83 1533 117
+rect 1567 83 1602 117
+rect 1522 58 1602 83
+rect 1632 137 1685 188
+rect 1632 103 1643 137
+rect 1677 103 1685 137
+rect 1632 58 1685 103
 << pdiff >>
-rect 27 718 105 756
-rect 27 684 35 718
-rect 69 684 105 718
-rect 27 672 105 684
-rect 135 718 242 756
-rect 135 684 171 718
-rect 205 684 242 718
-rect 135 672 242 684
-rect 272 718 355 756
-rect 272 684 313 718
-rect 347 684 355 718
-rect 272 672 355 684
-rect 409 718 503 756
-rect 409 684 417 718
-rect 451 684 503 718
-rect 409 672 503 684
-rect 533 718 600 756
-rect 533 684 544 718
-rect 578 684 600 718
-rect 533 672 600 684
-rect 561 628 600 672
-rect 630 718 695 756
-rect 630 684 653 718
-rect 687 684 695 718
-rect 630 628 695 684
-rect 912 718 966 756
-rect 912 684 922 718
-rect 956 684 966 718
-rect 912 672 966 684
-rect 996 718 1050 756
-rect 996 684 1006 718
-rect 1040 684 1050 718
-rect 996 672 1050 684
-rect 709 488 765 513
-rect 709 454 721 488
-rect 755 454 765 488
-rect 709 429 765 454
-rect 795 488 849 513
-rect 795 454 805 488
-rect 839 454 849 488
-rect 795 429 849 454
-rect 879 488 933 513
-rect 879 454 889 488
-rect 923 454 933 488
-rect 879 429 933 454
-rect 1023 628 1050 672
-rect 1080 718 1160 756
-rect 1080 684 1116 718
-rect 1150 684 1160 718
-rect 1080 628 1160 684
-rect 1382 718 1436 756
-rect 1382 684 1392 718
-rect 1426 684 1436 718
-rect 1382 672 1436 684
-rect 1466 718 1520 756
-rect 1466 684 1476 718
-rect 1510 684 1520 718
-rect 1466 672 1520 684
-rect 1172 488 1228 513
-rect 1172 454 1184 488
-rect 1218 454 1228 488
-rect 1172 429 1228 454
-rect 1258 488 1312 513
-rect 1258 454 1268 488
-rect 1302 454 1312 488
-rect 1258 429 1312 454
-rect 1342 488 1396 513
-rect 1342 454 1352 488
-rect 1386 454 1396 488
-rect 1342 429 1396 454
-rect 1493 628 1520 672
-rect 1550 718 1628 756
-rect 1550 684 1586 718
-rect 1620 684 1628 718
-rect 1550 628 1628 684
-rect 1682 718 1734 769
-rect 1682 684 1690 718
-rect 1724 684 1734 718
-rect 1682 569 1734 684
-rect 1764 718 1842 769
-rect 1764 684 1800 718
-rect 1834 684 1842 718
-rect 1764 569 1842 684
-rect 1792 488 1870 513
-rect 1792 454 1800 488
-rect 1834 454 1870 488
-rect 1792 429 1870 454
-rect 1900 488 1952 513
-rect 1900 454 1910 488
-rect 1944 454 1952 488
-rect 1900 429 1952 454
+rect 371 734 436 768
+rect 371 700 379 734
+rect 413 700 436 734
+rect 371 684 436 700
+rect 466 734 521 768
+rect 466 700 479 734
+rect 513 700 521 734
+rect 466 684 521 700
+rect 879 734 932 768
+rect 879 700 887 734
+rect 921 700 932 734
+rect 879 684 932 700
+rect 962 734 1015 768
+rect 962 700 973 734
+rect 1007 700 1015 734
+rect 962 684 1015 700
+rect 1285 734 1338 768
+rect 1285 700 1293 734
+rect 1327 700 1338 734
+rect 1285 684 1338 700
+rect 1368 734 1421 768
+rect 1368 700 1379 734
+rect 1413 700 1421 734
+rect 1368 684 1421 700
+rect 1525 717 1602 768
+rect 27 521 80 568
+rect 27 487 35 521
+rect 69 487 80 521
+rect 27 440 80 487
+rect 110 521 166 568
+rect 110 487 121 521
+rect 155 487 166 521
+rect 110 440 166 487
+rect 196 521 252 568
+rect 196 487 207 521
+rect 241 487 252 521
+rect 196 440 252 487
+rect 282 521 338 568
+rect 282 487 293 521
+rect 327 487 338 521
+rect 282 440 338 487
+rect 368 521 421 568
+rect 368 487 379 521
+rect 413 487 421 521
+rect 368 440 421 487
+rect 579 487 632 512
+rect 579 453 587 487
+rect 621 453 632 487
+rect 579 428 632 453
+rect 662 487 742 512
+rect 662 453 697 487
+rect 731 453 742 487
+rect 662 428 742 453
+rect 772 487 846 512
+rect 772 453 793 487
+rect 827 453 846 487
+rect 772 428 846 453
+rect 876 487 932 512
+rect 876 453 887 487
+rect 921 453 932 487
+rect 876 428 932 453
+rect 962 487 1015 512
+rect 962 453 973 487
+rect 1007 453 1015 487
+rect 962 428 1015 453
+rect 1101 487 1154 512
+rect 1101 453 1109 487
+rect 1143 453 1154 487
+rect 1101 428 1154 453
+rect 1184 487 1240 512
+rect 1184 453 1195 487
+rect 1229 453 1240 487
+rect 1184 428 1240 453
+rect 1270 487 1323 512
+rect 1270 453 1281 487
+rect 1315 453 1323 487
+rect 1270 428 1323 453
+rect 1525 683 1533 717
+rect 1567 683 1602 717
+rect 1525 629 1602 683
+rect 1525 595 1533 629
+rect 1567 595 1602 629
+rect 1525 568 1602 595
+rect 1632 717 1685 768
+rect 1632 683 1643 717
+rect 1677 683 1685 717
+rect 1632 629 1685 683
+rect 1632 595 1643 629
+rect 1677 595 1685 629
+rect 1632 568 1685 595
+rect 1439 487 1492 512
+rect 1439 453 1447 487
+rect 1481 453 1492 487
+rect 1439 428 1492 453
+rect 1522 487 1575 512
+rect 1522 453 1533 487
+rect 1567 453 1575 487
+rect 1522 428 1575 453
 << ndiffc >>
-rect 35 98 69 132
-rect 171 98 205 132
-rect 313 98 347 132
-rect 417 98 451 132
-rect 544 98 578 132
-rect 653 98 687 132
-rect 805 98 839 132
-rect 1006 98 1040 132
-rect 1116 98 1150 132
-rect 1268 98 1302 132
-rect 1476 98 1510 132
-rect 1586 98 1620 132
-rect 1690 98 1724 132
-rect 1800 98 1834 132
-rect 1910 98 1944 132
+rect 801 265 835 299
+rect 887 265 921 299
+rect 973 265 1007 299
+rect 1109 265 1143 299
+rect 1195 265 1229 299
+rect 1379 255 1413 289
+rect 35 83 69 117
+rect 207 83 241 117
+rect 379 83 413 117
+rect 479 83 513 117
+rect 587 83 621 117
+rect 697 83 731 117
+rect 783 83 817 117
+rect 887 83 921 117
+rect 973 83 1007 117
+rect 1447 83 1481 117
+rect 1533 83 1567 117
+rect 1643 103 1677 137
 << pdiffc >>
-rect 35 684 69 718
-rect 171 684 205 718
-rect 313 684 347 718
-rect 417 684 451 718
-rect 544 684 578 718
-rect 653 684 687 718
-rect 922 684 956 718
-rect 1006 684 1040 718
-rect 721 454 755 488
-rect 805 454 839 488
-rect 889 454 923 488
-rect 1116 684 1150 718
-rect 1392 684 1426 718
-rect 1476 684 1510 718
-rect 1184 454 1218 488
-rect 1268 454 1302 488
-rect 1352 454 1386 488
-rect 1586 684 1620 718
-rect 1690 684 1724 718
-rect 1800 684 1834 718
-rect 1800 454 1834 488
-rect 1910 454 1944 488
+rect 379 700 413 734
+rect 479 700 513 734
+rect 887 700 921 734
+rect 973 700 1007 734
+rect 1293 700 1327 734
+rect 1379 700 1413 734
+rect 35 487 69 521
+rect 121 487 155 521
+rect 207 487 241 521
+rect 293 487 327 521
+rect 379 487 413 521
+rect 587 453 621 487
+rect 697 453 731 487
+rect 793 453 827 487
+rect 887 453 921 487
+rect 973 453 1007 487
+rect 1109 453 1143 487
+rect 1195 453 1229 487
+rect 1281 453 1315 487
+rect 1533 683 1567 717
+rect 1533 595 1567 629
+rect 1643 683 1677 717
+rect 1643 595 1677 629
+rect 1447 453 1481 487
+rect 1533 453 1567 487
 << poly >>
-rect 105 756 135 782
-rect 242 756 272 782
-rect 503 756 533 782
-rect 600 756 630 782
-rect 966 756 996 782
-rect 1050 756 1080 782
-rect 1436 756 1466 782
-rect 1520 756 1550 782
-rect 1734 769 1764 795
-rect 105 475 135 672
-rect 93 459 147 475
-rect 93 425 103 459
-rect 137 425 147 459
-rect 93 409 147 425
-rect 242 336 272 672
-rect 503 475 533 672
-rect 479 459 533 475
-rect 479 425 489 459
-rect 523 425 533 459
-rect 479 409 533 425
-rect 407 338 461 354
-rect 407 336 417 338
-rect 105 306 417 336
-rect 105 144 135 306
-rect 407 304 417 306
-rect 451 304 461 338
-rect 407 288 461 304
-rect 230 217 284 233
-rect 230 183 240 217
-rect 274 215 284 217
-rect 503 215 533 409
-rect 600 398 630 628
-rect 765 513 795 539
-rect 849 513 879 539
-rect 765 398 795 429
-rect 575 382 630 398
-rect 575 348 585 382
-rect 619 348 630 382
-rect 575 332 630 348
-rect 720 382 795 398
-rect 720 348 730 382
-rect 764 348 795 382
-rect 720 332 795 348
-rect 274 185 533 215
-rect 274 183 284 185
-rect 230 167 284 183
-rect 242 144 272 167
-rect 503 144 533 185
-rect 600 144 630 332
-rect 765 140 795 332
-rect 849 317 879 429
-rect 966 406 996 672
-rect 954 390 1008 406
-rect 954 356 964 390
-rect 998 356 1008 390
-rect 954 340 1008 356
-rect 849 301 917 317
-rect 849 267 873 301
-rect 907 267 917 301
-rect 849 251 917 267
-rect 849 140 879 251
-rect 966 144 996 340
-rect 1050 232 1080 628
-rect 1228 513 1258 539
-rect 1312 513 1342 539
-rect 1228 317 1258 429
-rect 1183 301 1258 317
-rect 1183 267 1193 301
-rect 1227 267 1258 301
-rect 1183 251 1258 267
-rect 1038 216 1092 232
-rect 1038 182 1048 216
-rect 1082 182 1092 216
-rect 1038 166 1092 182
-rect 1050 144 1080 166
-rect 105 34 135 60
-rect 242 34 272 60
-rect 503 34 533 60
-rect 600 34 630 60
-rect 765 34 795 68
-rect 849 34 879 68
-rect 1228 140 1258 251
-rect 1312 398 1342 429
-rect 1312 382 1380 398
-rect 1312 348 1336 382
-rect 1370 348 1380 382
-rect 1312 332 1380 348
-rect 1312 140 1342 332
-rect 1436 329 1466 672
-rect 1424 313 1478 329
-rect 1424 279 1434 313
-rect 1468 279 1478 313
-rect 1424 263 1478 279
-rect 1436 144 1466 263
-rect 1520 232 1550 628
-rect 1870 595 1987 611
-rect 1734 356 1764 569
-rect 1870 561 1943 595
-rect 1977 561 1987 595
-rect 1870 545 1987 561
-rect 1870 513 1900 545
-rect 1592 340 1764 356
-rect 1592 306 1602 340
-rect 1636 306 1764 340
-rect 1870 317 1900 429
-rect 1592 290 1764 306
-rect 1508 216 1562 232
-rect 1508 182 1518 216
-rect 1552 182 1562 216
-rect 1734 190 1764 290
-rect 1816 301 1900 317
-rect 1816 267 1826 301
-rect 1860 267 1900 301
-rect 1816 251 1900 267
-rect 1508 166 1562 182
-rect 1520 144 1550 166
-rect 966 34 996 60
-rect 1050 34 1080 60
-rect 1228 34 1258 68
-rect 1312 34 1342 68
-rect 1870 140 1900 251
-rect 1436 34 1466 60
-rect 1520 34 1550 60
-rect 1734 34 1764 60
-rect 1870 34 1900 68
+rect 436 768 466 794
+rect 932 768 962 794
+rect 1338 768 1368 794
+rect 1602 768 1632 794
+rect 80 568 110 594
+rect 166 568 196 594
+rect 252 568 282 594
+rect 338 568 368 594
+rect 80 409 110 440
+rect 58 393 112 409
+rect 58 359 68 393
+rect 102 359 112 393
+rect 58 343 112 359
+rect 80 142 110 343
+rect 166 339 196 440
+rect 154 323 208 339
+rect 154 289 164 323
+rect 198 289 208 323
+rect 154 273 208 289
+rect 166 142 196 273
+rect 252 231 282 440
+rect 338 271 368 440
+rect 436 271 466 684
+rect 818 653 872 655
+rect 818 639 876 653
+rect 718 593 772 609
+rect 718 559 728 593
+rect 762 559 772 593
+rect 818 605 828 639
+rect 862 605 876 639
+rect 818 589 876 605
+rect 718 543 772 559
+rect 632 512 662 538
+rect 742 512 772 543
+rect 846 512 876 589
+rect 932 512 962 684
+rect 1195 653 1249 655
+rect 1195 639 1270 653
+rect 1195 605 1205 639
+rect 1239 605 1270 639
+rect 1195 589 1270 605
+rect 1154 512 1184 538
+rect 1240 512 1270 589
+rect 338 255 466 271
+rect 240 215 294 231
+rect 240 181 250 215
+rect 284 181 294 215
+rect 240 165 294 181
+rect 338 221 397 255
+rect 431 221 466 255
+rect 338 205 466 221
+rect 252 142 282 165
+rect 338 142 368 205
+rect 436 142 466 205
+rect 632 397 662 428
+rect 632 381 700 397
+rect 632 347 656 381
+rect 690 347 700 381
+rect 632 331 700 347
+rect 632 142 662 331
+rect 742 142 772 428
+rect 846 318 876 428
+rect 932 388 962 428
+rect 1031 388 1085 396
+rect 1154 388 1184 428
+rect 932 380 1184 388
+rect 932 358 1041 380
+rect 932 318 962 358
+rect 1031 346 1041 358
+rect 1075 358 1184 380
+rect 1075 346 1085 358
+rect 1031 330 1085 346
+rect 1154 318 1184 358
+rect 1240 318 1270 428
+rect 1338 406 1368 684
+rect 1434 593 1488 609
+rect 1434 559 1444 593
+rect 1478 559 1488 593
+rect 1434 557 1488 559
+rect 1434 553 1507 557
+rect 1434 527 1522 553
+rect 1492 512 1522 527
+rect 1338 390 1396 406
+rect 1338 356 1352 390
+rect 1386 356 1396 390
+rect 1338 340 1396 356
+rect 1338 318 1368 340
+rect 846 220 876 246
+rect 932 130 962 246
+rect 1154 220 1184 246
+rect 1240 133 1270 246
+rect 1338 220 1368 246
+rect 1492 142 1522 428
+rect 1602 397 1632 568
+rect 1564 381 1632 397
+rect 1564 347 1574 381
+rect 1608 347 1632 381
+rect 1564 331 1632 347
+rect 1602 188 1632 331
+rect 1228 117 1282 133
+rect 1228 83 1238 117
+rect 1272 83 1282 117
+rect 1228 67 1282 83
+rect 80 32 110 58
+rect 166 32 196 58
+rect 252 32 282 58
+rect 338 32 368 58
+rect 436 32 466 58
+rect 632 32 662 58
+rect 742 32 772 58
+rect 932 32 962 58
+rect 1492 32 1522 58
+rect 1602 32 1632 58
 << polycont >>
-rect 103 425 137 459
-rect 489 425 523 459
-rect 417 304 451 338
-rect 240 183 274 217
-rect 585 348 619 382
-rect 730 348 764 382
-rect 964 356 998 390
-rect 873 267 907 301
-rect 1193 267 1227 301
-rect 1048 182 1082 216
-rect 1336 348 1370 382
-rect 1434 279 1468 313
-rect 1943 561 1977 595
-rect 1602 306 1636 340
-rect 1518 182 1552 216
-rect 1826 267 1860 301
+rect 68 359 102 393
+rect 164 289 198 323
+rect 728 559 762 593
+rect 828 605 862 639
+rect 1205 605 1239 639
+rect 250 181 284 215
+rect 397 221 431 255
+rect 656 347 690 381
+rect 1041 346 1075 380
+rect 1444 559 1478 593
+rect 1352 356 1386 390
+rect 1574 347 1608 381
+rect 1238 83 1272 117
 << locali >>
-rect 0 833 2024 864
+rect 0 833 1748 864
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -407,134 +411,143 @@ rect 1351 799 1409 833
 rect 1443 799 1501 833
 rect 1535 799 1593 833
 rect 1627 799 1685 833
-rect 1719 799 1777 833
-rect 1811 799 1869 833
-rect 1903 799 1961 833
-rect 1995 799 2024 833
-rect 0 768 2024 799
-rect 29 718 69 734
-rect 29 684 35 718
-rect 29 132 69 684
-rect 171 718 205 734
-rect 171 668 205 684
-rect 313 718 347 734
-rect 313 663 347 684
-rect 305 629 347 663
-rect 103 459 137 475
-rect 137 425 274 459
-rect 103 409 137 425
-rect 240 217 274 425
-rect 240 167 274 183
-rect 29 98 35 132
-rect 29 82 69 98
-rect 171 146 205 160
-rect 171 82 205 98
-rect 313 132 347 629
-rect 313 82 347 98
-rect 417 718 451 734
-rect 417 338 451 684
-rect 544 718 578 768
-rect 544 668 578 684
-rect 653 718 687 734
-rect 653 488 687 684
-rect 922 718 956 734
-rect 922 572 956 684
-rect 1006 718 1040 768
-rect 1006 668 1040 684
-rect 1116 718 1150 734
-rect 489 459 523 475
-rect 489 409 523 425
-rect 585 382 619 398
-rect 585 332 619 348
-rect 417 132 451 304
-rect 417 82 451 98
-rect 544 132 578 148
-rect 544 48 578 98
-rect 653 132 687 454
-rect 721 538 956 572
-rect 721 488 755 538
-rect 721 438 755 454
-rect 805 488 839 504
-rect 730 382 764 398
-rect 730 332 764 348
-rect 653 82 687 98
-rect 805 208 839 454
-rect 889 488 923 504
-rect 889 438 923 454
-rect 1116 488 1150 684
-rect 1392 718 1426 734
-rect 1392 572 1426 684
-rect 1476 718 1510 768
-rect 1476 668 1510 684
-rect 1586 718 1620 734
-rect 964 390 998 406
-rect 1116 390 1150 454
-rect 1184 538 1426 572
-rect 1184 488 1218 538
-rect 1184 438 1218 454
-rect 1268 488 1302 504
-rect 998 356 1150 390
-rect 964 340 998 356
-rect 873 301 907 317
-rect 873 251 907 267
-rect 1048 216 1082 232
-rect 805 182 1048 208
-rect 805 174 1082 182
-rect 805 132 839 174
-rect 1048 166 1082 174
-rect 1116 132 1150 356
-rect 1193 301 1227 317
-rect 1193 251 1227 267
-rect 805 82 839 98
-rect 990 98 1006 132
-rect 1040 98 1056 132
-rect 990 48 1056 98
-rect 1116 82 1150 98
-rect 1268 208 1302 454
-rect 1352 488 1386 504
-rect 1352 438 1386 454
-rect 1336 382 1370 398
-rect 1336 332 1370 348
-rect 1586 356 1620 684
-rect 1685 718 1724 734
-rect 1685 684 1690 718
-rect 1586 340 1636 356
-rect 1434 313 1468 329
-rect 1586 313 1602 340
-rect 1468 306 1602 313
-rect 1468 290 1636 306
-rect 1468 279 1620 290
-rect 1434 263 1468 279
-rect 1518 216 1552 232
-rect 1268 182 1518 208
-rect 1268 174 1552 182
-rect 1268 132 1302 174
-rect 1518 166 1552 174
-rect 1586 132 1620 279
-rect 1268 82 1302 98
-rect 1460 98 1476 132
-rect 1510 98 1526 132
-rect 1460 48 1526 98
-rect 1586 82 1620 98
-rect 1685 132 1724 684
-rect 1800 718 1834 768
-rect 1800 488 1834 684
-rect 1943 595 1995 611
-rect 1977 561 1995 595
-rect 1943 545 1995 561
-rect 1800 438 1834 454
-rect 1910 488 1944 504
-rect 1910 382 1944 454
-rect 1864 348 1944 382
-rect 1810 267 1826 301
-rect 1860 267 1876 301
-rect 1685 98 1690 132
-rect 1685 82 1724 98
-rect 1800 132 1834 148
-rect 1800 48 1834 98
-rect 1910 132 1944 348
-rect 1910 82 1944 98
-rect 0 17 2024 48
+rect 1719 799 1748 833
+rect 0 768 1748 799
+rect 379 734 413 768
+rect 887 734 921 768
+rect 1379 734 1413 768
+rect 463 700 479 734
+rect 513 700 529 734
+rect 957 700 973 734
+rect 1007 700 1023 734
+rect 1277 700 1293 734
+rect 1327 700 1343 734
+rect 379 684 413 700
+rect 35 571 413 605
+rect 35 521 69 571
+rect 35 471 69 487
+rect 121 521 155 537
+rect 121 471 155 487
+rect 207 521 241 571
+rect 207 471 241 487
+rect 293 521 327 537
+rect 293 471 327 487
+rect 379 521 413 571
+rect 379 471 413 487
+rect 479 393 513 700
+rect 887 684 921 700
+rect 973 639 1007 700
+rect 728 593 762 609
+rect 812 605 828 639
+rect 862 605 1205 639
+rect 1239 605 1255 639
+rect 587 559 728 571
+rect 1293 571 1327 700
+rect 1379 684 1413 700
+rect 1533 717 1567 768
+rect 1533 629 1567 683
+rect 587 537 762 559
+rect 885 537 1007 571
+rect 587 487 621 537
+rect 793 487 827 503
+rect 571 453 587 487
+rect 621 453 637 487
+rect 681 453 697 487
+rect 731 453 747 487
+rect 52 359 68 393
+rect 102 359 513 393
+rect 121 289 164 323
+rect 198 289 214 323
+rect 121 153 155 289
+rect 305 215 339 323
+rect 234 181 250 215
+rect 284 181 339 215
+rect 305 153 339 181
+rect 397 255 431 323
+rect 397 153 431 221
+rect 479 117 513 359
+rect 587 117 621 453
+rect 793 437 827 453
+rect 887 487 921 503
+rect 656 390 690 397
+rect 887 390 921 453
+rect 973 487 1007 537
+rect 1109 537 1327 571
+rect 1444 593 1478 609
+rect 1444 543 1478 559
+rect 1109 487 1143 537
+rect 973 437 1007 453
+rect 656 381 921 390
+rect 690 356 921 381
+rect 656 331 690 347
+rect 801 299 835 315
+rect 801 249 835 265
+rect 887 299 921 356
+rect 1041 380 1075 459
+rect 1109 437 1143 453
+rect 1195 487 1229 503
+rect 887 249 921 265
+rect 973 299 1007 315
+rect 973 208 1007 265
+rect 783 174 1007 208
+rect 697 117 731 133
+rect 783 117 817 174
+rect 1041 153 1075 346
+rect 1195 390 1229 453
+rect 1109 299 1143 315
+rect 1109 208 1143 265
+rect 1195 299 1229 356
+rect 1195 249 1229 265
+rect 1281 487 1315 503
+rect 1281 208 1315 453
+rect 1447 487 1481 503
+rect 1533 487 1567 595
+rect 1643 717 1677 733
+rect 1677 683 1683 717
+rect 1643 629 1683 683
+rect 1677 595 1683 629
+rect 1517 453 1533 487
+rect 1567 453 1583 487
+rect 1352 390 1386 406
+rect 1447 390 1481 453
+rect 1574 390 1608 397
+rect 1386 381 1608 390
+rect 1386 356 1574 381
+rect 1352 340 1386 356
+rect 1379 289 1413 305
+rect 1379 239 1413 255
+rect 1109 174 1155 208
+rect 1189 174 1315 208
+rect 887 117 921 133
+rect 1447 117 1481 356
+rect 1574 331 1608 347
+rect 1643 137 1683 595
+rect 1533 117 1567 133
+rect 19 83 35 117
+rect 69 83 85 117
+rect 191 83 207 117
+rect 241 83 257 117
+rect 363 83 379 117
+rect 413 83 429 117
+rect 463 83 479 117
+rect 513 83 529 117
+rect 571 83 587 117
+rect 621 83 637 117
+rect 767 83 783 117
+rect 817 83 833 117
+rect 957 83 973 117
+rect 1007 83 1238 117
+rect 1272 83 1288 117
+rect 1431 83 1447 117
+rect 1481 83 1497 117
+rect 1677 103 1683 137
+rect 1643 87 1683 103
+rect 35 48 69 83
+rect 379 48 413 83
+rect 697 48 731 83
+rect 887 48 921 83
+rect 1533 48 1567 83
+rect 0 17 1748 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -554,11 +567,8 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1869 17
-rect 1903 -17 1961 17
-rect 1995 -17 2024 17
-rect 0 -48 2024 -17
+rect 1719 -17 1748 17
+rect 0 -48 1748 -17
 << viali >>
 rect 29 799 63 833
 rect 121 799 155 833
@@ -579,23 +589,17 @@ rect 1409 799 1443 833
 rect 1501 799 1535 833
 rect 1593 799 1627 833
 rect 1685 799 1719 833
-rect 1777 799 1811 833
-rect 1869 799 1903 833
-rect 1961 799 1995 833
-rect 171 684 205 718
-rect 171 132 205 146
-rect 171 112 205 132
-rect 653 454 687 488
-rect 585 348 619 382
-rect 730 348 764 382
-rect 889 454 923 488
-rect 1116 454 1150 488
-rect 873 267 907 301
-rect 1193 267 1227 301
-rect 1352 454 1386 488
-rect 1336 348 1370 382
-rect 1830 348 1864 382
-rect 1826 267 1860 301
+rect 121 487 155 521
+rect 293 487 327 521
+rect 851 537 885 571
+rect 697 453 731 487
+rect 1444 559 1478 593
+rect 801 265 835 299
+rect 1195 356 1229 390
+rect 1379 255 1413 289
+rect 1155 174 1189 208
+rect 207 83 241 117
+rect 587 83 621 117
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -615,11 +619,8 @@ rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
 rect 1685 -17 1719 17
-rect 1777 -17 1811 17
-rect 1869 -17 1903 17
-rect 1961 -17 1995 17
 << metal1 >>
-rect 0 833 2024 864
+rect 0 833 1748 864
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -639,50 +640,71 @@ rect 1351 799 1409 833
 rect 1443 799 1501 833
 rect 1535 799 1593 833
 rect 1627 799 1685 833
-rect 1719 799 1777 833
-rect 1811 799 1869 833
-rect 1903 799 1961 833
-rect 1995 799 2024 833
-rect 0 768 2024 799
-rect 165 718 211 730
-rect 165 684 171 718
-rect 205 684 211 718
-rect 165 672 211 684
-rect 174 382 202 672
-rect 641 488 935 494
-rect 641 454 653 488
-rect 687 454 889 488
-rect 923 454 935 488
-rect 641 448 935 454
-rect 1104 488 1398 494
-rect 1104 454 1116 488
-rect 1150 454 1352 488
-rect 1386 454 1398 488
-rect 1104 448 1398 454
-rect 1824 388 1870 394
-rect 573 382 631 388
-rect 174 348 585 382
-rect 619 348 631 382
-rect 174 158 202 348
-rect 573 342 631 348
-rect 718 382 1870 388
-rect 718 348 730 382
-rect 764 348 1336 382
-rect 1370 348 1830 382
-rect 1864 348 1870 382
-rect 718 342 1870 348
-rect 1824 336 1870 342
-rect 861 301 1872 307
-rect 861 267 873 301
-rect 907 267 1193 301
-rect 1227 267 1826 301
-rect 1860 267 1872 301
-rect 861 261 1872 267
-rect 165 146 211 158
-rect 165 112 171 146
-rect 205 112 211 146
-rect 165 100 211 112
-rect 0 17 2024 48
+rect 1719 799 1748 833
+rect 0 768 1748 799
+rect 296 533 324 768
+rect 115 521 161 533
+rect 115 487 121 521
+rect 155 487 161 521
+rect 115 475 161 487
+rect 287 521 333 533
+rect 287 487 293 521
+rect 327 487 333 521
+rect 700 499 728 768
+rect 1438 593 1484 605
+rect 804 571 897 577
+rect 804 537 851 571
+rect 885 537 897 571
+rect 1438 559 1444 593
+rect 1478 559 1484 593
+rect 1438 547 1484 559
+rect 804 531 897 537
+rect 287 475 333 487
+rect 691 487 737 499
+rect 124 434 152 475
+rect 691 453 697 487
+rect 731 453 737 487
+rect 691 441 737 453
+rect 124 406 524 434
+rect 496 296 524 406
+rect 804 311 832 531
+rect 1183 390 1241 396
+rect 1183 356 1195 390
+rect 1229 387 1241 390
+rect 1447 387 1475 547
+rect 1229 359 1475 387
+rect 1229 356 1241 359
+rect 1183 350 1241 356
+rect 795 299 841 311
+rect 795 296 801 299
+rect 496 268 801 296
+rect 195 117 253 123
+rect 195 83 207 117
+rect 241 107 253 117
+rect 496 107 524 268
+rect 795 265 801 268
+rect 835 265 841 299
+rect 795 253 841 265
+rect 1373 289 1419 301
+rect 1373 255 1379 289
+rect 1413 255 1419 289
+rect 1373 243 1419 255
+rect 1143 208 1201 214
+rect 1143 174 1155 208
+rect 1189 174 1201 208
+rect 1143 168 1201 174
+rect 241 83 524 107
+rect 195 79 524 83
+rect 575 117 633 123
+rect 575 83 587 117
+rect 621 107 633 117
+rect 1158 107 1186 168
+rect 621 83 1186 107
+rect 575 79 1186 83
+rect 195 77 253 79
+rect 575 77 633 79
+rect 1382 48 1410 243
+rect 0 17 1748 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -702,37 +724,34 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1869 17
-rect 1903 -17 1961 17
-rect 1995 -17 2024 17
-rect 0 -48 2024 -17
+rect 1719 -17 1748 17
+rect 0 -48 1748 -17
 << labels >>
-rlabel locali 1943 545 1995 611 0 CLK
+rlabel locali 1041 153 1075 459 0 CLK
 port 1 nsew clock input
-rlabel locali 29 82 69 734 0 D
+rlabel locali 121 153 155 323 0 D
 port 2 nsew signal input
-rlabel locali 489 409 523 475 0 SE
-port 3 nsew signal input
-rlabel locali 305 629 347 663 0 SI
+rlabel locali 305 153 339 323 0 SI
 port 4 nsew signal input
-rlabel locali 1685 82 1724 734 0 Q
+rlabel locali 397 153 431 323 0 SE
+port 3 nsew signal input
+rlabel locali 1643 87 1683 717 0 Q
 port 9 nsew signal output
-rlabel metal1 0 -48 2024 48 0 VGND
+rlabel metal1 0 -48 1748 48 0 VGND
 port 5 nsew ground bidirectional
-rlabel metal1 0 768 2024 864 0 VPWR
+rlabel metal1 0 768 1748 864 0 VPWR
 port 8 nsew power bidirectional
-rlabel pwell 0 0 2024 20 0 VNB
+rlabel pwell 0 0 1748 20 0 VNB
 port 6 nsew ground bidirectional
-rlabel nwell 0 796 2024 816 0 VPB
+rlabel nwell 0 796 1748 816 0 VPB
 port 7 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 2024 816
+string FIXED_BBOX 0 0 1748 816
 string GENERATED_BY cells/grims12t_sdff_1/grims12t_sdff_1.tcl, Magic Tcl; generated file, edit the script
 string LEFclass CORE
 string LEFsite grims12t_site
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 592 2024 816 1698 533 1800 592
-string MASKHINTS_NSDM 0 0 2024 392
-string MASKHINTS_PSDM 0 392 2024 816
+string MASKHINTS_HVTP 0 392 809 816 1302 600 1748 816 1432 392 1748 816
+string MASKHINTS_NSDM 0 0 1748 392
+string MASKHINTS_PSDM 0 392 1748 816
 << end >>

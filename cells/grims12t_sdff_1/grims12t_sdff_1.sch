@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {grims12t_sdff_1: scan flop, Q <= SE ? SI : D on CLK rise (candidate C36: clocked feedback)} -200 -480 0 0 0.4 0.4 {}
+T {grims12t_sdff_1: scan flop, Q <= SE ? SI : D on CLK rise (candidate G: AOI22 input, clocked feedback)} -200 -480 0 0 0.4 0.4 {}
 N -20 0 -60 0 {lab=SE}
 N 20 0 60 0 {lab=VPB}
 N 20 -30 20 -60 {lab=VPWR}
@@ -41,11 +41,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 500 0 460 0 {lab=seb}
+N 500 0 460 0 {lab=D}
 N 540 0 580 0 {lab=VNB}
-N 540 -30 540 -60 {lab=x}
-N 540 30 540 60 {lab=D}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MMDN
+N 540 -30 540 -60 {lab=xb}
+N 540 30 540 60 {lab=na}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MADN
 W=0.42
 L=0.15
 nf=1
@@ -59,65 +59,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 760 0 720 0 {lab=SE}
+N 760 0 720 0 {lab=D}
 N 800 0 840 0 {lab=VPB}
-N 800 -30 800 -60 {lab=D}
-N 800 30 800 60 {lab=x}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 780 0 0 0 {name=MMDP
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-N 1020 0 980 0 {lab=SE}
-N 1060 0 1100 0 {lab=VNB}
-N 1060 -30 1060 -60 {lab=x}
-N 1060 30 1060 60 {lab=SI}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MMSN
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1280 0 1240 0 {lab=seb}
-N 1320 0 1360 0 {lab=VPB}
-N 1320 -30 1320 -60 {lab=SI}
-N 1320 30 1320 60 {lab=x}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 0 0 0 {name=MMSP
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-N -20 200 -60 200 {lab=x}
-N 20 200 60 200 {lab=VPB}
-N 20 170 20 140 {lab=VPWR}
-N 20 230 20 260 {lab=xb}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MI1P
+N 800 -30 800 -60 {lab=pa}
+N 800 30 800 60 {lab=xb}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 780 0 0 0 {name=MADP
 W=0.64
 L=0.15
 nf=1
@@ -131,11 +77,65 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-N 240 200 200 200 {lab=x}
+N 1020 0 980 0 {lab=SI}
+N 1060 0 1100 0 {lab=VNB}
+N 1060 -30 1060 -60 {lab=xb}
+N 1060 30 1060 60 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MASN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1280 0 1240 0 {lab=SI}
+N 1320 0 1360 0 {lab=VPB}
+N 1320 -30 1320 -60 {lab=VPWR}
+N 1320 30 1320 60 {lab=pa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 0 0 0 {name=MASP
+W=0.64
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N -20 200 -60 200 {lab=seb}
+N 20 200 60 200 {lab=VPB}
+N 20 170 20 140 {lab=pa}
+N 20 230 20 260 {lab=xb}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MABP
+W=0.64
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 240 200 200 200 {lab=seb}
 N 280 200 320 200 {lab=VNB}
-N 280 170 280 140 {lab=xb}
+N 280 170 280 140 {lab=na}
 N 280 230 280 260 {lab=VGND}
-C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MI1N
+C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MABN
 W=0.42
 L=0.15
 nf=1
@@ -226,7 +226,7 @@ N 20 400 60 400 {lab=VPB}
 N 20 370 20 340 {lab=VPWR}
 N 20 430 20 460 {lab=mb}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MIMP
-W=0.64
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -370,7 +370,7 @@ N 540 600 580 600 {lab=VPB}
 N 540 570 540 540 {lab=VPWR}
 N 540 630 540 660 {lab=sb}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 600 0 0 {name=MISP
-W=0.64
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -460,7 +460,7 @@ N 280 800 320 800 {lab=VNB}
 N 280 770 280 740 {lab=fsn}
 N 280 830 280 860 {lab=VGND}
 C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MFSN1
-W=0.42
+W=0.36
 L=0.15
 nf=1
 mult=1
@@ -470,7 +470,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 N 500 800 460 800 {lab=sb}
@@ -509,6 +509,42 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+N 1020 800 980 800 {lab=SE}
+N 1060 800 1100 800 {lab=VNB}
+N 1060 770 1060 740 {lab=nb}
+N 1060 830 1060 860 {lab=VGND}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MAEN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1280 800 1240 800 {lab=SE}
+N 1320 800 1360 800 {lab=VPB}
+N 1320 770 1320 740 {lab=VPWR}
+N 1320 830 1320 860 {lab=pa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 800 0 0 {name=MAEP
+W=0.64
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
 C {lab_pin.sym} -60 0 0 0 {name=l0_G sig_type=std_logic lab=SE}
 C {lab_pin.sym} 60 0 2 0 {name=l0_B sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 20 -60 1 0 {name=l0_S sig_type=std_logic lab=VPWR}
@@ -517,29 +553,29 @@ C {lab_pin.sym} 200 0 0 0 {name=l1_G sig_type=std_logic lab=SE}
 C {lab_pin.sym} 320 0 2 0 {name=l1_B sig_type=std_logic lab=VNB}
 C {lab_pin.sym} 280 -60 1 0 {name=l1_D sig_type=std_logic lab=seb}
 C {lab_pin.sym} 280 60 3 0 {name=l1_S sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 460 0 0 0 {name=l2_G sig_type=std_logic lab=seb}
+C {lab_pin.sym} 460 0 0 0 {name=l2_G sig_type=std_logic lab=D}
 C {lab_pin.sym} 580 0 2 0 {name=l2_B sig_type=std_logic lab=VNB}
-C {lab_pin.sym} 540 -60 1 0 {name=l2_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 540 60 3 0 {name=l2_S sig_type=std_logic lab=D}
-C {lab_pin.sym} 720 0 0 0 {name=l3_G sig_type=std_logic lab=SE}
+C {lab_pin.sym} 540 -60 1 0 {name=l2_D sig_type=std_logic lab=xb}
+C {lab_pin.sym} 540 60 3 0 {name=l2_S sig_type=std_logic lab=na}
+C {lab_pin.sym} 720 0 0 0 {name=l3_G sig_type=std_logic lab=D}
 C {lab_pin.sym} 840 0 2 0 {name=l3_B sig_type=std_logic lab=VPB}
-C {lab_pin.sym} 800 -60 1 0 {name=l3_S sig_type=std_logic lab=D}
-C {lab_pin.sym} 800 60 3 0 {name=l3_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 980 0 0 0 {name=l4_G sig_type=std_logic lab=SE}
+C {lab_pin.sym} 800 -60 1 0 {name=l3_S sig_type=std_logic lab=pa}
+C {lab_pin.sym} 800 60 3 0 {name=l3_D sig_type=std_logic lab=xb}
+C {lab_pin.sym} 980 0 0 0 {name=l4_G sig_type=std_logic lab=SI}
 C {lab_pin.sym} 1100 0 2 0 {name=l4_B sig_type=std_logic lab=VNB}
-C {lab_pin.sym} 1060 -60 1 0 {name=l4_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 1060 60 3 0 {name=l4_S sig_type=std_logic lab=SI}
-C {lab_pin.sym} 1240 0 0 0 {name=l5_G sig_type=std_logic lab=seb}
+C {lab_pin.sym} 1060 -60 1 0 {name=l4_D sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1060 60 3 0 {name=l4_S sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1240 0 0 0 {name=l5_G sig_type=std_logic lab=SI}
 C {lab_pin.sym} 1360 0 2 0 {name=l5_B sig_type=std_logic lab=VPB}
-C {lab_pin.sym} 1320 -60 1 0 {name=l5_S sig_type=std_logic lab=SI}
-C {lab_pin.sym} 1320 60 3 0 {name=l5_D sig_type=std_logic lab=x}
-C {lab_pin.sym} -60 200 0 0 {name=l6_G sig_type=std_logic lab=x}
+C {lab_pin.sym} 1320 -60 1 0 {name=l5_S sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 1320 60 3 0 {name=l5_D sig_type=std_logic lab=pa}
+C {lab_pin.sym} -60 200 0 0 {name=l6_G sig_type=std_logic lab=seb}
 C {lab_pin.sym} 60 200 2 0 {name=l6_B sig_type=std_logic lab=VPB}
-C {lab_pin.sym} 20 140 1 0 {name=l6_S sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 20 140 1 0 {name=l6_S sig_type=std_logic lab=pa}
 C {lab_pin.sym} 20 260 3 0 {name=l6_D sig_type=std_logic lab=xb}
-C {lab_pin.sym} 200 200 0 0 {name=l7_G sig_type=std_logic lab=x}
+C {lab_pin.sym} 200 200 0 0 {name=l7_G sig_type=std_logic lab=seb}
 C {lab_pin.sym} 320 200 2 0 {name=l7_B sig_type=std_logic lab=VNB}
-C {lab_pin.sym} 280 140 1 0 {name=l7_D sig_type=std_logic lab=xb}
+C {lab_pin.sym} 280 140 1 0 {name=l7_D sig_type=std_logic lab=na}
 C {lab_pin.sym} 280 260 3 0 {name=l7_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 460 200 0 0 {name=l8_G sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 580 200 2 0 {name=l8_B sig_type=std_logic lab=VPB}
@@ -621,6 +657,14 @@ C {lab_pin.sym} 720 800 0 0 {name=l27_G sig_type=std_logic lab=sb}
 C {lab_pin.sym} 840 800 2 0 {name=l27_B sig_type=std_logic lab=VNB}
 C {lab_pin.sym} 800 740 1 0 {name=l27_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 800 860 3 0 {name=l27_S sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 980 800 0 0 {name=l28_G sig_type=std_logic lab=SE}
+C {lab_pin.sym} 1100 800 2 0 {name=l28_B sig_type=std_logic lab=VNB}
+C {lab_pin.sym} 1060 740 1 0 {name=l28_D sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1060 860 3 0 {name=l28_S sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 1240 800 0 0 {name=l29_G sig_type=std_logic lab=SE}
+C {lab_pin.sym} 1360 800 2 0 {name=l29_B sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 1320 740 1 0 {name=l29_S sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 1320 860 3 0 {name=l29_D sig_type=std_logic lab=pa}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -200 -340 0 0 {name=p2 lab=D}
 C {ipin.sym} -200 -280 0 0 {name=p3 lab=SE}

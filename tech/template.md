@@ -69,3 +69,42 @@ Uses of the figure:
 | control block `grims12t_ctrl` | OpenROAD `tapcell` in `blocks/ctrl/pnr.tcl`, its distance derived from GRIMS_TAP_PITCH_SITES (the script states how) |
 | datapath `grims12t_capreg16` (not built yet) | each bit row holds two taps, at its ends; the sedff and sdff between them must span less than 29.90 um, tap centre to tap centre |
 | signoff | checks the control block's GDS with the kit's decks and Magic's full rules, which include LU.2 and LU.3 |
+
+## Pins and metal
+
+Every input pin reaches transistor gates only, so its capacitance does not depend on the state. Every signal pin offers at least two legal mcon points on the track grid that are not one y track apart (two mcons one y track apart are 0.17 um apart, under mcon.2's 0.19 um). A point is legal when the mcon lies wholly on the pin's li1 and its met1 pad keeps met1.2 from all other met1 of the LEF. A flop's CLK pin is a vertical li1 strap on one x track with at least three legal via-stack points, no two on adjacent y tracks, for a met2 column.
+
+No cell runs met1 from signal track 1 to track 10, and each cell's LEF shows all its met1 as pin or OBS geometry. The datapath's horizontal wires run where no cell has met1, or on met3. The datapath places row cells N and FS only (mirrored rows keep x, so each stage's CLK, DE and SE pins lie on one column); OpenROAD blocks may flip freely.
+
+## Flop core
+
+The flops share one core, drawn by `grims_flop_core` in `tech/flopcore.tcl`: the master (transmission gate, clocked feedback, inverter and feedback gate), the slave (the same), the local clock inverter and the output stage. A flop adds its own input mux to the left of the core. Every x of the core is an offset from the CLK strap, so a flop with a wider mux keeps the strap at the same offset from its core.
+
+The core uses four device tiers, so that the 12 tracks hold two devices per column where the clock allows:
+
+| tier | y (um) | holds |
+|---|---|---|
+| N1 | 0.29 to 0.71 | unclocked nfets; the clock inverter's nfet (0.29 to 0.65, 0.36 um); the output nfet (0.29 to 0.94) |
+| N2 | 1.23 to 1.59 | the clocked nfets (0.36 um, `special_nfet_01v8`) and the slave's feedback nfet |
+| P1 | 2.14 to 2.56 | the clocked pfets (pfet_01v8) beside the master's and slave's inverter and feedback pfets (pfet_01v8_hvt) |
+| P2 | 3.42 to 3.84 | the clock inverter's pfet (pfet_01v8), the slave's feedback pfet (hvt); the output pfet (2.84 to 3.84, hvt) |
+
+Between the tiers lie li1 lanes: L0 (y 0.50, the N1 contact row), L1 (0.955), MID (1.865, poly contacts at 1.82 to keep 0.235 um from P1), U1 (2.77) and U2 (3.11). Each clocked column's N2 and P1 gates share one poly line, contacted on the CLK bar in MID or on a pad in U2 or below N2.
+
+| item | value |
+|---|---|
+| CLK strap | li1, 0.17 um wide, y 0.765 to 2.295, on the x track 5.29 um from the cell's origin in grims12t_sdff_1; via-stack points at y tracks 2, 4 and 6 |
+| core, relative to the strap | from x - 2.395 (left diffusion edge) to x + 3.27 (right edge) |
+| clock inverter | on the master's CLK column: its nfet in N1 and its pfet in P2, under and over the clocked pair |
+
+### HVTP outline and the clocked pfets
+
+Every pfet_01v8 channel is at least 0.36 um from every pfet_01v8_hvt channel and never shares an uncontacted diffusion with one. Magic writes HVTP around each hvt pfet (0.18 um) and bridges gaps under 0.38 um, and its own DRC does not flag a clocked pfet written under HVTP; only the GDS-based LVS of sign-off does. So the flops draw HVTP as mask hints, and these outlines are the whole HVTP of grims12t_sdff_1 (x from the CLK strap xs):
+
+| rectangle | x | y |
+|---|---|---|
+| mux and master's hvt pfets | 0 to xs - 1.245 | 1.96 to 4.08 |
+| slave's feedback pfet and output pfet | xs + 1.22 to the cell edge | 3.0 to 4.08 |
+| slave's inverter pfet and output pfet | xs + 1.87 to the cell edge | 1.96 to 4.08 |
+
+The master's hvt feedback pfet and its clocked feedback pfet share a contacted diffusion with their channels 0.37 um apart; the HVTP edge lies midway, 0.185 um from each. The clock inverter's pfet and the clocked pfets in P1 have no HVTP within 0.18 um.

@@ -285,7 +285,7 @@ def main(argv=None):
             report = pin_access(lef, values)
             spans = full_height_met1(lef, values)
         except (OSError, ValueError) as error:
-            print(f"grims.pins: {lef}: {error}", file=sys.stderr)
+            print(f"grims.pins: {error}", file=sys.stderr)
             unreadable = True
             continue
 

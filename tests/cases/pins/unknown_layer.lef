@@ -1,0 +1,40 @@
+# OBS on a layer SKY130 does not have
+VERSION 5.7 ;
+MACRO unknown_layer
+  CLASS CORE ;
+  SIZE 1.380 BY 4.080 ;
+  SITE grims12t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 0.775 1.615 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.840 1.380 4.320 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 1.380 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER metal1 ;
+      RECT 0.160 0.440 0.300 3.300 ;
+  END
+END unknown_layer
+END LIBRARY

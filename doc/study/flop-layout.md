@@ -2,12 +2,14 @@
 
 This bench measures grims12t_sdff_1 against the kit's `sky130_fd_sc_hd__sdfxtp_1` with both flops taken from `signoff extract`, so that both carry the parasitic capacitance of their own layout, extracted the same way. Each flop's CLK is driven by the kit's `sky130_fd_sc_hd__clkbuf_1`, itself extracted the same way. The kit's `sky130_fd_sc_hd__sedfxtp_1` is measured beside them. Where the flop clock study (`doc/study/flop-clock.md`) chose the circuit from netlists without parasitics, this bench judges the layout.
 
-**Today's layout does not meet either bar.** At tt, grims12t_sdff_1 takes 34.46 fJ per cycle with D held, 0.705 of sdfxtp_1's 48.86 fJ, against a bar of 0.60 (goal 0.55). Its CLK pin is 5.76 fF against a bar of 4.0 fF (goal 3.5 fF). The flop is being redrawn (`doc/roadmap.md`, flop core redrawn), and the redrawn layout is judged by running this bench again.
+The layout measured here is the redrawn grims12t_sdff_1: 19 sites on the shared flop core (`tech/flopcore.tcl`), with CLK a li1 strap between the local clock inverter and the clocked columns, and the inputs on transistor gates through an AOI22 scan mux. Its circuit is candidate G of the flop clock study, except that IMP and ISP are 0.42 um wide and FSN1 is a 0.36 um `special_nfet_01v8` (`cells/grims12t_sdff_1/grims12t_sdff_1.sch`).
 
-| bar (specification) | limit | goal | today, tt | met |
-|---|---|---|---|---|
-| sdff_1's figure with D held over sdfxtp_1's | at most 0.60 | 0.55 | 0.705 | no |
-| sdff_1's extracted CLK pin capacitance | at most 4.0 fF | 3.5 fF | 5.76 fF | no |
+**The redrawn layout meets both bars and the energy goal.** At tt, grims12t_sdff_1 takes 23.68 fJ per cycle with D held, 0.485 of sdfxtp_1's 48.86 fJ, against a bar of 0.60 (goal 0.55). Its CLK pin is 3.60 fF against a bar of 4.0 fF. The pin misses its 3.5 fF goal by 0.10 fF at tt and meets it at ss (3.46 fF).
+
+| bar (specification) | limit | goal | tt | ss | bar met | goal met |
+|---|---|---|---|---|---|---|
+| sdff_1's figure with D held over sdfxtp_1's, at tt | at most 0.60 | 0.55 | 0.485 | 0.477 | yes | yes |
+| sdff_1's extracted CLK pin capacitance | at most 4.0 fF | 3.5 fF | 3.60 fF | 3.46 fF | yes | no at tt, yes at ss |
 
 ## What is measured
 
@@ -36,7 +38,7 @@ The figures, each per cycle and each less its leakage:
 | ratio | the figure over sdfxtp_1's at the same corner, from the same bench |
 | C_pin | E_pin / vdd^2, the larger of the two held states |
 
-The clock inverters were found on all three extracted netlists: CLK -> ckb in grims12t_sdff_1, and CLK -> a_27_47 -> a_193_47 in both kit flops. If a redrawn netlist hides them from the rewrite, the bench still gives the figure (E_vdd then holds the inverters' energy), reports E_vclk as not measured, and records the rewrite's reason in `results.json`.
+The clock inverters were found on all three extracted netlists: CLK -> ckb in grims12t_sdff_1, and CLK -> a_27_47 -> a_193_47 in both kit flops. If a later netlist hides them from the rewrite, the bench still gives the figure (E_vdd then holds the inverters' energy), reports E_vclk as not measured, and records the rewrite's reason in `results.json`.
 
 ## Figures at tt (25 C, 1.8 V)
 
@@ -44,29 +46,33 @@ Energies in fJ per cycle. The state in brackets is the worse held state.
 
 | flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | D toggling | driver, D held |
 |---|---|---|---|---|---|---|
-| grims12t_sdff_1 | 34.43 | 34.46 | **34.46** (D = 1) | **0.705** | 83.89 | 35.68 |
+| grims12t_sdff_1 | 23.68 | 23.68 | **23.68** (D = 1) | **0.485** | 70.96 | 28.53 |
 | sky130_fd_sc_hd__sdfxtp_1 | 48.86 | 48.85 | **48.86** (D = 0) | 1 | 96.05 | 23.20 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | 121.73 | 23.20 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | not run | 23.20 |
 
-The figure's parts in the worse held state:
+The two held states of grims12t_sdff_1 differ by less than 0.01 fJ. The figure's parts in the worse held state:
 
 | flop | E_vclk | E_vdd | E_pin |
 |---|---|---|---|
-| grims12t_sdff_1 | 15.77 | 0.02 | 18.67 |
+| grims12t_sdff_1 | 12.00 | 0.01 | 11.67 |
 | sky130_fd_sc_hd__sdfxtp_1 | 42.25 | 0.01 | 6.60 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 52.88 | 0.01 | 6.60 |
 
-Our flop spends less than half of sdfxtp_1's energy in its clock inverter, because it has one inverter where the kit has two, but its pin costs almost three times as much. The six gates on CLK and the CLK wire, which crosses the cell beside ckb, make the difference.
+Our flop spends 28 % of sdfxtp_1's energy in its clock inverter, because it has one inverter with four gates on its output where the kit has two inverters with ten gates on their outputs. Its pin still costs 1.77 times the kit's, because six gates sit on our CLK against the kit's two, and our extracted CLK net is about twice the kit's (1.01 against 0.49 fF).
+
+The driver's own energy is reported beside the figure. With our flop on its output, clkbuf_1 takes 28.53 fJ per cycle against 23.20 fJ with sdfxtp_1, because it delivers the larger pin charge.
 
 ## Figures at ss (100 C, 1.6 V)
 
 | flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | D toggling | driver, D held |
 |---|---|---|---|---|---|---|
-| grims12t_sdff_1 | 27.04 | 27.03 | **27.04** (D = 0) | **0.702** | 66.25 | 28.34 |
+| grims12t_sdff_1 | 18.37 | 18.37 | **18.37** (D = 0) | **0.477** | 55.73 | 22.68 |
 | sky130_fd_sc_hd__sdfxtp_1 | 38.53 | 38.54 | **38.54** (D = 1) | 1 | 76.06 | 18.77 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 47.11 | 46.59 | **47.11** (D = 0) | 1.222 | 96.49 | 18.77 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 47.11 | 46.59 | **47.11** (D = 0) | 1.222 | not run | 18.77 |
+
+In the worse held state, grims12t_sdff_1's figure at ss is E_vclk 9.53 fJ, E_vdd 0.02 fJ and E_pin 8.82 fJ.
 
 ## D toggling: the clock's part and the data's
 
@@ -74,12 +80,14 @@ With D toggling, the figure splits into the part that the clock causes and the d
 
 | corner | flop | E_pin | E_vclk | E_vdd, D held | clock's part | data's own switching | D toggling |
 |---|---|---|---|---|---|---|---|
-| tt | grims12t_sdff_1 | 18.53 | 15.65 | 0.01 | 34.19 | 49.70 | 83.89 |
+| tt | grims12t_sdff_1 | 11.42 | 12.06 | 0.01 | 23.49 | 47.47 | 70.96 |
 | tt | sky130_fd_sc_hd__sdfxtp_1 | 6.60 | 42.01 | 0.01 | 48.62 | 47.43 | 96.05 |
 | tt | sky130_fd_sc_hd__sedfxtp_1 | 6.60 | 52.31 | 0.01 | 58.93 | 62.81 | 121.73 |
-| ss | grims12t_sdff_1 | 14.29 | 12.56 | 0.01 | 26.86 | 39.38 | 66.25 |
+| ss | grims12t_sdff_1 | 8.69 | 9.55 | 0.01 | 18.25 | 37.47 | 55.73 |
 | ss | sky130_fd_sc_hd__sdfxtp_1 | 5.10 | 33.28 | 0.01 | 38.39 | 37.67 | 76.06 |
 | ss | sky130_fd_sc_hd__sedfxtp_1 | 5.10 | 41.53 | 0.01 | 46.64 | 49.85 | 96.49 |
+
+The data's own switching of grims12t_sdff_1 is within 0.04 fJ of sdfxtp_1's at tt and 0.20 fJ below it at ss, so nearly all of the difference in the toggling figure comes from the clock. With D toggling, our flop takes 0.739 of sdfxtp_1's figure at tt and 0.733 at ss.
 
 ## CLK pin capacitance
 
@@ -87,23 +95,42 @@ C_pin is measured by the bench. The extracted capacitance of a net is the sum of
 
 | flop | C_pin, tt | C_pin, ss | extracted on CLK | extracted on the local clock nets | gates on CLK, on the local clock nets |
 |---|---|---|---|---|---|
-| grims12t_sdff_1 | **5.76 fF** | 5.62 fF | 2.51 fF | ckb 2.38 fF | 6, ckb 4 |
+| grims12t_sdff_1 | **3.60 fF** | 3.46 fF | 1.01 fF | ckb 1.53 fF | 6, ckb 4 |
 | sky130_fd_sc_hd__sdfxtp_1 | 2.04 fF | 1.99 fF | 0.49 fF | a_27_47 3.02 fF, a_193_47 2.64 fF | 2, 6 and 4 |
 | sky130_fd_sc_hd__sedfxtp_1 | 2.04 fF | 1.99 fF | 0.49 fF | a_27_47 4.10 fF, a_193_47 3.67 fF | 2, 6 and 4 |
 
-In grims12t_sdff_1, 0.84 fF of the CLK net's 2.51 fF lies between CLK and ckb, which swings the other way, so the driver pays for it about twice. Note that the energy bar and the pin bar move together. If the pin came down to 4.0 fF and nothing else changed, the figure at tt would be 34.46 - (5.76 - 4.0) x 3.24 = 28.76 fJ, or 0.589 of sdfxtp_1's. That is arithmetic on this run's figures, not a measurement.
+Of the 3.60 fF on our pin at tt, 1.01 fF is the extracted CLK net. The rest is the charge that the six gates on CLK take, plus the 0.18 fF between CLK and ckb a second time, because ckb swings the other way. The largest capacitors on CLK go to the wells (VNB 0.24 fF, VPB 0.19 fF).
 
 ### The Liberty figures
 
-For reference, the Liberty files give the figures below, read by `grims.study.kit_comparison` at its 53 ps CLK slew (CLK internal power, rise plus fall, plus the pin capacitance times vdd^2). They come from other benches and are never divided into the bench's figures. The only ratios on this page are bench over bench.
+For reference, the kit's Liberty files give the figures below, read at a 53 ps CLK slew by `grims.study.kit_comparison`'s lookup (CLK internal power, rise plus fall, plus the pin capacitance times vdd^2). They come from other benches and are never divided into the bench's figures. The only ratios on this page are bench over bench.
 
 | cell | Liberty | CLK capacitance, tt | CLK energy per cycle, tt | CLK capacitance, ss | CLK energy per cycle, ss |
 |---|---|---|---|---|---|
-| grims12t_sdff_1 | `views/lib/grims12t__CORNER.lib` | 5.74 fF | 35.91 fJ | 5.60 fF | 28.44 fJ |
 | sky130_fd_sc_hd__sdfxtp_1 | the kit's `sky130_fd_sc_hd__CORNER.lib` | 1.776 fF | 45.46 fJ | 1.656 fF | 35.46 fJ |
 | sky130_fd_sc_hd__sedfxtp_1 | the kit's `sky130_fd_sc_hd__CORNER.lib` | 1.767 fF | 54.97 fJ | 1.699 fF | 41.28 fJ |
 
-Our own Liberty and the bench agree on our CLK pin (5.74 and 5.76 fF at tt). For sdfxtp_1 the bench gives 2.04 fF against the kit's Liberty 1.776 fF. The two come from different extractions and methods, which is why this page divides only bench by bench. `doc/study/kit-comparison.md` sets both kinds of figure side by side, each ratio within its own kind.
+The sdfxtp_1 figures come from `python3 -m grims.study.kit_comparison --corner CORNER --out build/kitcmp_CORNER.md` at git commit 7a49b81, and the sedfxtp_1 figures from the same module's `rows_of` on the same files. The bench gives sdfxtp_1 2.04 fF against the kit's Liberty 1.776 fF. The two come from different extractions and methods, which is why this page divides only bench by bench.
+
+Our own Liberty (`views/lib/grims12t__CORNER.lib`) has not been characterised on the redrawn layout yet. It still describes the 22-site layout (CLK 5.74 fF at tt, area 41.29 um^2), so it is not quoted against the redraw. Likewise, `doc/study/kit-comparison.md` still shows the bench figures of the run at 820d077 until it is regenerated.
+
+## The first layout
+
+The first layout of grims12t_sdff_1 (candidate C36, 22 sites) ran a met1 CLK line across the cell beside ckb. On this bench, in the run at 820d077 (`python3 -m grims.study.flop_layout --jobs 3`, 2026-12-20 23:10 UTC), it missed both bars.
+
+| at tt | first layout, 820d077 | redrawn, 7a49b81 |
+|---|---|---|
+| figure, D held (fJ) | 34.46 | 23.68 |
+| ratio to sdfxtp_1 | 0.705 | 0.485 |
+| E_pin, worse held state (fJ) | 18.67 | 11.67 |
+| E_vclk, worse held state (fJ) | 15.77 | 12.00 |
+| C_pin | 5.76 fF | 3.60 fF |
+| extracted on CLK | 2.51 fF | 1.01 fF |
+| between CLK and ckb | 0.84 fF | 0.18 fF |
+| extracted on ckb | 2.38 fF | 1.53 fF |
+| D toggling (fJ) | 83.89 | 70.96 |
+
+Both layouts carry the same six gates on CLK. The pin came down by 2.16 fF, which matches the 1.50 fF less extracted capacitance on CLK plus the 0.66 fF less coupling to ckb counted a second time. That is arithmetic on the two runs' figures, not a separate measurement.
 
 ## Hand-calculation check
 
@@ -112,22 +139,22 @@ Two stand-in flops in `tests/cases/` have a clock load whose energy follows from
 | stand-in | figure | closed form, per cycle at 1.8 V | measured, every case |
 |---|---|---|---|
 | `flop_layout/cap_flop.spice`: 10 fF on CLK, 10 fF from VPWR to ground, Q = D through 1 kOhm | E_pin | 10 fF x 3.24 V^2 = 32.40 fJ | 32.395 fJ |
-| `clocknet/inv_cap.spice`: 10 fF on CLK, one minimum inverter, 20 fF on its output | E_pin | (10 fF + 2 W L Cox = 1.05 fF) x 3.24 V^2 = 35.8 fJ | 35.98 fJ |
-| the same | E_vclk | 20 fF x 3.24 V^2 = 64.8 fJ, plus the inverter's own output | 66.83 fJ |
+| `clocknet/inv_cap.spice`: 10 fF on CLK, one minimum inverter, 20 fF on its output | E_pin | (10 fF + 2 W L Cox = 1.05 fF) x 3.24 V^2 = 35.8 fJ | 35.981 fJ |
+| the same | E_vclk | 20 fF x 3.24 V^2 = 64.8 fJ, plus the inverter's own output | 66.829 fJ |
 
-The measured figures come from `python3 -m pytest tests/test_flop_layout.py -k known -s` at git commit 4e45937 (clean tree), with `build/char/waveform.json` present. In cap_flop no clock inverter exists, so the bench reports E_vclk as not measured, and its E_vdd stays below 5 % of E_pin.
+The measured figures come from `python3 -m pytest tests/test_flop_layout.py -k known -s` at git commit 7a49b81 (clean tree), with `build/char/waveform.json` present. Every case (D held 0, D held 1, D toggling) printed the same figure. In cap_flop no clock inverter exists, so the bench reports E_vclk as not measured, and its E_vdd stays below 5 % of E_pin.
 
 ## The run
 
 | | |
 |---|---|
 | command | `python3 -m grims.study.flop_layout --jobs 3` (exit status 0) |
-| date | 2026-12-20 23:10 UTC |
-| git commit | 820d077, clean tree |
-| wall time | 95 s, 3 ngspice processes at once, one thread each, on a shared machine |
+| date | 2026-12-20 23:44 UTC |
+| git commit | 7a49b81, clean tree |
+| wall time | 90 s, 3 ngspice processes at once, one thread each, on a shared machine |
 | outputs | `build/flop_layout/results.json`, one folder per ngspice run under `build/flop_layout/CORNER/FLOP/` |
 | models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`: tt at 25 C and 1.8 V, ss at 100 C and 1.6 V |
-| netlists | from `signoff extract signoff/grims12t.toml grims12t_sdff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1`, with the layouts of 820d077. SHA-256 (first 12 digits): grims12t_sdff_1 3d4028a51d4f, sdfxtp_1 1ce0027c8be3, sedfxtp_1 4bafdb2f4226, clkbuf_1 5e681757c627 |
+| netlists | from `signoff extract signoff/grims12t.toml grims12t_sdff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1`, with the layouts of 7a49b81. SHA-256 (first 12 digits): grims12t_sdff_1 0955f91ef6e9, sdfxtp_1 1ce0027c8be3, sedfxtp_1 4bafdb2f4226, clkbuf_1 5e681757c627 |
 
 ## Reproducing
 

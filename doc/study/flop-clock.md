@@ -137,7 +137,7 @@ C's 0.747 meets the 0.75 gate with 0.003 to spare, less than the uncertainty in 
 
 **Chosen: C36.** It is the only candidate that works at both corners and meets the per-flop goal and the layout gate. Its margin to the block gate is 0.046, more than the twin-wire uncertainty of the table above except in the "halved" case (0.033 left). These are schematic figures; the block ratio after layout is the clock-load study's (`clockload` bench, not built yet).
 
-**After layout** (`doc/study/kit-comparison.md`, both cells' Liberty, each characterised on its extracted layout): grims12t_sdff_1 takes 35.9 fJ per cycle at tt (CLK internal 17.3 fJ plus 5.74 fF x 1.8 V^2 on its pin) against sdfxtp_1's 45.5 fJ: 0.79, above the 0.70 goal. Its extracted CLK net is 5.74 fF against 2.41 fF in the schematic: the layout's met1 CLK line across the 22-site cell costs more than the circuit saved. The miss is on `signoff/pending`; a layout with the clocked devices gathered near the CLK pin is the next step. `doc/study/flop-layout.md` measures both flops from `signoff extract` on one bench, each CLK driven by clkbuf_1: 0.705 at tt.
+**After layout.** `doc/study/flop-layout.md` measures grims12t_sdff_1 against sdfxtp_1 with both flops from `signoff extract`, each CLK driven by clkbuf_1, and gives the figures and the run. The first layout, 22 sites with a met1 CLK line across the cell, took 0.705 of sdfxtp_1's clock energy at tt there, and its CLK pin was 5.76 fF against 2.41 fF in the schematic (the run at git commit 820d077). The redrawn layout (19 sites, candidate G on the shared flop core) takes 0.485 at tt with a 3.60 fF CLK pin (`python3 -m grims.study.flop_layout --jobs 3` at git commit 7a49b81).
 
 ## Inputs on gates (candidate G)
 
@@ -160,7 +160,7 @@ The clock side is unchanged. G's E_total is within 0.01 fJ of C36's at both corn
 
 The input side moves the data edges. A rising D now reaches the master sooner. Setup rise falls by 13.2 ps (tt) and 21.0 ps (ss), and hold rise grows by 21.5 ps (tt) and 38.6 ps (ss). Because a falling D must pull xb up through the two series pfets, setup fall grows by 23.0 ps (tt) and 27.3 ps (ss), and hold fall shrinks by 10.7 ps and 17.1 ps. Hold rise sets G's hold-race margin at both corners.
 
-G keeps a positive hold-race margin at both corners, 208.6 ps at tt and 331.5 ps at ss, about 10 % below C36's 230.2 ps and 370.3 ps, and its shift chain passes at both. Its worse setup, with D falling, is 209.0 ps at tt and 286.1 ps at ss, longer than C36's by 23.0 ps (12 %) and 27.3 ps (11 %). These are schematic figures like the rest of the page; G has no layout yet.
+G keeps a positive hold-race margin at both corners, 208.6 ps at tt and 331.5 ps at ss, about 10 % below C36's 230.2 ps and 370.3 ps, and its shift chain passes at both. Its worse setup, with D falling, is 209.0 ps at tt and 286.1 ps at ss, longer than C36's by 23.0 ps (12 %) and 27.3 ps (11 %). These are schematic figures like the rest of the page. G is the circuit of the redrawn grims12t_sdff_1, whose figures after layout are in `doc/study/flop-layout.md`.
 
 ## Reproducing
 

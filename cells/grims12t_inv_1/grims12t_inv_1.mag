@@ -90,7 +90,8 @@ rect 164 510 247 544
 rect 198 476 247 510
 rect 164 460 247 476
 rect 121 358 155 392
-rect 121 308 155 324
+rect 121 323 155 324
+rect 29 289 155 323
 rect 213 220 247 460
 rect 78 204 112 220
 rect 78 136 112 170

@@ -38,6 +38,8 @@ grims_rect locali 0.39 2.30 0.56 4.08
 grims_rect poly 0.525 1.57 0.855 1.84
 grims_rect pc 0.605 1.62 0.775 1.79
 grims_rect locali 0.605 1.54 0.775 1.96
+# Reach a second x track for a second access point
+grims_rect locali 0.145 1.445 0.775 1.615
 
 # Join drains on li1
 grims_rect locali 0.82 0.43 1.235 1.10

@@ -506,6 +506,7 @@ rect 1643 717 1677 733
 rect 1677 683 1683 717
 rect 1643 629 1683 683
 rect 1677 595 1683 629
+rect 1643 530 1683 595
 rect 1517 453 1533 487
 rect 1567 453 1583 487
 rect 1352 390 1386 406
@@ -521,7 +522,8 @@ rect 1189 174 1315 208
 rect 887 117 921 133
 rect 1447 117 1481 356
 rect 1574 331 1608 347
-rect 1643 137 1683 595
+rect 1643 220 1719 530
+rect 1643 137 1683 220
 rect 1533 117 1567 133
 rect 19 83 35 117
 rect 69 83 85 117

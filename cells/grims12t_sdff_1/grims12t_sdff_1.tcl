@@ -86,6 +86,8 @@ grims_pin D locali 0.605 0.765 0.775 1.615 [expr {[lsearch $ports D] + 1}] input
 grims_pin SI locali 1.525 0.765 1.695 1.615 [expr {[lsearch $ports SI] + 1}] input signal
 grims_pin SE locali 1.985 0.765 2.155 1.615 [expr {[lsearch $ports SE] + 1}] input signal
 set c8 [expr {$xs + 3.01}]
+# Q reaches the x track right of its strap
+grims_rect locali [expr {$c8 + 0.115}] 1.10 [expr {$c8 + 0.295}] 2.65
 grims_pin Q locali [expr {$c8 - 0.085}] 0.435 [expr {$c8 + 0.115}] 3.585 [expr {[lsearch $ports Q] + 1}] output signal
 grims_supply_pins $w $ports
 grims_save [grims_mag_path grims12t_sdff_1] $w

@@ -81,8 +81,8 @@ Severity: *high* means a cell, a view or a figure of the specification is wrong 
      - Magic's GDS output grows HVTP 0.18 um around every hvt pfet and bridges gaps under 0.38 um, so a clocked pfet_01v8 drawn at contacted pitch beside an hvt pfet is written under HVTP. Magic's own DRC is silent (its hvtp.4 rule names pfethvt, not scpfethvt), and only sign-off's GDS-based LVS sees the device as hvt.
      - high
      - Every pfet_01v8 channel at least 0.36 um from every pfet_01v8_hvt channel, and never in one uncontacted diffusion with one; each flop's HVTP outline recorded in ``tech/template.md``.
-     - Sign-off's LVS of each cell's GDS. Flop core redrawn (grims12t_sdff_1), then the scan-enable flop and the column driver, each drawn to the rule.
-     - open
+     - Sign-off's LVS of each cell's GDS. grims12t_sdff_1, redrawn on the flop core, passes it; its HVTP outline is in ``tech/template.md`` ("Flop core"), with its master's hvt and clocked feedback pfets 0.37 um apart in one contacted diffusion. The scan-enable flop and the column driver are drawn to the same rule when they are built.
+     - closed for grims12t_sdff_1; open for grims12t_sedff_1 and grims12t_clkdrv_4
    * - D2
      - The ff corner adds a third ngspice session that cannot be split: on 2 cores two sessions run side by side and the third after them, about 16 to 19 minutes of characterisation with both flops, and the whole run nears 60 minutes.
      - medium
@@ -99,11 +99,11 @@ Severity: *high* means a cell, a view or a figure of the specification is wrong 
      - A flop's short met1 jumper is legal under "no full-height met1" yet blocks a tiler route on that track, and an LVS short in the datapath follows; two mcons one track apart are 0.17 um apart (mcon.2: 0.19 um), so adjacent access points cannot both be used.
      - high
      - Every signal pin offers access points on non-adjacent tracks; every cell's LEF OBS shows all its met1; the datapath's horizontal wires run where no cell has met1, or on met3.
-     - Flop core redrawn (pin access and OBS of grims12t_sdff_1); datapath: a test of the tiler's wires against the cells' LEF OBS.
-     - open
+     - ``python3 -m grims.pins`` and ``tests/test_pins.py`` on the committed LEFs: every signal pin has two legal mcon points not one y track apart, CLK has three on one x track pairwise two tracks apart, a point is legal only with its met1 pad clear of every other net's met1, and no met1 spans signal tracks 1 to 10. Sign-off's ``lef`` check covers "all metal under a PIN or OBS". The tiler's wires against the LEF OBS: datapath.
+     - closed for the cells; open for the tiler (datapath)
    * - D5
      - The flop's clock energy was quoted with the driver's own energy, barred without it and reported from the Liberty, three different measures; by the barred measure the old bar asked about 8 % of sdff_1 and nothing of sedff_1, and the toggling figure was mostly the data's own switching.
      - medium
      - One measure on both sides (both flops from ``signoff extract``, the flop's own supply plus the CLK pin's charge times vdd, less leakage, worse stored state); bars at 0.60 of sdfxtp_1 (goal 0.55) and 0.52 of sedfxtp_1 (goal 0.47) at tt with data held; the toggling figure split into the clock's part and the data's own switching.
-     - The flop study's post-layout section, both sides extracted the same way: flop core redrawn (sdff_1), scan-enable flop (sedff_1).
-     - open (``grims:figure:sdff_1_clock_energy``)
+     - ``doc/study/flop-layout.md`` (``grims/study/flop_layout.py``): grims12t_sdff_1 and sdfxtp_1 both from ``signoff extract``, CLK from a kit clkbuf_1, the driver's energy beside, the toggling figure split; sdff_1 is at 0.485 of sdfxtp_1 at tt. sedff_1 joins it with the scan-enable flop.
+     - closed for grims12t_sdff_1; open for grims12t_sedff_1

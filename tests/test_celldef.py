@@ -216,7 +216,7 @@ def test_last_index_point_loads(tmp_path):
     ('function = "Q <=', 'function = "QN <=', "QN must be the flop's one output pin"),
     ("(D&!SE) | (SI&SE)", "(D&!SE) | (SI&SE) | CLK", "CLK is no input pin"),
     ("clock_to_q_ns = 1.5\n", "", "lacks clock_to_q_ns"),
-    ('sites = 22', 'sites = 22\n\n[[arcs]]\nrelated_pin = "CLK"\npin = "Q"\ntiming_sense = "non_unate"\n'
+    ('sites = 19', 'sites = 19\n\n[[arcs]]\nrelated_pin = "CLK"\npin = "Q"\ntiming_sense = "non_unate"\n'
      'timing_type = "combinational"\n', "give no arcs"),
     ('leakage = "all"', "leakage = [{ CLK = 0, D = 0, SE = 0, SI = 0 }]", "must give every one of CLK, D, SE, SI, Q"),
 ])

@@ -30,14 +30,14 @@ def written(tmp_path_factory):
 def test_plan_counts(written):
     plan = written[0]
     assert len(plan.clock_to_q) == 49 and len(plan.leakage) == 32
-    # D and SI: setup and hold, rise and fall, 3 x 3; SE twice (storing either level); the clock's high
-    # and low pulses at 3 slews, storing either level.
-    assert len(plan.searches) == 2 * 2 * 9 * 4 + 2 * 3 * 2
+    # D, SI and SE: setup and hold, rise and fall, 3 x 3, each twice (the other input at either level);
+    # the clock's high and low pulses at 3 slews, storing either level.
+    assert len(plan.searches) == 2 * 2 * 9 * 6 + 2 * 3 * 2
     tables = {search.table for search in plan.searches}
     assert len(tables) == 3 * 2 * 2 + 2
-    # A capture is referenced by every search that ends in it: 2 paths (SE = 0, 1) for D and SI, 2 for SE,
-    # each storing either level, at 3 clock slews.
-    assert len(plan.references) == 4 * 2 * 3
+    # A capture is referenced by every search that ends in it: 6 sets of side levels, each storing
+    # either level, at 3 clock slews.
+    assert len(plan.references) == 6 * 2 * 3
     assert {search.reference for search in plan.searches} == set(plan.references)
 
 
@@ -76,6 +76,16 @@ def test_search_trial_leaves_room_for_its_window(written):
         starts = earliest - lead(WAVEFORM, search.moving.slew)
         assert all(edge.end(WAVEFORM) <= starts + 1e-15 for edge in fixed if edge.middle < search.anchor - 1e-15), search.about
         assert starts > 0
+
+
+def test_worse_side_wins_in_either_order():
+    first = {(i, j): [100e-12, 250e-12] for i in range(2) for j in range(2)}
+    second = {(i, j): [250e-12, 100e-12] for i in range(2) for j in range(2)}
+    for values in (first, second):
+        assert [value for row in flop.worse_table(values, 2) for value in row] == pytest.approx([0.25] * 4)
+    # A negative hold is worse when it is nearer zero
+    assert flop.worse_table({(0, 0): [-300e-12, -120e-12]}, 1)[0] == pytest.approx([-0.12])
+    assert flop.worse_table({(0, 0): [-120e-12, -300e-12]}, 1)[0] == pytest.approx([-0.12])
 
 
 def test_overlapping_edges_are_refused():

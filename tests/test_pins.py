@@ -33,8 +33,11 @@ def test_pin_just_short_of_a_via_fails():
 
 
 def test_unreachable_pin_reported(tmp_path):
-    text = (ROOT / "views/lef/grims12t_inv_1.lef").read_text().replace("RECT 0.605 1.540 0.775 1.960 ;", "RECT 0.605 1.540 0.775 1.950 ;")
-    assert "RECT 0.605 1.540 0.775 1.950 ;" in text
+    text = (ROOT / "views/lef/grims12t_inv_1.lef").read_text()
+    for old, new in (("RECT 0.605 1.615 0.775 1.960 ;", "RECT 0.605 1.615 0.775 1.950 ;"),
+                     ("RECT 0.145 1.445 0.775 1.615 ;", "RECT 0.145 1.455 0.775 1.615 ;")):
+        assert old in text
+        text = text.replace(old, new)
     lef = tmp_path / "cell.lef"
     lef.write_text(text)
     assert pins.unreachable_pins(lef, VALUES) == ["grims12t_inv_1/A"]

@@ -212,8 +212,10 @@ def constraint_searches(cell, points, tag, light):
     def trail(slew):
         return ramp(points, slew) - lead(points, slew)
 
-    # Set side levels, SE twice
-    sides = [(data, {enable: 0, scan_in: 0}), (scan_in, {enable: 1, data: 0}),
+    # Set side levels: each pin with the other input at either level, since a gate mux's
+    # pull-up is stronger when both inputs are low
+    sides = [(data, {enable: 0, scan_in: 0}), (data, {enable: 0, scan_in: 1}),
+             (scan_in, {enable: 1, data: 0}), (scan_in, {enable: 1, data: 1}),
              (enable, {data: 0, scan_in: 1}), (enable, {data: 1, scan_in: 0})]
     sides = [(pin, side) for pin, side in sides if pin in constrained(cell)]
     found = []
@@ -279,6 +281,11 @@ def constraint_searches(cell, points, tag, light):
                               "reference": reference(cell, points, tag, before, data, clock_slew, light, preamble_rise,
                                                      preamble_fall, free, bound, settle)})
     return found
+
+
+def worse_table(values, size):
+    """A size x size table in ns from each point's results in s: the worse (larger) over the side levels searched."""
+    return [[max(values[i, j]) * 1e9 for j in range(size)] for i in range(size)]
 
 
 def constrained(cell):
@@ -633,8 +640,7 @@ def read(the_plan, log, text):
             entry = {"related_pin": clock, "pin": pin, "timing_type": timing, "index_related_ns": slews,
                      "index_constrained_ns": slews}
             for edge in ("rise_constraint", "fall_constraint"):
-                values = found[(pin, timing, edge)]  # the worse of the levels stored, where a pin has two
-                entry[edge] = [[max(values[i, j]) * 1e9 for j in range(len(slews))] for i in range(len(slews))]
+                entry[edge] = worse_table(found[(pin, timing, edge)], len(slews))
             constraints.append(entry)
     if clock in constrained(cell):
         pulse = {"related_pin": clock, "pin": clock, "timing_type": "min_pulse_width", "index_related_ns": slews}

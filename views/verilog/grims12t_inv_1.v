@@ -8,8 +8,8 @@ module grims12t_inv_1 (output wire Y, input wire A);
     not (Y, A);
 
     specify
-        (A => Y) = (0.07579018,  // cell_rise at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
-                    0.0416129);  // cell_fall at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
+        (A => Y) = (0.07584943,   // cell_rise at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
+                    0.04164574);  // cell_fall at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
     endspecify
 endmodule
 `endcelldefine

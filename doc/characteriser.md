@@ -127,7 +127,7 @@ The energies are the supply's energy over the window, less the leakage of the st
 
 ### Constraint searches
 
-Setup and hold of D, SI and SE are searched for each edge of the pin on a 3 x 3 index of clock slew and data slew, and the clock's high and low pulse widths at the same 3 clock slews. A point passes when the flop stores the right level with CLK-to-Q at most 110 % of its nominal. In the deck this means that Q is beyond 50 % towards its new level at the clock's crossing plus 1.1 x nominal, and within 10 % of the swing from its rail at the end of the step. SE, and the clock's pulse widths, are searched with the flop storing either level, and the table keeps the worse value, because signoff's arcs check re-simulates both.
+Setup and hold of D, SI and SE are searched for each edge of the pin on a 3 x 3 index of clock slew and data slew, and the clock's high and low pulse widths at the same 3 clock slews. A point passes when the flop stores the right level with CLK-to-Q at most 110 % of its nominal. In the deck this means that Q is beyond 50 % towards its new level at the clock's crossing plus 1.1 x nominal, and within 10 % of the swing from its rail at the end of the step. Each of D, SI and SE is searched twice, with the other input at either level (D with SI low and high, SI with D low and high, SE storing either level), and the clock's pulse widths with the flop storing either level; the table keeps the worse value, because signoff's arcs check re-simulates these states. The side levels matter for a gate mux: the AOI22 of grims12t_sdff_1 pulls its output up faster when both D and SI are low, and a table searched with SI low alone was 24 ps short for D falling at tt.
 
 A search looks for the least value at which the cell still works, between a fail end, where it must fail, and a pass end, where it must work. Each of the 12 steps tries the middle of the bracket. A pass moves the passing end there, and a fail moves the failing end there. The result is the passing end of the last bracket, within |pass end - fail end| / 2^12 of the boundary. A search whose every step passes, or whose every step fails, is an error that names the search, never a number, because either its window or the cell is wrong.
 

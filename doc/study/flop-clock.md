@@ -1,6 +1,6 @@
 # Flop clock scheme: the grims12t_sdff_1 candidates against the kit's sdfxtp_1
 
-The schematic goal for a flop is an idle clock energy at most 0.70 of the kit's `sky130_fd_sc_hd__sdfxtp_1` at tt; its gate for layout is a projected block ratio at most 0.75 at tt; and a scan chain of like flops needs a positive hold-race margin at every corner. Three clock schemes were simulated. K meets the ratio (0.473) but cannot store a 1 at ss and takes 1.74 ns from CLK to a rising Q at tt. C works at both corners but its per-flop ratio, 0.702 at tt, misses the goal by 0.002. **C36, C with every clocked nfet at the template's least width (0.36 um), meets all three: per-flop ratio 0.649 at tt (0.626 at ss), projected block ratio 0.704, hold-race margins 230 ps (tt) and 370 ps (ss), and its shift chain passes at both corners. C36 is the circuit of grims12t_sdff_1.** A fourth candidate, G, is C36 with its inputs on transistor gates; it is compared with C36 under "Inputs on gates (candidate G)".
+The schematic goal for a flop is an idle clock energy at most 0.70 of the kit's `sky130_fd_sc_hd__sdfxtp_1` at tt; its gate for layout is a projected block ratio at most 0.75 at tt; and a scan chain of like flops needs a positive hold-race margin at every corner. Three clock schemes were simulated. K meets the ratio (0.473) but cannot store a 1 at ss and takes 1.74 ns from CLK to a rising Q at tt. C works at both corners but its per-flop ratio, 0.702 at tt, misses the goal by 0.002. **C36, C with every clocked nfet at the template's least width (0.36 um), meets all three: per-flop ratio 0.649 at tt (0.626 at ss), projected block ratio 0.704, hold-race margins 230 ps (tt) and 370 ps (ss), and its shift chain passes at both corners. C36 was the circuit of the first grims12t_sdff_1.** A fourth candidate, G, is C36 with its inputs on transistor gates (an AOI22 in place of the transmission-gate mux), compared with C36 under "Inputs on gates (candidate G)"; G is the circuit of the redrawn grims12t_sdff_1, whose layout shrinks two inverter pfets and one feedback nfet (see that section).
 
 ## The run
 
@@ -160,7 +160,7 @@ The clock side is unchanged. G's E_total is within 0.01 fJ of C36's at both corn
 
 The input side moves the data edges. A rising D now reaches the master sooner. Setup rise falls by 13.2 ps (tt) and 21.0 ps (ss), and hold rise grows by 21.5 ps (tt) and 38.6 ps (ss). Because a falling D must pull xb up through the two series pfets, setup fall grows by 23.0 ps (tt) and 27.3 ps (ss), and hold fall shrinks by 10.7 ps and 17.1 ps. Hold rise sets G's hold-race margin at both corners.
 
-G keeps a positive hold-race margin at both corners, 208.6 ps at tt and 331.5 ps at ss, about 10 % below C36's 230.2 ps and 370.3 ps, and its shift chain passes at both. Its worse setup, with D falling, is 209.0 ps at tt and 286.1 ps at ss, longer than C36's by 23.0 ps (12 %) and 27.3 ps (11 %). These are schematic figures like the rest of the page. G is the circuit of the redrawn grims12t_sdff_1, whose figures after layout are in `doc/study/flop-layout.md`.
+G keeps a positive hold-race margin at both corners, 208.6 ps at tt and 331.5 ps at ss, about 10 % below C36's 230.2 ps and 370.3 ps, and its shift chain passes at both. Its worse setup, with D falling, is 209.0 ps at tt and 286.1 ps at ss, longer than C36's by 23.0 ps (12 %) and 27.3 ps (11 %). These are schematic figures like the rest of the page. G is the circuit of the redrawn grims12t_sdff_1, whose figures after layout are in `doc/study/flop-layout.md`. The layout draws IMP and ISP at 0.42 um instead of 0.64 um and FSN1 at 0.36 um (`special_nfet_01v8`) instead of 0.42 um, to fit its tiers; the schematic `cells/grims12t_sdff_1/grims12t_sdff_1.sch` has the same sizes, and the candidate file keeps the sizes simulated here.
 
 ## Reproducing
 

@@ -137,7 +137,7 @@ C's 0.747 meets the 0.75 gate with 0.003 to spare, less than the uncertainty in 
 
 **Chosen: C36.** It is the only candidate that works at both corners and meets the per-flop goal and the layout gate. Its margin to the block gate is 0.046, more than the twin-wire uncertainty of the table above except in the "halved" case (0.033 left). These are schematic figures; the block ratio after layout is the clock-load study's (`clockload` bench, not built yet).
 
-**After layout.** `doc/study/flop-layout.md` measures grims12t_sdff_1 against sdfxtp_1 with both flops from `signoff extract`, each CLK driven by clkbuf_1, and gives the figures and the run. The first layout, 22 sites with a met1 CLK line across the cell, took 0.705 of sdfxtp_1's clock energy at tt there, and its CLK pin was 5.76 fF against 2.41 fF in the schematic (the run at git commit 820d077). The redrawn layout (19 sites, candidate G on the shared flop core) takes 0.485 at tt with a 3.60 fF CLK pin (`python3 -m grims.study.flop_layout --jobs 3` at git commit 7a49b81).
+**After layout.** `doc/study/flop-layout.md` measures grims12t_sdff_1 against sdfxtp_1 with both flops from `signoff extract`, each CLK driven by clkbuf_1, and gives the figures and the run. The first layout, 22 sites with a met1 CLK line across the cell, took 0.705 of sdfxtp_1's clock energy at tt there, and its CLK pin was 5.76 fF against 2.41 fF in the schematic (the run at git commit 820d077). The redrawn layout (19 sites, candidate G on the shared flop core) takes 0.485 at tt with a 3.60 fF CLK pin (`python3 -m grims.study.flop_layout --jobs 4` at git commit 22e4231).
 
 ## Inputs on gates (candidate G)
 

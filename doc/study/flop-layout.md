@@ -46,7 +46,7 @@ Energies in fJ per cycle. The state in brackets is the worse held state.
 
 | flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | D toggling | driver, D held |
 |---|---|---|---|---|---|---|
-| grims12t_sdff_1 | 23.68 | 23.68 | **23.68** (D = 1) | **0.485** | 70.96 | 28.53 |
+| grims12t_sdff_1 | 23.68 | 23.68 | **23.68** (D = 1) | **0.485** | 71.04 | 28.53 |
 | sky130_fd_sc_hd__sdfxtp_1 | 48.86 | 48.85 | **48.86** (D = 0) | 1 | 96.05 | 23.20 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | 121.73 | 23.20 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | not run | 23.20 |
@@ -67,7 +67,7 @@ The driver's own energy is reported beside the figure. With our flop on its outp
 
 | flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | D toggling | driver, D held |
 |---|---|---|---|---|---|---|
-| grims12t_sdff_1 | 18.37 | 18.37 | **18.37** (D = 0) | **0.477** | 55.73 | 22.68 |
+| grims12t_sdff_1 | 18.37 | 18.37 | **18.37** (D = 0) | **0.477** | 55.79 | 22.68 |
 | sky130_fd_sc_hd__sdfxtp_1 | 38.53 | 38.54 | **38.54** (D = 1) | 1 | 76.06 | 18.77 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 47.11 | 46.59 | **47.11** (D = 0) | 1.222 | 96.49 | 18.77 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 47.11 | 46.59 | **47.11** (D = 0) | 1.222 | not run | 18.77 |
@@ -80,14 +80,14 @@ With D toggling, the figure splits into the part that the clock causes and the d
 
 | corner | flop | E_pin | E_vclk | E_vdd, D held | clock's part | data's own switching | D toggling |
 |---|---|---|---|---|---|---|---|
-| tt | grims12t_sdff_1 | 11.42 | 12.06 | 0.01 | 23.49 | 47.47 | 70.96 |
+| tt | grims12t_sdff_1 | 11.42 | 12.06 | 0.01 | 23.49 | 47.55 | 71.04 |
 | tt | sky130_fd_sc_hd__sdfxtp_1 | 6.60 | 42.01 | 0.01 | 48.62 | 47.43 | 96.05 |
 | tt | sky130_fd_sc_hd__sedfxtp_1 | 6.60 | 52.31 | 0.01 | 58.93 | 62.81 | 121.73 |
-| ss | grims12t_sdff_1 | 8.69 | 9.55 | 0.01 | 18.25 | 37.47 | 55.73 |
+| ss | grims12t_sdff_1 | 8.69 | 9.55 | 0.01 | 18.25 | 37.54 | 55.79 |
 | ss | sky130_fd_sc_hd__sdfxtp_1 | 5.10 | 33.28 | 0.01 | 38.39 | 37.67 | 76.06 |
 | ss | sky130_fd_sc_hd__sedfxtp_1 | 5.10 | 41.53 | 0.01 | 46.64 | 49.85 | 96.49 |
 
-The data's own switching of grims12t_sdff_1 is within 0.04 fJ of sdfxtp_1's at tt and 0.20 fJ below it at ss, so nearly all of the difference in the toggling figure comes from the clock. With D toggling, our flop takes 0.739 of sdfxtp_1's figure at tt and 0.733 at ss.
+The data's own switching of grims12t_sdff_1 is 0.12 fJ above sdfxtp_1's at tt and 0.13 fJ below it at ss, so nearly all of the difference in the toggling figure comes from the clock. With D toggling, our flop takes 0.740 of sdfxtp_1's figure at tt and 0.733 at ss.
 
 ## CLK pin capacitance
 
@@ -112,13 +112,13 @@ For reference, the kit's Liberty files give the figures below, read at a 53 ps C
 
 The sdfxtp_1 figures come from `python3 -m grims.study.kit_comparison --corner CORNER --out build/kitcmp_CORNER.md` at git commit 7a49b81, and the sedfxtp_1 figures from the same module's `rows_of` on the same files. The bench gives sdfxtp_1 2.04 fF against the kit's Liberty 1.776 fF. The two come from different extractions and methods, which is why this page divides only bench by bench.
 
-Our own Liberty (`views/lib/grims12t__CORNER.lib`) has not been characterised on the redrawn layout yet. It still describes the 22-site layout (CLK 5.74 fF at tt, area 41.29 um^2), so it is not quoted against the redraw. Likewise, `doc/study/kit-comparison.md` still shows the bench figures of the run at 820d077 until it is regenerated.
+Our own Liberty (`views/lib/grims12t__CORNER.lib`, characterised on the redrawn layout at git commit 22e4231) gives CLK 3.56 fF at tt and 3.42 fF at ss, from the characteriser's own bench. It is quoted beside the bench's 3.60 and 3.46 fF, never divided into them. `doc/study/kit-comparison.md`, generated at 22e4231, sets our Liberty beside the kit's and this bench's run beside itself.
 
 ## The first layout
 
 The first layout of grims12t_sdff_1 (candidate C36, 22 sites) ran a met1 CLK line across the cell beside ckb. On this bench, in the run at 820d077 (`python3 -m grims.study.flop_layout --jobs 3`, 2026-12-20 23:10 UTC), it missed both bars.
 
-| at tt | first layout, 820d077 | redrawn, 7a49b81 |
+| at tt | first layout, 820d077 | redrawn, 22e4231 |
 |---|---|---|
 | figure, D held (fJ) | 34.46 | 23.68 |
 | ratio to sdfxtp_1 | 0.705 | 0.485 |
@@ -128,7 +128,7 @@ The first layout of grims12t_sdff_1 (candidate C36, 22 sites) ran a met1 CLK lin
 | extracted on CLK | 2.51 fF | 1.01 fF |
 | between CLK and ckb | 0.84 fF | 0.18 fF |
 | extracted on ckb | 2.38 fF | 1.53 fF |
-| D toggling (fJ) | 83.89 | 70.96 |
+| D toggling (fJ) | 83.89 | 71.04 |
 
 Both layouts carry the same six gates on CLK. The pin came down by 2.16 fF, which matches the 1.50 fF less extracted capacitance on CLK plus the 0.66 fF less coupling to ckb counted a second time. That is arithmetic on the two runs' figures, not a separate measurement.
 
@@ -148,13 +148,13 @@ The measured figures come from `python3 -m pytest tests/test_flop_layout.py -k k
 
 | | |
 |---|---|
-| command | `python3 -m grims.study.flop_layout --jobs 3` (exit status 0) |
-| date | 2026-12-20 23:44 UTC |
-| git commit | 7a49b81, clean tree |
-| wall time | 90 s, 3 ngspice processes at once, one thread each, on a shared machine |
+| command | `python3 -m grims.study.flop_layout --jobs 4` (exit status 0) |
+| date | 2026-12-21 00:16 UTC |
+| git commit | 22e4231, clean tree |
+| wall time | 77 s, 4 ngspice processes at once, one thread each, on a shared machine |
 | outputs | `build/flop_layout/results.json`, one folder per ngspice run under `build/flop_layout/CORNER/FLOP/` |
 | models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`: tt at 25 C and 1.8 V, ss at 100 C and 1.6 V |
-| netlists | from `signoff extract signoff/grims12t.toml grims12t_sdff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1`, with the layouts of 7a49b81. SHA-256 (first 12 digits): grims12t_sdff_1 0955f91ef6e9, sdfxtp_1 1ce0027c8be3, sedfxtp_1 4bafdb2f4226, clkbuf_1 5e681757c627 |
+| netlists | from `signoff extract signoff/grims12t.toml grims12t_sdff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1`, with the layouts of 22e4231. SHA-256 (first 12 digits): grims12t_sdff_1 003ff8fdd52f, sdfxtp_1 1ce0027c8be3, sedfxtp_1 4bafdb2f4226, clkbuf_1 5e681757c627 |
 
 ## Reproducing
 

@@ -18,7 +18,7 @@ DEFINITION = "cell.toml"
 
 KINDS = ("combinational", "flop", "tap", "fill")
 PIN_KINDS = {"data": ("input", "output"), "clock": ("input",), "scan": ("input",), "scan_enable": ("input",),
-             "power": ("inout",), "ground": ("inout",)}
+             "enable": ("input",), "power": ("inout",), "ground": ("inout",)}
 SUPPLY_KINDS = ("power", "ground")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TOP_KEYS = {"kind", "function", "sites", "leakage", "pins", "arcs", "char"}
@@ -27,6 +27,8 @@ CHAR_KEYS = ("index_slew_ns", "index_load_pf", "drive_ohms", "own_load_pf", "cap
 FLOP_CHAR_KEYS = ("constraint_slew_ns", "clock_to_q_ns", "constraint_window_ns")
 # A flop's inputs by role: the pin of each kind
 FF_PIN_KINDS = {"clocked_on": "clock", "data": "data", "scan_in": "scan", "scan_enable": "scan_enable"}
+# An enable flop holds its output while the enable is low, so its next state reads the output too.
+FF_ENABLE_KIND = "enable"
 # A flop's output pin has Liberty's ff state (grims.liberty FF_STATE) as its function.
 FLOP_STATE = "IQ"
 FLOP_FUNCTION = re.compile(r"^(\w+)\s*<=\s*(.+?)\s+on\s+(\w+)\s+rise$")
@@ -273,11 +275,20 @@ class Checker:
             ff[key] = named[0]
         if clock != ff["clocked_on"]:
             self.fail(f"function {function!r}: {clock} is not the clock pin {ff['clocked_on']}")
+        enables = [pin for pin, entry in pins.items() if entry["direction"] == "input" and entry["kind"] == FF_ENABLE_KIND]
+        if len(enables) > 1:
+            self.fail(f"a flop has at most one input pin of kind {FF_ENABLE_KIND}, not {len(enables)}")
         inputs = [pin for pin, entry in pins.items() if entry["direction"] == "input"]
-        if len(inputs) != len(FF_PIN_KINDS):
-            self.fail(f"inputs {', '.join(inputs)} are not one clock, data, scan in and scan enable")
-        self.expression(next_state, [ff["data"], ff["scan_in"], ff["scan_enable"]], "function")
-        return {key: ff[key] for key in ("clocked_on", "next_state", "output", "data", "scan_in", "scan_enable")}
+        if len(inputs) != len(FF_PIN_KINDS) + len(enables):
+            self.fail(f"inputs {', '.join(inputs)} are not one clock, data, scan in and scan enable, and at most one enable")
+        variables = [ff["data"], ff["scan_in"], ff["scan_enable"]]
+        keys = ["clocked_on", "next_state", "output", "data", "scan_in", "scan_enable"]
+        if enables:
+            ff["enable"] = enables[0]
+            variables += [ff["enable"], output]
+            keys.append("enable")
+        self.expression(next_state, variables, "function")
+        return {key: ff[key] for key in keys}
 
     def leakage(self, leakage, inputs, stored):
         """(when, levels) of each state: the inputs' levels, clock first, then a flop's stored output."""

@@ -231,3 +231,29 @@ def test_tap_with_a_signal_pin_fails(tmp_path):
     root = tree(tmp_path, "grims12t_tap_1", text)
     with pytest.raises(DefinitionError, match="a tap cell has supply pins alone"):
         celldef.load("grims12t_tap_1", root)
+
+
+# Enable flops
+
+ENABLE_PIN = 'SI = { direction = "input", kind = "scan" }\nDE = { direction = "input", kind = "enable" }'
+ENABLE_FUNCTION = "(SI&SE) | (D&DE&!SE) | (Q&!DE&!SE)"
+
+
+def test_enable_flop_reads_its_output(tmp_path):
+    text = changed(SDFF, 'SI = { direction = "input", kind = "scan" }', ENABLE_PIN)
+    root = tree(tmp_path, SDFF, text.replace("(D&!SE) | (SI&SE)", ENABLE_FUNCTION))
+    flop = celldef.load(SDFF, root)["flop"]
+    assert (flop["enable"], flop["next_state"]) == ("DE", ENABLE_FUNCTION)
+
+
+def test_output_in_next_state_needs_an_enable(tmp_path):
+    root = tree(tmp_path, SDFF, changed(SDFF, "(D&!SE) | (SI&SE)", "(D&!SE) | (SI&SE&Q)"))
+    with pytest.raises(DefinitionError, match="Q is no input pin"):
+        celldef.load(SDFF, root)
+
+
+def test_second_enable_fails(tmp_path):
+    text = changed(SDFF, 'SI = { direction = "input", kind = "scan" }', ENABLE_PIN + '\nEN = { direction = "input", kind = "enable" }')
+    root = tree(tmp_path, SDFF, text.replace("(D&!SE) | (SI&SE)", ENABLE_FUNCTION))
+    with pytest.raises(DefinitionError, match="at most one input pin of kind enable, not 2"):
+        celldef.load(SDFF, root)

@@ -457,14 +457,10 @@ def search_lines(the_plan, search, driver):
     `@search NAME MIDDLE PASSED`; its bracket lives in the const plot. Each step stops `wait` after the
     later of the clock edge's and the moved edge's ends (an edge that would come later is not run)."""
     vdd, name, moving, points = the_plan.corner.vdd, search.name, search.moving, the_plan.points
-    output = node(the_plan.cell["flop"]["output"])
     source = f"v{search.source[0]}_{node(moving.pin)}"
     values, mask = moving_base(points, vdd, moving.slew)
     fail_end, pass_end = search.window
     sign = bisect.SIGNS[search.kind]
-    above = search.level == 1
-    half, rail = vdd / 2, (1 - SETTLED_SHARE) * vdd if above else SETTLED_SHARE * vdd
-    compare = "gt" if above else "lt"
     clock_end = search.anchor + ramp(points, search.clock_slew) - lead(points, search.clock_slew)
     moved_trail = ramp(points, moving.slew) - lead(points, moving.slew)
     steps = search.trial.step
@@ -487,15 +483,26 @@ def search_lines(the_plan, search, driver):
              f"  let {name}_at = {name}_at - ({name}_at gt {name}_end) * ({name}_at - {name}_end)",
              f"  let {name}_stop = {name}_end + {TAIL:.6g}",
              f"  tran {steps:.6g} $&{name}_stop 0 {steps:.6g}",
-             f"  meas tran {name}_qc FIND v({output}) AT=$&{name}_at",
-             f"  meas tran {name}_qe FIND v({output}) AT=$&{name}_end",
-             f"  let {name}_ok = ({name}_qc {compare} {half:.9g}) * ({name}_qe {compare} {rail:.9g})",
+             *verdict_lines(the_plan, search),
              f"  echo @search {name} $&{name}_mid $&{name}_ok",
              f"  let {name}_hi = {name}_ok * {name}_mid + (1 - {name}_ok) * {name}_hi",
              f"  let {name}_lo = {name}_ok * {name}_lo + (1 - {name}_ok) * {name}_mid",
              "  destroy all",
              "end"]
     return lines
+
+
+def verdict_lines(the_plan, search):
+    """Judge one step: NAME_ok is 1 when Q has crossed half supply by the push-out time and lies
+    within 10 % of its new rail at the step's end."""
+    vdd, name = the_plan.corner.vdd, search.name
+    output = node(the_plan.cell["flop"]["output"])
+    above = search.level == 1
+    half, rail = vdd / 2, (1 - SETTLED_SHARE) * vdd if above else SETTLED_SHARE * vdd
+    compare = "gt" if above else "lt"
+    return [f"  meas tran {name}_qc FIND v({output}) AT=$&{name}_at",
+            f"  meas tran {name}_qe FIND v({output}) AT=$&{name}_end",
+            f"  let {name}_ok = ({name}_qc {compare} {half:.9g}) * ({name}_qe {compare} {rail:.9g})"]
 
 
 def control(the_plan, deck_name):

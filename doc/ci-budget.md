@@ -2,23 +2,23 @@
 
 `.ci/run` must end within 60 minutes, and the machine that CI runs on may have only 2 cores, so every step has a target on 2 cores. Each run below is one full `.ci/run` on a clean clone with an empty HOME. Step times are the `== step NAME: N s` lines that `.ci/run` prints, characterisation times are the lines that `grims.char.run` prints per corner, and the total is `/usr/bin/time` around the whole run. A step over its target is a row of `signoff/pending`.
 
-## Latest runs
+## Latest run
 
-Both runs were made on 2026-12-20 on an 8-core machine: one on all cores (`taskset -c 0-7`) with nothing else running, and one on two (`taskset -c 0,1`, where `nproc` gives 2 and the build runs `make -j2`) while every other process was held to the other six cores. Commit d56c3bb differs from 54ed17f only in a Make dependency and a refactor of one reader, neither of which changes what a clean build runs.
+The run was made on 2026-12-21 on an 8-core machine, under `taskset -c 0,1` (where `nproc` gives 2 and the build runs `make -j2`), in a clean clone of commit 22e4231 with an empty HOME, while other work used the other six cores.
 
-| step | target, 2 cores | d56c3bb, 8 cores | 54ed17f, `taskset -c 0,1` |
-|---|---|---|---|
-| make deps (installed: a check only) | 1 min | 1 s | 0 s |
-| build: netlists, layouts, GDS, LEF, control block, extraction, characterisation, Liberty, Verilog | 3 min (cells) + 3 min (control block) + 10 min (characterisation) | 357 s | 308 s |
-| of which characterisation, tt and ss sessions in parallel | 10 min | tt 345.6 s, ss 328.8 s | tt 293.3 s, ss 282.9 s |
-| datapath tiling, twin flow run | 6 min | not built yet | not built yet |
-| signoff run, whole, library configuration (with its benches and faults) | 25 min | 28 s | 67 s |
-| make test (pytest, 370 tests) | 4 min | 48 s | 49 s |
-| total, wall | 52 min | 7 min 15 s | 7 min 5 s |
+| step | target, 2 cores | 22e4231, `taskset -c 0,1` |
+|---|---|---|
+| make deps (installed: a check only) | 1 min | 0 s |
+| build: netlists, layouts, GDS, LEF, control block, extraction, characterisation, Liberty, Verilog | 3 min (cells) + 3 min (control block) + 10 min (characterisation) | 513 s |
+| of which characterisation, tt and ss sessions in parallel | 10 min | tt 488.0 s, ss 491.1 s |
+| datapath tiling, twin flow run | 6 min | not built yet |
+| signoff run, whole, library configuration (with its benches and faults) | 25 min | 81 s |
+| make test (pytest, 420 tests) | 4 min | 85 s |
+| total, wall | 52 min | 11 min 19 s |
 
-Characterisation is the long step. Each corner's single ngspice session loads the kit's combined models, runs the two combinational cells with their 49 table points as parallel copies, and spends the rest on grims12t_sdff_1: its 7 x 7 CLK-to-Q tables and 16 constraint tables of 3 x 3 points, each point a 12-step search (`doc/characteriser.md`). The sessions are single-threaded, so more cores do not shorten them; the 8-core run was slower per session than the 2-core run on the same machine.
+Characterisation is the long step. Each corner's single ngspice session loads the kit's combined models, runs the two combinational cells with their 49 table points as parallel copies, and spends the rest on grims12t_sdff_1: its 7 x 7 CLK-to-Q tables and 24 constraint tables of 3 x 3 points (D and SI each searched with the other input at either level), 228 searches of 12 steps (`doc/characteriser.md`). The sessions are single-threaded, so more cores do not shorten them. Against 54ed17f (below), the time per corner rose from about 290 s to about 490 s, because the redrawn flop's constraints are searched at both levels of the other data input.
 
-Both runs were made in clones in a temporary folder, where the specification's locked files are not beside the clone, so signoff's `lock` check reports N/A. `signoff lock` run in the project's own checkout passes.
+The clone lay in a temporary folder, where the specification's locked files are not beside it, so signoff's `lock` check reports N/A. `signoff lock` run in the project's own checkout passes.
 
 ## Earlier runs
 
@@ -27,5 +27,7 @@ Both runs were made in clones in a temporary folder, where the specification's l
 | e6ab071 | inv_1, tap_1 | 34 s | 39 s | not built |
 | 294fcb6 | inv_1, tap_1 | 1 min 42 s | 1 min 50 s | tt 35.4 s, ss 36.8 s |
 | c40c259 | inv_1, tap_1, sdff_1 | 12 min 30 s | 14 min 45 s | tt 644 s, ss 644 s |
+| d56c3bb | inv_1, tap_1, sdff_1 | 7 min 15 s | not run | not run (on 8 cores: tt 345.6 s, ss 328.8 s) |
+| 54ed17f | inv_1, tap_1, sdff_1 | not run | 7 min 5 s | tt 293.3 s, ss 282.9 s |
 
 At c40c259 characterisation took 644 s a corner on 2 cores, over its 10-minute target. At 54ed17f, with the same cells and the same committed Liberty, it took under 5 minutes a corner, so the budget row that the c40c259 run opened is closed. The cause of the difference was not looked into.

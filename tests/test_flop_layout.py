@@ -220,3 +220,43 @@ def test_clock_inverter_energy_of_a_known_load(tmp_path):
         assert state["E_pin_fj"] == pytest.approx((10 + gates) * vdd2, rel=0.05), tag
     split = found["toggle"]
     assert split["E_clock_fj"] + split["E_data_fj"] == pytest.approx(split["E_flop_fj"])
+
+
+# ---------------------------------------------------------------- against the kit
+
+def flop_figures(held, held_de0=None, toggle=40.0):
+    found = {"held": {"E_flop_fj": held}, "toggle": {"E_flop_fj": toggle}}
+    if held_de0 is not None:
+        found["held_de0"] = {"E_flop_fj": held_de0}
+    return found
+
+
+@pytest.mark.parametrize("ours, theirs, ratio", [((20.0, 25.0), (50.0, 40.0), 0.5), ((25.0, 20.0), (40.0, 50.0), 0.5)])
+def test_an_enable_flop_is_held_at_the_worse_enable_level(ours, theirs, ratio):
+    found = {"sedff": flop_figures(*ours), "sedfxtp": flop_figures(*theirs)}
+    fl.versus_kit(found)
+    versus = found["sedff"]["versus"]
+    assert (versus["kit"], versus["held_fj"], versus["kit_held_fj"]) == ("sedfxtp", 25.0, 50.0)
+    assert versus["held"] == pytest.approx(ratio) and versus["toggle"] == pytest.approx(1.0)
+
+
+def test_each_flop_meets_its_own_counterpart():
+    found = {"sdff": flop_figures(10.0), "sdfxtp": flop_figures(40.0), "sedff": flop_figures(30.0, 20.0),
+             "sedfxtp": flop_figures(60.0, 50.0)}
+    fl.versus_kit(found)
+    assert found["sdff"]["versus"]["held"] == pytest.approx(0.25)
+    assert found["sedff"]["versus"]["held"] == pytest.approx(0.5)
+    assert "versus" not in found["sdfxtp"] and "versus" not in found["sedfxtp"]
+
+
+def test_a_lost_state_leaves_no_kit_ratio():
+    found = {"sedff": flop_figures(20.0, None), "sedfxtp": flop_figures(40.0, 50.0)}
+    found["sedff"]["held_de0"] = {"flop_failure": "Q lost", "E_flop_fj": None}
+    fl.versus_kit(found)
+    assert found["sedff"]["versus"]["held"] is None
+
+
+def test_a_flop_that_failed_to_run_gets_no_comparison():
+    found = {"sedff": {"error": "ngspice stopped"}, "sedfxtp": flop_figures(40.0, 50.0)}
+    fl.versus_kit(found)
+    assert "versus" not in found["sedff"]

@@ -101,3 +101,23 @@ def test_page_divides_like_by_like():
     assert "Liberty" not in bench[0]
     assert "| clock energy per cycle, D held, worse state (fJ) | flop layout bench | 30 | 50 | 0.60 |" in bench[0]
     assert "git commit 0000000" in text
+
+
+@pytest.mark.parametrize("ours, kit", [((20.0, 24.0), (50.0, 40.0)), ((24.0, 20.0), (40.0, 50.0))])
+def test_an_enable_flop_is_compared_at_its_worse_enable_level(ours, kit):
+    def flop(de1, de0):
+        return {"held": {"E_flop_fj": de1, "C_pin_ff": 3.0}, "held_de0": {"E_flop_fj": de0, "C_pin_ff": 3.5}}
+
+    results = {"corners": {"tt_025C_1v80": {"sedff": flop(*ours), "sedfxtp": flop(*kit)}}}
+    rows = kc.bench_rows(results, "tt_025C_1v80", "sedff", "sedfxtp")
+    assert rows["clock energy per cycle, D held, worse state (fJ)"] == ("flop layout bench", 24.0, 50.0)
+    assert rows["CLK pin capacitance, E_pin / vdd^2 (fF)"] == ("flop layout bench", 3.5, 3.5)
+
+
+def test_an_enable_flop_that_lost_a_state_has_no_figure():
+    results = {"corners": {"tt_025C_1v80": {
+        "sedff": {"held": {"E_flop_fj": 20.0, "C_pin_ff": 3.0},
+                  "held_de0": {"E_flop_fj": None, "flop_failure": "d1de0: Q lost"}},
+        "sedfxtp": {"held": {"E_flop_fj": 50.0, "C_pin_ff": 2.0}}}}}
+    rows = kc.bench_rows(results, "tt_025C_1v80", "sedff", "sedfxtp")
+    assert all(ours == "no figure (d1de0: Q lost)" for _, ours, _ in rows.values())

@@ -62,10 +62,13 @@ class Case:
 FLOPS = {
     "sdff": Flop("sdff", "grims12t_sdff_1", OURS_PINS, "ours"),
     "sdfxtp": Flop("sdfxtp", "sky130_fd_sc_hd__sdfxtp_1", KIT_PINS, "the kit's scan flop"),
+    "sedff": Flop("sedff", "grims12t_sedff_1", {**OURS_PINS, "DE": "DE"}, "ours, with data enable"),
     "sedfxtp": Flop("sedfxtp", "sky130_fd_sc_hd__sedfxtp_1", {**KIT_PINS, "DE": "DE"},
                     "the kit's scan flop with data enable"),
 }
 REFERENCE = "sdfxtp"
+# Each of our flops against the kit flop of the same function
+COUNTERPARTS = {"sdff": "sdfxtp", "sedff": "sedfxtp"}
 DRIVER_CELL = "sky130_fd_sc_hd__clkbuf_1"
 
 
@@ -360,6 +363,27 @@ def ratios(found):
             flop[group]["ratio"] = ours / theirs if ours is not None and theirs else None
 
 
+def held_worst(flop):
+    """The held figure of a flop: the worse stored state, and for a DE flop the worse of DE = 1 and DE = 0."""
+    groups = [flop[group] for group in ("held", "held_de0") if group in flop]
+    if any(group.get("E_flop_fj") is None for group in groups):
+        return None
+    return max(group["E_flop_fj"] for group in groups)
+
+
+def versus_kit(found):
+    """Each of our flops over its kit counterpart at the same corner, held (worst) and toggling."""
+    for key, kit in COUNTERPARTS.items():
+        if key not in found or kit not in found or "error" in found[key] or "error" in found[kit]:
+            continue
+        ours, theirs = found[key], found[kit]
+        held = (held_worst(ours), held_worst(theirs))
+        toggle = (ours["toggle"].get("E_flop_fj"), theirs["toggle"].get("E_flop_fj"))
+        ours["versus"] = {"kit": kit, "held_fj": held[0], "kit_held_fj": held[1],
+                          "held": held[0] / held[1] if None not in held and held[1] else None,
+                          "toggle": toggle[0] / toggle[1] if None not in toggle and toggle[1] else None}
+
+
 def failures(results):
     lines = []
     for name, found in results["corners"].items():
@@ -378,21 +402,23 @@ def figure(value, digits=2):
 
 
 def table(results):
-    rows = [("corner", "flop", "held", "state", "ratio", "toggle", "held DE=0", "E_pin", "C_pin", "driver", "CLK net")]
+    rows = [("corner", "flop", "held", "state", "ratio", "toggle", "held DE=0", "vs kit", "E_pin", "C_pin", "driver", "CLK net")]
     for name, found in results["corners"].items():
         for key, flop in found.items():
             if "error" in flop:
-                rows.append((name, key, "error", *("-",) * 8))
+                rows.append((name, key, "error", *("-",) * 9))
                 continue
             held, toggle = flop["held"], flop["toggle"]
             rows.append((name, key, figure(held.get("E_flop_fj")), held.get("worse_state", "-"),
                          figure(held.get("ratio"), 3), figure(toggle.get("E_flop_fj")),
-                         figure(flop.get("held_de0", {}).get("E_flop_fj")), figure(held.get("E_pin_fj")),
+                         figure(flop.get("held_de0", {}).get("E_flop_fj")),
+                         figure(flop.get("versus", {}).get("held"), 3), figure(held.get("E_pin_fj")),
                          figure(held.get("C_pin_ff")), figure(held.get("E_driver_fj")),
                          figure(flop["extracted_ff"].get(FLOPS[key].pins["CLK"]))))
     widths = [max(len(str(row[i])) for row in rows) for i in range(len(rows[0]))]
     lines = ["  ".join(str(cell).rjust(width) for cell, width in zip(row, widths)) for row in rows]
-    lines.insert(1, "energies in fJ per cycle (held: the worse stored state), capacitances in fF")
+    lines.insert(1, "energies in fJ per cycle (held: the worse stored state), capacitances in fF; "
+                    "vs kit: held, worse of DE = 1 and 0, over the kit flop of the same function")
     lines.append(f"run: {results['run']['command']}, {results['run']['date']}, {results['run']['commit']}, "
                  f"{results['seconds']} s")
     return "\n".join(lines)
@@ -401,7 +427,7 @@ def table(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog=f"python3 -m {BENCH}",
-        description="Clock energy of grims12t_sdff_1, sky130_fd_sc_hd__sdfxtp_1 and sky130_fd_sc_hd__sedfxtp_1 "
+        description="Clock energy of grims12t_sdff_1, grims12t_sedff_1, sky130_fd_sc_hd__sdfxtp_1 and sky130_fd_sc_hd__sedfxtp_1 "
                     "after layout, each CLK driven by sky130_fd_sc_hd__clkbuf_1, at tt and ss. Reads the netlists "
                     "that signoff extract wrote to build/extracted/ and stops when one is missing or older than "
                     "its layout. Needs build/char/waveform.json. Writes build/flop_layout/results.json; the exit "
@@ -452,6 +478,7 @@ def main(argv=None):
     for name in corners:
         results["corners"][name] = {key: results["corners"][name][key] for key in FLOPS}
         ratios(results["corners"][name])
+        versus_kit(results["corners"][name])
     results["failures"] = failures(results)
     results["seconds"] = round(time.monotonic() - began, 1)
     (OUT / "results.json").write_text(json.dumps(results, indent=1) + "\n")

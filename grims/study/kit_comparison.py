@@ -20,10 +20,11 @@ BENCH_RESULTS = "build/flop_layout/results.json"
 OURS_LEF = "views/lef/{cell}.lef"
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 # Flops that the flop layout bench measures on both sides: ours -> (its key, the kit's key) in results.json.
-BENCH_KEYS = {"grims12t_sdff_1": ("sdff", "sdfxtp")}
+BENCH_KEYS = {"grims12t_sdff_1": ("sdff", "sdfxtp"), "grims12t_sedff_1": ("sedff", "sedfxtp")}
 # (ours, the kit's, input or clock pin, output pin): cells of the same function.
 PAIRS = [("grims12t_inv_1", "sky130_fd_sc_hd__inv_1", "A", "Y"),
-         ("grims12t_sdff_1", "sky130_fd_sc_hd__sdfxtp_1", "CLK", "Q")]
+         ("grims12t_sdff_1", "sky130_fd_sc_hd__sdfxtp_1", "CLK", "Q"),
+         ("grims12t_sedff_1", "sky130_fd_sc_hd__sedfxtp_1", "CLK", "Q")]
 # The kit's scan pins have other names.
 KIT_PIN = {"SI": "SCD", "SE": "SCE"}
 # Where tables are read: the kit's own index values, ns and pF.
@@ -92,7 +93,7 @@ def rows_of(lib, cell_name, clock, output):
     point = {"input_net_transition": SLEW_NS, "total_output_net_capacitance": LOAD_PF}
     for edge in ("rise", "fall"):
         out[f"{clock} -> {output} cell_{edge} (ps)"] = lib.lookup(arcs[0].get_groups(f"cell_{edge}")[0], point) * 1e3
-    for data in ("D",):
+    for data in ("D", "DE"):
         if data not in pins and data not in KIT_PIN:
             continue
         for kind in ("setup_rising", "hold_rising"):
@@ -155,11 +156,14 @@ def bench_rows(results, corner, ours, kit):
             figures[key] = (f"no figure ({flop['error']})",) * 2
             continue
         try:
-            held = flop["held"]
-            if held["E_flop_fj"] is None:
-                figures[key] = (f"no figure ({held['flop_failure']})",) * 2
+            # Take the worse of DE = 1 and DE = 0 for a DE flop
+            groups = [flop[group] for group in ("held", "held_de0") if group in flop]
+            lost = [group["flop_failure"] for group in groups if group["E_flop_fj"] is None]
+            if lost:
+                figures[key] = (f"no figure ({'; '.join(lost)})",) * 2
             else:
-                figures[key] = (float(held["C_pin_ff"]), float(held["E_flop_fj"]))
+                figures[key] = (max(float(group["C_pin_ff"]) for group in groups),
+                                max(float(group["E_flop_fj"]) for group in groups))
         except (KeyError, TypeError, ValueError) as error:
             raise ComparisonError(f"{BENCH_RESULTS}: {corner} {key} is unreadable: {error}") from None
     names = ("CLK pin capacitance, E_pin / vdd^2 (fF)", "clock energy per cycle, D held, worse state (fJ)")
@@ -194,7 +198,7 @@ def page(corner, results_path=None, kit_lef=None):
              f"Bench figures come from `{run['command']}` ({run['date']}, git commit {run['commit']}). Both flops "
              "are read from `signoff extract`, each CLK is driven by the kit's clkbuf_1, and the energy is the "
              "flop's own supply energy plus vdd times the charge into its CLK pin, less leakage "
-             "(doc/study/flop-layout.md).", ""]
+             "(doc/study/flop-layout.md). For a flop with data enable, each figure is the worse of DE = 1 and DE = 0.", ""]
     for mine, theirs, clock, output in PAIRS:
         lines += [f"## {mine} and {theirs}", ""]
         try:

@@ -1,12 +1,14 @@
 """Flip-flop deck and keeper run."""
 
+import os
 import re
+from types import SimpleNamespace
 
 import pytest
 from conftest import ROOT, need
 
 from grims import celldef
-from grims.char import bisect, corners, flop, results, session
+from grims.char import bisect, corners, flop, results, session, spice
 from grims.char.measure import Log, MeasureError
 from grims.char.waveform import lead, ramp
 
@@ -159,3 +161,179 @@ def test_full_results_validate():
     cell["constraints"] = [c for c in cell["constraints"] if c["timing_type"] != "min_pulse_width"]
     with pytest.raises(results.ResultsError, match="constraints lack"):
         results.validate(content)
+
+
+# ---- the scan-enable flop's plan -------------------------------------------
+
+SEDFF = celldef.load("grims12t_sedff_1")
+
+
+@pytest.fixture(scope="module")
+def enable_plan(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sedff")
+    cell = {**SEDFF, "netlist": KEEPER["netlist"], "subckt": "sdff_keeper"}
+    return flop.plan(cell, corners.corner("tt_025C_1v80"), WAVEFORM, "c0")
+
+
+def levels_at(trial, time):
+    """Each input's level at a time, from the trial's start levels and fixed edges."""
+    levels = dict(trial.start)
+    for edge in sorted(trial.edges, key=lambda edge: edge.middle):
+        if edge.middle <= time:
+            levels[edge.pin] = int(edge.rising)
+    return levels
+
+
+def test_next_state_reads_the_stored_output():
+    assert flop.next_state(SEDFF, {"D": 1, "DE": 0, "SE": 0, "SI": 0, "Q": 0}) == 0
+    assert flop.next_state(SEDFF, {"D": 1, "DE": 1, "SE": 0, "SI": 0}) == 1
+    assert flop.next_state(SEDFF, {"D": 0, "DE": 0, "SE": 1, "SI": 1}) == 1
+    with pytest.raises(ValueError, match="depends on the stored Q"):
+        flop.next_state(SEDFF, {"D": 1, "DE": 0, "SE": 0, "SI": 0})
+    # the scan flop's expression gives its mux
+    assert flop.next_state(SDFF, {"D": 1, "SE": 1, "SI": 0}) == 0 and flop.next_state(SDFF, {"D": 1, "SE": 0, "SI": 0}) == 1
+
+
+def test_enable_plan_counts(enable_plan):
+    plan = enable_plan
+    assert len(plan.clock_to_q) == 49 and len(plan.leakage) == 64
+    # D, SI, SE and DE, setup and hold, rise and fall, 3 x 3, each with two sets of side levels
+    assert len(plan.searches) == 4 * 2 * 2 * 9 * 2 + 2 * 3 * 2
+    assert len({search.table for search in plan.searches}) == 4 * 2 * 2 + 2
+
+
+def test_de_is_high_in_clock_to_q_and_set_in_leakage(enable_plan):
+    assert all(trial.start["DE"] == 1 and not any(edge.pin == "DE" for edge in trial.edges) for trial in enable_plan.clock_to_q)
+    for trial in enable_plan.leakage:
+        settled = levels_at(trial, trial.windows["a"][0])
+        assert {pin: settled[pin] for pin in ("CLK", "D", "DE", "SE", "SI")} == \
+            {pin: trial.state[pin] for pin in ("CLK", "D", "DE", "SE", "SI")}, trial.about
+        # the preamble's clock rise stores Q through D with DE high
+        rise = next(edge for edge in trial.edges if edge.pin == "CLK")
+        at_clock = levels_at(trial, rise.middle)
+        assert flop.next_state(SEDFF, {**at_clock, "Q": 1 - trial.state["Q"]}) == trial.state["Q"], trial.about
+
+
+def test_de_capacitance_edges(enable_plan):
+    trial = enable_plan.capacitance
+    assert {"de_rise", "de_fall"} <= set(trial.windows)
+    for what, rising in (("de_fall", 0), ("de_rise", 1)):
+        start, end = trial.windows[what]
+        (edge,) = [edge for edge in trial.edges if start <= edge.middle <= end]
+        assert (edge.pin, int(edge.rising)) == ("DE", rising)
+        # Q is stored at 1 and D is 0, so either DE edge switches the enable's mux
+        assert {key: levels_at(trial, start)[key] for key in ("SE", "D")} == {"SE": 0, "D": 0}
+
+
+def test_no_edge_rule_on_exactly_the_two_tables(enable_plan):
+    held = {search.table for search in enable_plan.searches if search.rule == "no_edge"}
+    assert held == {("DE", "setup_rising", "fall_constraint"), ("DE", "hold_rising", "rise_constraint")}
+    names = {search.reference for search in enable_plan.searches if search.rule == "no_edge"}
+    assert names == {flop.no_reference("c0")} and not names & set(enable_plan.references)
+
+
+def test_each_search_stores_the_q_it_needs(enable_plan):
+    """At the preamble's clock edge the inputs store the search's old Q whatever Q held before; at the
+    capture the constrained pin alone differs between a pass and a fail, and DE's sides have D != Q."""
+    for search in enable_plan.searches:
+        if search.kind not in ("setup", "hold"):
+            continue
+        trial = search.trial
+        first = min(edge.middle for edge in trial.edges if edge.pin == "CLK")
+        loaded = levels_at(trial, first)
+        stored = {flop.next_state(SEDFF, {**loaded, "Q": held}) for held in (0, 1)}
+        assert len(stored) == 1, search.about
+        stored = stored.pop()
+        capture = levels_at(trial, search.anchor - 1e-15)
+        moved = search.moving.pin
+        passing = {**capture, moved: int(search.moving.rising) if search.kind == "setup" else capture[moved]}
+        assert flop.next_state(SEDFF, {**passing, "Q": stored}) == search.level, search.about
+        assert (search.level == stored) == (search.rule == "no_edge"), search.about
+        if moved == "DE":
+            assert capture["SE"] == 0 and capture["D"] != stored, search.about
+        end = search.anchor + flop.cycle(SEDFF) if search.rule == "no_edge" else search.anchor
+        assert trial.stop > end, search.about
+
+
+def test_held_span_is_one_cycle(enable_plan):
+    search = next(search for search in enable_plan.searches if search.rule == "no_edge")
+    start, end = flop.held_span(enable_plan, search)
+    assert end - search.anchor == pytest.approx(2 * SEDFF["clock_to_q_ns"] * 1e-9)
+    assert start == pytest.approx(search.anchor - lead(WAVEFORM, search.clock_slew))
+    lines = flop.verdict_lines(enable_plan, search)
+    assert any(" MIN v(q) " in line or " MAX v(q) " in line for line in lines)
+    assert any(" FIND v(q) AT=" in line for line in lines) and lines[-1].strip().startswith("echo @held ")
+
+
+# ---- the no-edge rule on behavioural outputs (tests/cases/char/no_edge_q.cir) -----
+
+NO_EDGE = ROOT / "tests/cases/char/no_edge_q.cir"
+ANCHOR = 1e-9
+# node: (held level, passes)
+HELD = {"q_over": (1, False), "q_under": (1, True), "q_low_over": (0, False), "q_low_under": (0, True),
+        "q_half": (1, False), "q_early": (1, True)}
+EXTREMES = {"q_over": 1.611, "q_under": 1.629, "q_low_over": 0.189, "q_low_under": 0.171, "q_half": 0.0, "q_early": 1.8}
+
+
+def held_case(output, level):
+    cell = {"name": "behavioural", "flop": {"output": output}, "clock_to_q_ns": 1.5}
+    plan = SimpleNamespace(cell=cell, corner=corners.corner("tt_025C_1v80"), points=WAVEFORM)
+    search = SimpleNamespace(name=f"h_{output}", rule="no_edge", level=level, anchor=ANCHOR, clock_slew=0.05e-9)
+    return plan, search
+
+
+def run_held(folder, stop):
+    """One transient to `stop` over the behavioural outputs, each judged as one no-edge step after a
+    step that passed; returns the log."""
+    lines = [f"* no-edge verdicts on {NO_EDGE.name}", f'.include "{os.path.relpath(NO_EDGE, folder)}"', ".control"]
+    lines += [f"let h_{output}_ok = 1" for output in HELD]
+    lines.append(f"tran 10p {stop:g} 0 10p")
+    for output, (level, _) in HELD.items():
+        plan, search = held_case(output, level)
+        lines += [*flop.verdict_lines(plan, search), f"echo @search {search.name} 0 $&{search.name}_ok"]
+    (folder / "held.cir").write_text("\n".join(lines + ["quit", ".endc", ".end"]) + "\n")
+    return spice.run(folder / "held.cir", folder)
+
+
+def test_no_edge_verdicts(tmp_path, progress):
+    need("ngspice")
+    with progress("ngspice: no-edge verdicts on behavioural outputs"):
+        text = run_held(tmp_path, 5e-9)
+    verdicts, holding = flop.searched(text), flop.held(text)
+    for output, (level, passes) in HELD.items():
+        name = f"h_{output}"
+        assert verdicts[name] == [(0.0, passes)], output
+        (extreme, end), = holding[name]
+        assert end == pytest.approx(0.0 if output == "q_half" else level * 1.8, abs=1e-6), output
+        assert extreme == pytest.approx(EXTREMES[output], abs=1e-6), output
+        plan, search = held_case(output, level)
+        flop.check_steps(output, search, Log(text), verdicts[name], holding[name])
+
+
+def test_a_missing_measure_raises_though_the_step_reads_as_passed(tmp_path, progress):
+    """A run that ends before the cycle does: the end level's FIND fails, ngspice keeps the step before's
+    verdict (a pass), and the reader refuses it."""
+    need("ngspice")
+    with progress("ngspice: no-edge verdicts on a run cut short"):
+        text = run_held(tmp_path, 3e-9)
+    verdicts = flop.searched(text)
+    assert verdicts["h_q_under"] == [(0.0, True)]  # stale
+    with pytest.raises(MeasureError, match="cannot read the no-edge line"):
+        flop.held(text)
+    plan, search = held_case("q_under", 1)
+    with pytest.raises(MeasureError, match="measures h_q_under_qh failed"):
+        flop.check_steps("q_under", search, Log(text), verdicts["h_q_under"], [(1.79, 1.8)])
+
+
+@pytest.mark.parametrize("line", ["@held c0s1 1.79", "@held c0s1 1.79 nan", "@held c0s1 1.79 1.8V", "@held c0s1 x 1.8"])
+def test_garbled_no_edge_line_raises(line):
+    with pytest.raises(MeasureError, match="cannot read the no-edge line"):
+        flop.held(f"@held c0s0 1.79 1.8\n{line}\n")
+
+
+def test_no_edge_search_without_its_levels_raises():
+    search = SimpleNamespace(name="c0s1", rule="no_edge")
+    steps = [(0.0, True)] * bisect.STEPS
+    with pytest.raises(MeasureError, match="11 steps with Q's extreme and end level, 12 steps"):
+        flop.check_steps("DE", search, Log(""), steps, [(1.79, 1.8)] * (bisect.STEPS - 1))
+    flop.check_steps("DE", search, Log(""), steps, [(1.79, 1.8)] * bisect.STEPS)

@@ -1,9 +1,13 @@
 """Flip-flop trials and constraint searches."""
 
 import dataclasses
+import functools
+import itertools
 import math
 import os
 import re
+
+from liberty.boolean_functions import parse_boolean_function
 
 from . import cells as cell_data
 from . import bisect, shown, spice
@@ -27,6 +31,10 @@ LEAK_STEP = 0.1e-3
 SEARCH_STEP = 50e-12
 SEARCH_TOLERANCES = {"reltol": "1e-3", "chgtol": "1e-16", "trtol": "7"}  # references and searches only
 TAIL = 50e-12  # s, each trial runs this far past its last window, where its last measures read
+# A capture that must leave Q where it was has no edge to push out. Q then passes while it stays within
+# 10 % of the swing of its old rail for one clock cycle, twice clock_to_q_ns, from the clock edge's start.
+HELD_SHARE = 0.1
+CYCLE_BOUNDS = 2
 
 
 @dataclasses.dataclass(frozen=True)
@@ -75,6 +83,7 @@ class Search:
     level: int  # Q's new level
     clock_slew: float  # s, the clock edge's at the anchor
     wait: float  # s, from the later of the clock's and the moved edge's ends to Q's last check
+    rule: str = "push_out"  # or "no_edge": the right capture leaves Q at its old level
 
 
 @dataclasses.dataclass
@@ -103,10 +112,60 @@ def inputs(cell):
     return [pin for pin, data in cell["pins"].items() if data["direction"] == "input"]
 
 
+@functools.cache
+def truth_table(expression):
+    """(names, {levels: 0 or 1}) of a Liberty expression, names sorted."""
+    parsed = parse_boolean_function(expression)
+    names = sorted(str(symbol) for symbol in parsed.free_symbols)
+    symbols = {str(symbol): symbol for symbol in parsed.free_symbols}
+    return names, {levels: int(bool(parsed.subs({symbols[name]: bool(level) for name, level in zip(names, levels)})))
+                   for levels in itertools.product((0, 1), repeat=len(names))}
+
+
 def next_state(cell, levels):
-    """Q after a rising clock edge with these input levels."""
+    """Q after a rising clock edge from the cell's next_state expression. levels holds the inputs and,
+    where the expression reads it, the stored output; without it the result must not depend on it."""
     flop = cell["flop"]
-    return levels[flop["scan_in"]] if levels[flop["scan_enable"]] else levels[flop["data"]]
+    names, table = truth_table(flop["next_state"])
+    output = flop["output"]
+    if output in names and output not in levels:
+        found = {next_state(cell, {**levels, output: stored}) for stored in (0, 1)}
+        if len(found) != 1:
+            raise ValueError(f"{cell['name']}: with {side_text(levels)} the next state depends on the stored {output}")
+        return found.pop()
+    missing = [name for name in names if name not in levels]
+    if missing:
+        raise ValueError(f"{cell['name']}: no level for {', '.join(missing)} in {flop['next_state']!r}")
+    return table[tuple(levels[name] for name in names)]
+
+
+def enable_pins(cell):
+    """The enable pin, as a list of none or one."""
+    return [cell["flop"]["enable"]] if "enable" in cell["flop"] else []
+
+
+def quiet_levels(cell):
+    """The inputs other than clock and data in the clock-to-Q trials: scan off, enable on."""
+    flop = cell["flop"]
+    return {flop["scan_enable"]: 0, flop["scan_in"]: 0, **dict.fromkeys(enable_pins(cell), 1)}
+
+
+def loading(cell, levels, stored):
+    """Input levels at a preamble's clock edge that store `stored` whatever Q held: `levels` where they
+    do, else the fewest pins changed, tried in input order."""
+    clock = cell["flop"]["clocked_on"]
+    pins = [pin for pin in inputs(cell) if pin != clock]
+    for count in range(len(pins) + 1):
+        for changed in itertools.combinations(pins, count):
+            tried = {**levels, **{pin: 1 - levels[pin] for pin in changed}}
+            if all(next_state(cell, {**tried, cell["flop"]["output"]: held}) == stored for held in (0, 1)):
+                return tried
+    raise ValueError(f"{cell['name']}: no input levels store {stored}")
+
+
+def cycle(cell):
+    """The clock cycle (s) over which a no-edge search watches Q."""
+    return CYCLE_BOUNDS * cell["clock_to_q_ns"] * 1e-9
 
 
 class Schedule:
@@ -135,11 +194,12 @@ def plan(cell, corner, points, tag):
     path = cell_data.netlist(cell)
     flop, clock = cell["flop"], cell["flop"]["clocked_on"]
     data = flop["data"]
-    if set(inputs(cell)) != {clock, data, flop["scan_in"], flop["scan_enable"]}:
-        raise ValueError(f"{cell['name']}: inputs {inputs(cell)} are not the flop's clock, data, scan in and scan enable")
+    if set(inputs(cell)) != {clock, data, flop["scan_in"], flop["scan_enable"], *enable_pins(cell)}:
+        raise ValueError(f"{cell['name']}: inputs {inputs(cell)} are not the flop's clock, data, scan in, scan enable "
+                         f"and enable")
     slews = [value * 1e-9 for value in cell["index_slew_ns"]]
     loads = [value * 1e-12 for value in cell["index_load_pf"]]
-    quiet = {pin: 0 for pin in inputs(cell)}
+    quiet = {pin: 0 for pin in inputs(cell)} | quiet_levels(cell)
 
     clock_to_q = []
     for i, slew in enumerate(slews):
@@ -163,12 +223,13 @@ def plan(cell, corner, points, tag):
     leakage = []
     for n, (when, levels) in enumerate(cell["leakage"]):
         run = Schedule(points)
-        start = {clock: 0, data: levels["Q"], flop["scan_enable"]: 0, flop["scan_in"]: levels[flop["scan_in"]]}
+        start = {clock: 0, data: levels["Q"], flop["scan_enable"]: 0, flop["scan_in"]: levels[flop["scan_in"]],
+                 **dict.fromkeys(enable_pins(cell), 1)}
         run.add(clock, True, PREAMBLE_SLEW, switching(PREAMBLE_SLEW))
         if not levels[clock]:
             run.add(clock, False, PREAMBLE_SLEW, idle(PREAMBLE_SLEW))
         now = {**start, clock: levels[clock]}
-        for pin in (data, flop["scan_enable"], flop["scan_in"]):
+        for pin in (data, flop["scan_enable"], flop["scan_in"], *enable_pins(cell)):
             if now[pin] != levels[pin]:
                 run.add(pin, bool(levels[pin]), PREAMBLE_SLEW, idle(PREAMBLE_SLEW))
         first = run.at + LEAK_WAIT
@@ -179,18 +240,30 @@ def plan(cell, corner, points, tag):
     i, _ = cell["capacitance_point"]
     slew = slews[i]
     run = Schedule(points)
-    start = {clock: 0, data: 0, flop["scan_enable"]: 1, flop["scan_in"]: 0}
+    start = {clock: 0, data: 0, flop["scan_enable"]: 1, flop["scan_in"]: 0, **dict.fromkeys(enable_pins(cell), 1)}
     run.add(flop["scan_in"], True, slew, idle(slew), "si_rise")
     run.add(flop["scan_in"], False, slew, idle(slew), "si_fall")
     run.add(flop["scan_in"], True, slew, idle(slew))
     run.add(flop["scan_enable"], False, slew, idle(slew), "se_fall")
     run.add(flop["scan_enable"], True, slew, idle(slew), "se_rise")
-    capacitance = Trial("capacitance", f"{tag}cap", f"input capacitance of {flop['scan_in']} and {flop['scan_enable']}, slew {slew * 1e9:g} ns",
+    # Switch the enable's mux: store SI's 1, then take D's 0 with the enable high and Q with it low
+    for enable in enable_pins(cell):
+        run.add(clock, True, PREAMBLE_SLEW, switching(PREAMBLE_SLEW))
+        run.add(clock, False, PREAMBLE_SLEW, idle(PREAMBLE_SLEW))
+        run.add(flop["scan_enable"], False, PREAMBLE_SLEW, idle(PREAMBLE_SLEW))
+        run.add(enable, False, slew, idle(slew), "de_fall")
+        run.add(enable, True, slew, idle(slew), "de_rise")
+    measured = [flop["scan_in"], flop["scan_enable"], *enable_pins(cell)]
+    measured = f"{', '.join(measured[:-1])} and {measured[-1]}"
+    capacitance = Trial("capacitance", f"{tag}cap", f"input capacitance of {measured}, slew {slew * 1e9:g} ns",
                         start, run.edges, light, run.at + TAIL, CLOCK_TO_Q_STEP, run.windows)
 
     references, searches = {}, []
     for search in constraint_searches(cell, points, tag, light):
         trial = search.pop("reference")
+        if trial is None:
+            searches.append(Search(**search, reference=no_reference(tag)))
+            continue
         name = references.setdefault(trial.key, dataclasses.replace(trial, name=f"{tag}r{len(references)}")).name
         searches.append(Search(**search, reference=name))
     return Plan(cell, corner, tag, points, has_devices(path), clock_to_q, leakage, capacitance,
@@ -198,10 +271,10 @@ def plan(cell, corner, points, tag):
 
 
 def constraint_searches(cell, points, tag, light):
-    """The searches' fields (each with its reference Trial, to be shared): setup and hold of D, SI and
-    SE for each edge, then the clock's high and low pulse widths."""
+    """The searches' fields (each with its reference Trial, to be shared): setup and hold of D, SI, SE
+    and an enable for each edge, then the clock's high and low pulse widths."""
     flop, clock = cell["flop"], cell["flop"]["clocked_on"]
-    data, scan_in, enable = flop["data"], flop["scan_in"], flop["scan_enable"]
+    data, scan_in, enable, output = flop["data"], flop["scan_in"], flop["scan_enable"], flop["output"]
     slews = [value * 1e-9 for value in cell["constraint_slew_ns"]]
     window = cell["constraint_window_ns"] * 1e-9
     bound = cell["clock_to_q_ns"] * 1e-9
@@ -214,14 +287,28 @@ def constraint_searches(cell, points, tag, light):
 
     # Set side levels: each pin with the other input at either level, since a gate mux's
     # pull-up is stronger when both inputs are low
-    sides = [(data, {enable: 0, scan_in: 0}), (data, {enable: 0, scan_in: 1}),
-             (scan_in, {enable: 1, data: 0}), (scan_in, {enable: 1, data: 1}),
-             (enable, {data: 0, scan_in: 1}), (enable, {data: 1, scan_in: 0})]
+    enabled = dict.fromkeys(enable_pins(cell), 1)
+    sides = [(data, {**enabled, enable: 0, scan_in: 0}), (data, {**enabled, enable: 0, scan_in: 1}),
+             (scan_in, {**enabled, enable: 1, data: 0}), (scan_in, {**enabled, enable: 1, data: 1}),
+             (enable, {**enabled, data: 0, scan_in: 1}), (enable, {**enabled, data: 1, scan_in: 0})]
+    # Set the enable's sides: D at either level, Q stored at the other
+    for pin in enable_pins(cell):
+        sides += [(pin, {enable: 0, scan_in: 0, data: 0, output: 1}), (pin, {enable: 0, scan_in: 0, data: 1, output: 0})]
     sides = [(pin, side) for pin, side in sides if pin in constrained(cell)]
     found = []
     preamble_rise = SETTLE_OFFSET + q_lead
     preamble_fall = preamble_rise + q_trail + bound + settle + q_lead
     free = preamble_fall + q_trail  # the clock is low again, Q holds the stored level
+
+    def preamble(levels, stored, sitting):
+        """The start levels and the edges up to the capture window: the clock stores `stored`, then
+        the inputs take `sitting`. Returns (start, edges, ready)."""
+        start = loading(cell, levels, stored)
+        edges = [Edge(clock, preamble_rise, quick, True), Edge(clock, preamble_fall, quick, False)]
+        moved = [pin for pin in inputs(cell) if pin != clock and start[pin] != sitting[pin]]
+        edges += [Edge(pin, free + q_lead, quick, bool(sitting[pin])) for pin in moved]
+        return start, edges, free + q_lead + q_trail if moved else free
+
     for kind, timing in (("setup", "setup_rising"), ("hold", "hold_rising")):
         for pin, side in sides:
             for rising in (True, False):
@@ -230,34 +317,35 @@ def constraint_searches(cell, points, tag, light):
                     for j, data_slew in enumerate(slews):
                         # Set levels before and at capture
                         new = int(rising)
-                        before = {clock: 0, **side, pin: 1 - new} if kind == "setup" else {clock: 0, **side, pin: new}
+                        levels = {key: level for key, level in side.items() if key != output}
+                        before = {clock: 0, **levels, pin: 1 - new} if kind == "setup" else {clock: 0, **levels, pin: new}
                         captured = {**before, pin: new} if kind == "setup" else {**before, pin: 1 - new}
-                        stored, level = next_state(cell, before), next_state(cell, captured)
-                        if stored == level:
-                            raise ValueError(f"{cell['name']}: {pin} does not matter with {side}")
-                        edges = [Edge(clock, preamble_rise, quick, True), Edge(clock, preamble_fall, quick, False)]
-                        ready = free
-                        if kind == "hold":
-                            edges.append(Edge(pin, free + q_lead, quick, not rising))
-                            ready = free + q_lead + q_trail
+                        stored = side[output] if output in side else next_state(cell, before)
+                        other, level = (next_state(cell, {**state, output: stored}) for state in (before, captured))
+                        if other == level:
+                            raise ValueError(f"{cell['name']}: {pin} does not matter with {side_text(side)}")
+                        rule = "no_edge" if level == stored else "push_out"
+                        start, edges, ready = preamble(before, stored, before if kind == "setup" else captured)
                         anchor = ready + max(window + lead(points, data_slew), lead(points, clock_slew))
                         edges.append(Edge(clock, anchor, clock_slew, True))
                         # Stop after the latest step
-                        end = max(anchor + trail(clock_slew), anchor + window + trail(data_slew)) + bound + settle
+                        wait = bound + settle if rule == "push_out" else max(bound + settle, cycle(cell))
+                        end = max(anchor + trail(clock_slew), anchor + window + trail(data_slew)) + wait
                         name = f"{tag}s{len(found)}"
-                        trial = Trial("search", name, "", before, edges, light, end + TAIL, SEARCH_STEP)
+                        trial = Trial("search", name, "", start, edges, light, end + TAIL, SEARCH_STEP)
+                        outcome = f"Q held at {level}" if rule == "no_edge" else f"Q to {level}"
                         found.append({"name": name, "about": f"{timing} {table[2]} of {pin} ({side_text(side)}), "
-                                      f"clock slew {clock_slew * 1e9:g} ns, {pin} slew {data_slew * 1e9:g} ns, Q to {level}",
+                                      f"clock slew {clock_slew * 1e9:g} ns, {pin} slew {data_slew * 1e9:g} ns, {outcome}",
                                       "kind": kind, "table": table, "point": (i, j), "trial": trial,
                                       "moving": Edge(pin, anchor, data_slew, rising), "source": "up" if rising else "down",
                                       "window": (-window, window), "anchor": anchor, "level": level, "clock_slew": clock_slew,
-                                      "wait": bound + settle,
-                                      "reference": reference(cell, points, tag, before, pin, clock_slew, light, preamble_rise,
-                                                             preamble_fall, free, bound, settle)})
+                                      "wait": wait, "rule": rule,
+                                      "reference": None if rule == "no_edge" else
+                                      reference(cell, points, tag, before, stored, pin, clock_slew, light, preamble, bound)})
     for kind, table_edge in (("high", "rise_constraint"), ("low", "fall_constraint")) * (clock in constrained(cell)):
         for i, clock_slew in enumerate(slews):
             for level in (1, 0):
-                before = {clock: 0, enable: 0, scan_in: 0, data: 1 - level}
+                before = {clock: 0, enable: 0, scan_in: 0, data: 1 - level, **enabled}
                 if kind == "high":
                     edges = [Edge(clock, preamble_rise, quick, True), Edge(clock, preamble_fall, quick, False),
                              Edge(data, free + q_lead, quick, bool(level))]
@@ -278,8 +366,8 @@ def constraint_searches(cell, points, tag, light):
                               "point": (i, 0), "trial": Trial("search", name, "", before, edges, light, end + TAIL, SEARCH_STEP),
                               "moving": moving, "source": "down", "window": (0.0, 2 * window), "anchor": anchor,
                               "level": level, "clock_slew": clock_slew, "wait": bound + settle,
-                              "reference": reference(cell, points, tag, before, data, clock_slew, light, preamble_rise,
-                                                     preamble_fall, free, bound, settle)})
+                              "reference": reference(cell, points, tag, before, 1 - level, data, clock_slew, light, preamble,
+                                                     bound)})
     return found
 
 
@@ -288,31 +376,38 @@ def worse_table(values, size):
     return [[max(values[i, j]) * 1e9 for j in range(size)] for i in range(size)]
 
 
+def no_reference(tag):
+    """The reference a no-edge search names: its delay is 0, so the push-out check time is the clock's
+    crossing, which the no-edge verdict does not read."""
+    return f"{tag}none"
+
+
 def constrained(cell):
-    """The pins whose constraints are searched: by default the data, scan and clock pins (a cell may
-    name fewer: tests)."""
+    """The pins whose constraints are searched: by default the data, scan, enable and clock pins (a cell
+    may name fewer: tests)."""
     flop = cell["flop"]
-    return cell.get("constrained", (flop["data"], flop["scan_in"], flop["scan_enable"], flop["clocked_on"]))
+    return cell.get("constrained", (flop["data"], flop["scan_in"], flop["scan_enable"], *enable_pins(cell), flop["clocked_on"]))
 
 
 def side_text(levels):
     return ", ".join(f"{pin}={level}" for pin, level in levels.items())
 
 
-def reference(cell, points, tag, before, pin, clock_slew, light, preamble_rise, preamble_fall, free, bound, settle):
-    """The trial whose CLK -> Q is the nominal delay of a capture: the preamble stores next_state(before),
-    pin flips long before the clock (at the preamble slew), the clock rises at clock_slew."""
-    clock, quick = cell["flop"]["clocked_on"], PREAMBLE_SLEW
+def reference(cell, points, tag, before, stored, pin, clock_slew, light, preamble, bound):
+    """The trial whose CLK -> Q is the nominal delay of a capture: the preamble stores `stored`, pin flips
+    long before the clock (at the preamble slew), the clock rises at clock_slew."""
+    clock, quick, output = cell["flop"]["clocked_on"], PREAMBLE_SLEW, cell["flop"]["output"]
     after = {**before, pin: 1 - before[pin]}
-    edges = [Edge(clock, preamble_rise, quick, True), Edge(clock, preamble_fall, quick, False),
-             Edge(pin, free + lead(points, quick), quick, bool(after[pin]))]
-    anchor = free + ramp(points, quick) + bound + lead(points, clock_slew)
+    start, edges, ready = preamble(before, stored, after)
+    anchor = ready + bound + lead(points, clock_slew)
     edges.append(Edge(clock, anchor, clock_slew, True))
     switching, _ = windows(cell, points, light)
     window = (anchor - lead(points, clock_slew), anchor - lead(points, clock_slew) + switching(clock_slew))
-    key = (tuple(sorted(before.items())), pin, clock_slew)
-    return Trial("reference", f"{tag}r", f"nominal {clock} -> Q: {side_text(before)}, then {pin}={after[pin]} long before {clock} rises "
-                 f"at {clock_slew * 1e9:g} ns; Q to {next_state(cell, after)}", dict(before), edges, light, window[1] + TAIL,
+    key = (tuple(sorted(before.items())), stored, pin, clock_slew)
+    level = next_state(cell, {**after, output: stored})
+    shown_levels = side_text(before) + (f", {output}={stored}" if output in truth_table(cell["flop"]["next_state"])[0] else "")
+    return Trial("reference", f"{tag}r", f"nominal {clock} -> Q: {shown_levels}, then {pin}={after[pin]} long before {clock} "
+                 f"rises at {clock_slew * 1e9:g} ns; Q to {level}", start, edges, light, window[1] + TAIL,
                  SEARCH_STEP, {"capture": window}, key=key)
 
 
@@ -433,8 +528,7 @@ def trial_measures(the_plan, trial):
         lines.append(f"meas tran {name}_q FIND v({output}) AT={trial.windows['b'][1]:.12g}")
     elif trial.kind == "capacitance":
         flop = cell["flop"]
-        for what, pin in (("si_rise", flop["scan_in"]), ("si_fall", flop["scan_in"]), ("se_fall", flop["scan_enable"]),
-                          ("se_rise", flop["scan_enable"])):
+        for what, pin, _ in capacitance_edges(cell):
             lines += charge_measures(the_plan, trial, what, pin)
     else:  # a reference
         start, end = trial.windows["capture"]
@@ -442,6 +536,16 @@ def trial_measures(the_plan, trial):
                   f"let {name}_delay = {name}_nom",
                   f"meas tran {name}_end FIND v({output}) AT={end:.12g}"]
     return lines
+
+
+def capacitance_edges(cell):
+    """(window, pin, rising) of each edge whose charge the capacitance trial measures."""
+    flop = cell["flop"]
+    found = [("si_rise", flop["scan_in"], 1), ("si_fall", flop["scan_in"], 0),
+             ("se_fall", flop["scan_enable"], 0), ("se_rise", flop["scan_enable"], 1)]
+    for pin in enable_pins(cell):
+        found += [("de_fall", pin, 0), ("de_rise", pin, 1)]
+    return found
 
 
 def charge_measures(the_plan, trial, what, pin):
@@ -494,7 +598,9 @@ def search_lines(the_plan, search, driver):
 
 def verdict_lines(the_plan, search):
     """Judge one step: NAME_ok is 1 when Q has crossed half supply by the push-out time and lies
-    within 10 % of its new rail at the step's end."""
+    within 10 % of its new rail at the step's end. A no-edge search judges by held_lines instead."""
+    if search.rule == "no_edge":
+        return held_lines(the_plan, search)
     vdd, name = the_plan.corner.vdd, search.name
     output = node(the_plan.cell["flop"]["output"])
     above = search.level == 1
@@ -505,6 +611,28 @@ def verdict_lines(the_plan, search):
             f"  let {name}_ok = ({name}_qc {compare} {half:.9g}) * ({name}_qe {compare} {rail:.9g})"]
 
 
+def held_span(the_plan, search):
+    """(start, end) in s over which a no-edge search watches Q: from the start of the clock edge to the
+    end of one clock cycle after its crossing."""
+    return search.anchor - lead(the_plan.points, search.clock_slew), search.anchor + cycle(the_plan.cell)
+
+
+def held_lines(the_plan, search):
+    """Judge one step of a no-edge search: NAME_ok is 1 when Q stays within 10 % of the swing of its old
+    rail over the held span and still lies there at its end. The step echoes
+    `@held NAME EXTREME END`, which the reader requires for every step."""
+    vdd, name = the_plan.corner.vdd, search.name
+    output = node(the_plan.cell["flop"]["output"])
+    start, end = held_span(the_plan, search)
+    high = search.level == 1
+    extreme, compare = ("MIN", "gt") if high else ("MAX", "lt")
+    limit = (1 - HELD_SHARE) * vdd if high else HELD_SHARE * vdd
+    return [f"  meas tran {name}_qx {extreme} v({output}) FROM={start:.12g} TO={end:.12g}",
+            f"  meas tran {name}_qh FIND v({output}) AT={end:.12g}",
+            f"  let {name}_ok = ({name}_qx {compare} {limit:.9g}) * ({name}_qh {compare} {limit:.9g})",
+            f"  echo @held {name} $&{name}_qx $&{name}_qh"]
+
+
 def control(the_plan, deck_name):
     """The control lines that run the flop: load, every trial, every search, unload."""
     cell, vdd = the_plan.cell, the_plan.corner.vdd
@@ -512,6 +640,8 @@ def control(the_plan, deck_name):
     lines = [f"source {deck_name}", "setplot const"]
     for name in the_plan.references:  # a reference whose measure fails leaves -1 (its log names it)
         lines += [f"let {name}_nom = -1", f"let {name}_delay = -1"]
+    if any(search.rule == "no_edge" for search in the_plan.searches):
+        lines.append(f"let {no_reference(the_plan.tag)}_delay = 0")
     for trial in the_plan.trials:
         if trial.kind == "reference" and not any(line.startswith("option ") for line in lines):
             lines.append(tolerances(SEARCH_TOLERANCES))
@@ -551,6 +681,35 @@ def searched(text):
                 raise MeasureError(f"cannot read the search line {line.strip()!r}")
             found.setdefault(words[1].lower(), []).append((middle, bool(passed)))
     return found
+
+
+def held(text):
+    """{search name: [(extreme, end)]} in V from the @held lines of a log."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["@held"]:
+            if len(words) != 4:
+                raise MeasureError(f"cannot read the no-edge line {line.strip()!r}")
+            try:
+                extreme, end = float(words[2]), float(words[3])
+            except ValueError:
+                raise MeasureError(f"cannot read the no-edge line {line.strip()!r}") from None
+            if not (math.isfinite(extreme) and math.isfinite(end)):
+                raise MeasureError(f"cannot read the no-edge line {line.strip()!r}")
+            found.setdefault(words[1].lower(), []).append((extreme, end))
+    return found
+
+
+def check_steps(where, search, log, steps, holding):
+    """Refuse a search whose measures failed in any step, or a no-edge search without both of Q's
+    figures for each step: ngspice would judge such a step on the verdict of the one before."""
+    prefix = f"{search.name.lower()}_"
+    failed = sorted(name for name in log.failed if name.startswith(prefix))
+    if failed:
+        raise MeasureError(f"{where}: measures {', '.join(failed)} failed")
+    if search.rule == "no_edge" and len(holding) != len(steps):
+        raise MeasureError(f"{where}: {len(holding)} steps with Q's extreme and end level, {len(steps)} steps")
 
 
 def charge(log, name, rising):
@@ -610,8 +769,7 @@ def read(the_plan, log, text):
     for trial in the_plan.clock_to_q:
         faults.attempt(f"{trial.name} ({trial.about})",
                        lambda: read_clock_to_q(the_plan, log, trial, leaking, tables, clock_energy, caps))
-    for what, pin, rising in (("si_rise", flop["scan_in"], 1), ("si_fall", flop["scan_in"], 0),
-                              ("se_fall", flop["scan_enable"], 0), ("se_rise", flop["scan_enable"], 1)):
+    for what, pin, rising in capacitance_edges(cell):
         faults.attempt(f"{the_plan.capacitance.name} ({the_plan.capacitance.about})",
                        lambda: add_charge(caps, log, the_plan.capacitance, what, pin, rising, vdd))
 
@@ -619,8 +777,11 @@ def read(the_plan, log, text):
         faults.attempt(f"{name} ({trial.about})", lambda: read_reference(the_plan, log, name, trial))
 
     logged, found = searched(text), {}
+    holding = faults.attempt("search", lambda: held(text)) or {}
     for search in the_plan.searches:
         where = f"{search.table[1]} {search.table[2]} of {search.table[0]} at {search.point} ({search.name}: {search.about})"
+        faults.attempt("search", lambda: check_steps(where, search, log, logged.get(search.name.lower(), []),
+                                                      holding.get(search.name.lower(), [])))
         result = faults.attempt("search", lambda: bisect.replay(where, *search.window, logged.get(search.name.lower(), [])))
         if result:
             found.setdefault(search.table, {}).setdefault(search.point, []).append(result.value)
@@ -642,7 +803,7 @@ def read(the_plan, log, text):
     described[clock]["internal_energy"] = {"index_slew_ns": list(cell["index_slew_ns"]), **clock_energy}
 
     constraints, slews = [], list(cell["constraint_slew_ns"])
-    for pin in [pin for pin in (data, flop["scan_in"], flop["scan_enable"]) if pin in constrained(cell)]:
+    for pin in [pin for pin in (data, flop["scan_in"], flop["scan_enable"], *enable_pins(cell)) if pin in constrained(cell)]:
         for timing in ("setup_rising", "hold_rising"):
             entry = {"related_pin": clock, "pin": pin, "timing_type": timing, "index_related_ns": slews,
                      "index_constrained_ns": slews}
@@ -659,7 +820,7 @@ def read(the_plan, log, text):
             "leakage": [{"when": when, "power_nw": leakage[when][1] * 1e9 + 0.0} for when, _ in cell["leakage"]],
             "arcs": [{"related_pin": clock, "pin": output, "timing_sense": "non_unate", "timing_type": "rising_edge",
                       "index_slew_ns": list(cell["index_slew_ns"]), "index_load_pf": list(cell["index_load_pf"]), **tables}],
-            "ff": {key: flop[key] for key in ("clocked_on", "next_state", "data", "scan_in", "scan_enable")},
+            "ff": {key: flop[key] for key in ("clocked_on", "next_state", "data", "scan_in", "scan_enable", "enable") if key in flop},
             "constraints": constraints}
 
 
@@ -685,7 +846,7 @@ def read_clock_to_q(the_plan, log, trial, leaking, tables, clock_energy, caps):
     clock, data = flop["clocked_on"], flop["data"]
     after = {"q_rise": {clock: 1, data: 1, "Q": 1}, "q_fall": {clock: 1, data: 0, "Q": 0},
              "idle_fall": {clock: 0, data: 1, "Q": 1}, "idle_rise": {clock: 1, data: 0, "Q": 0}}
-    quiet = {flop["scan_enable"]: 0, flop["scan_in"]: 0}
+    quiet = quiet_levels(cell)
     i, j = trial.point
     for word, rising in (("rise", 1), ("fall", 0)):
         start, end = trial.windows[f"q_{word}"]
@@ -723,8 +884,9 @@ def read_reference(the_plan, log, name, trial):
     measure = f"{name}_nom"
     within(measure, log.field(measure, "trig"), start, end)
     within(measure, log.field(measure, "targ"), start, end)
-    before, pin = dict(trial.key[0]), trial.key[1]
-    level = next_state(the_plan.cell, {**before, pin: 1 - before[pin]})
+    before, stored, pin = dict(trial.key[0]), trial.key[1], trial.key[2]
+    output = the_plan.cell["flop"]["output"]
+    level = next_state(the_plan.cell, {**before, pin: 1 - before[pin], output: stored})
     ended = log.value(f"{name}_end")
     if abs(ended - level * the_plan.corner.vdd) > SETTLED_SHARE * the_plan.corner.vdd:
         raise MeasureError(f"Q ends at {ended:.4g} V, not at its new level")

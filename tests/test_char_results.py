@@ -2,6 +2,7 @@
 
 import copy
 import json
+from pathlib import Path
 
 import pytest
 
@@ -96,6 +97,40 @@ def test_nan_is_refused(tmp_path):
 ])
 def test_other_breaks_are_refused(tmp_path, change, words):
     content = copy.deepcopy(good())
+    change(content)
+    with pytest.raises(ResultsError, match=words):
+        results.load(save(tmp_path, content))
+
+
+# An enable flop (tests/cases/liberty/results_sedff_tt.json)
+
+SEDFF = Path(__file__).parent / "cases/liberty/results_sedff_tt.json"
+
+
+def enable_flop(content):
+    return content["cells"]["grims12t_sedff_1"]
+
+
+def without(content, pin, kind):
+    cell = enable_flop(content)
+    cell["constraints"] = [c for c in cell["constraints"] if (c["pin"], c["timing_type"]) != (pin, kind)]
+
+
+def test_enable_flop_is_taken():
+    content = results.load(SEDFF)
+    assert enable_flop(content)["ff"]["enable"] == "DE"
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda c: without(c, "DE", "setup_rising"), r"constraints lack \[\('DE', 'setup_rising'\)\]"),
+    (lambda c: without(c, "DE", "hold_rising"), r"constraints lack \[\('DE', 'hold_rising'\)\]"),
+    (lambda c: enable_flop(c)["ff"].__setitem__("enable", "SE"), "names a pin twice"),
+    (lambda c: enable_flop(c)["ff"].__setitem__("enable", "Q"), "no input pin"),
+    (lambda c: enable_flop(c)["ff"].__setitem__("enable", None), "no input pin"),
+    (lambda c: enable_flop(c)["pins"]["DE"].pop("capacitance_pf"), "pin DE: missing"),
+])
+def test_enable_flop_breaks_are_refused(tmp_path, change, words):
+    content = json.loads(SEDFF.read_text())
     change(content)
     with pytest.raises(ResultsError, match=words):
         results.load(save(tmp_path, content))

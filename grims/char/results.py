@@ -14,6 +14,7 @@ ARC_KEYS = ("related_pin", "pin", "timing_sense", "timing_type", "index_slew_ns"
 CELL_KEYS = ("netlist", "pins", "leakage", "arcs")
 FLOP_KEYS = CELL_KEYS + ("ff", "constraints")
 FF_KEYS = ("clocked_on", "next_state", "data", "scan_in", "scan_enable")
+FF_ENABLE = "enable"  # an enable flop's ff has it too
 INPUT_KEYS = ("direction", "rise_capacitance_pf", "fall_capacitance_pf", "capacitance_pf")
 CLOCK_KEYS = INPUT_KEYS + ("clock", "internal_energy")
 CONSTRAINT_KEYS = ("related_pin", "pin", "timing_type", "index_related_ns", "index_constrained_ns",
@@ -158,12 +159,13 @@ def validate(content, where="results"):
 def _ff(cell, where):
     """The clock pin of a flop's ff entry, checked."""
     ff = cell["ff"]
-    _keys(ff, FF_KEYS, f"{where}: ff")
+    keys = FF_KEYS + ((FF_ENABLE,) if isinstance(ff, dict) and FF_ENABLE in ff else ())
+    _keys(ff, keys, f"{where}: ff")
     inputs = {pin for pin, data in cell["pins"].items() if isinstance(data, dict) and data.get("direction") == "input"}
-    for key in FF_KEYS:
+    for key in keys:
         if not isinstance(ff[key], str) or (key != "next_state" and ff[key] not in inputs):
             raise ResultsError(f"{where}: ff {key} {ff[key]!r} is no input pin")
-    if len({ff[key] for key in FF_KEYS if key != "next_state"}) != 4:
+    if len({ff[key] for key in keys if key != "next_state"}) != len(keys) - 1:
         raise ResultsError(f"{where}: ff names a pin twice")
     return ff["clocked_on"]
 
@@ -179,7 +181,7 @@ def _clock(data, where):
 
 
 def _constraints(cell, clock, where):
-    """Setup and hold of each data, scan-in and scan-enable pin, and the clock's pulse widths: each once."""
+    """Setup and hold of each data, scan-in, scan-enable and enable pin, and the clock's pulse widths: each once."""
     ff, seen = cell["ff"], set()
     if not isinstance(cell["constraints"], list):
         raise ResultsError(f"{where}: constraints is not a list")
@@ -207,7 +209,8 @@ def _constraints(cell, clock, where):
         if key in seen:
             raise ResultsError(f"{there}: {entry['timing_type']} of {entry['pin']} is given twice")
         seen.add(key)
-    wanted = {(ff[pin], kind) for pin in ("data", "scan_in", "scan_enable") for kind in ("setup_rising", "hold_rising")}
+    roles = ("data", "scan_in", "scan_enable", FF_ENABLE)
+    wanted = {(ff[role], kind) for role in roles if role in ff for kind in ("setup_rising", "hold_rising")}
     wanted.add((clock, "min_pulse_width"))
     if missing := sorted(wanted - seen):
         raise ResultsError(f"{where}: constraints lack {missing}")

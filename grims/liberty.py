@@ -28,8 +28,10 @@ TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
 FF_STATE = ("IQ", "IQ_N")
 CONSTRAINT_TIMINGS = ("setup_rising", "hold_rising")
 CONSTRAINT_TABLES = ("fall_constraint", "rise_constraint")  # Liberty's (alphabetical) order
-# The pin roles of a scan flop: nextstate_type on the pin, signal_type in the test_cell.
-NEXTSTATE_TYPES = {"data": "data", "scan_in": "scan_in", "scan_enable": "scan_enable"}
+# The pin roles of a scan flop: nextstate_type on the pin, signal_type in the test_cell. An enable
+# flop's enable is Liberty's load pin.
+NEXTSTATE_TYPES = {"data": "data", "scan_in": "scan_in", "scan_enable": "scan_enable", "enable": "load"}
+OPTIONAL_ROLES = ("enable",)
 TEST_SIGNALS = {"scan_in": "test_scan_in", "scan_enable": "test_scan_enable"}
 CORNER_NAME = re.compile(r"^(?P<process>[a-z]{2})_(?P<sign>n?)(?P<temp>\d{3})C_(?P<volts>\d)v(?P<centivolts>\d{2})$")
 PIN_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -213,7 +215,7 @@ def read_cell(name, cell, lef_dir):
             outputs[pin] = {"function": field(data, "function", at, str)}
         else:
             raise ResultsError(f"{at}: direction {direction!r} is neither input nor output")
-    ff = read_ff(cell["ff"], where, inputs) if "ff" in cell else None
+    ff = read_ff(cell["ff"], where, inputs, outputs) if "ff" in cell else None
     for pin, data in outputs.items():
         named = function_pins(data["function"], f"{where}/{pin} function")
         missing = named - set(inputs) - set(FF_STATE if ff else ())
@@ -256,17 +258,29 @@ def read_cell(name, cell, lef_dir):
             "constraints": constraints}
 
 
-def read_ff(ff, where, inputs):
-    """A flop's ff entry: clock, next state (a function of input pins), data, scan-in and scan-enable pins."""
+def read_ff(ff, where, inputs, outputs):
+    """A flop's ff entry: clock, next state, data, scan-in and scan-enable pins, and an enable pin if it
+    has one. The next state is a function of the inputs and, with an enable, of the stored output, which
+    is written as the ff's state IQ."""
     out = {}
-    for key in ("clocked_on", "data", "scan_in", "scan_enable"):
+    roles = ("clocked_on", *NEXTSTATE_TYPES)
+    for key in roles:
+        if key in OPTIONAL_ROLES and not (isinstance(ff, dict) and key in ff):
+            continue
         out[key] = field(ff, key, f"{where} ff", str)
         if out[key] not in inputs:
             raise ResultsError(f"{where} ff: {key} {out[key]!r} is not an input pin")
-    out["next_state"] = field(ff, "next_state", f"{where} ff", str)
-    missing = function_pins(out["next_state"], f"{where} ff next_state") - set(inputs)
+    if len(set(out.values())) != len(out):
+        raise ResultsError(f"{where} ff: a pin has two roles")
+    next_state = field(ff, "next_state", f"{where} ff", str)
+    stored = set(outputs) if "enable" in out else set()
+    missing = function_pins(next_state, f"{where} ff next_state") - set(inputs) - stored
     if missing:
-        raise ResultsError(f"{where} ff: next_state names {sorted(missing)}, not input pins of the cell")
+        raise ResultsError(f"{where} ff: next_state names {sorted(missing)}, not input pins of the cell"
+                           + ("" if "enable" in out else " (only an enable flop reads its output)"))
+    for pin in stored:
+        next_state = re.sub(rf"\b{re.escape(pin)}\b", FF_STATE[0], next_state)
+    out["next_state"] = next_state
     return out
 
 
@@ -283,8 +297,8 @@ def read_pin_energy(energy, where):
 
 
 def read_constraints(cell, where, inputs, ff):
-    """Setup and hold of the data, scan-in and scan-enable pins, and the clock's minimum pulse widths:
-    each once, every table full and finite, pulse widths positive."""
+    """Setup and hold of the data, scan-in, scan-enable and enable pins, and the clock's minimum pulse
+    widths: each once, every table full and finite, pulse widths positive."""
     out, seen = [], set()
     for i, entry in enumerate(field(cell, "constraints", where, list)):
         at = f"{where} constraints[{i}]"
@@ -313,7 +327,7 @@ def read_constraints(cell, where, inputs, ff):
             raise ResultsError(f"{at}: given twice")
         seen.add((pin, kind))
         out.append(found)
-    wanted = {(ff[key], kind) for key in NEXTSTATE_TYPES for kind in CONSTRAINT_TIMINGS}
+    wanted = {(ff[key], kind) for key in NEXTSTATE_TYPES if key in ff for kind in CONSTRAINT_TIMINGS}
     wanted.add((ff["clocked_on"], "min_pulse_width"))
     if missing := sorted(wanted - seen):
         raise ResultsError(f"{where}: no constraint {missing}")
@@ -540,9 +554,9 @@ def clock_pin_lines(cell, pin):
 
 
 def data_pin_lines(cell, pin):
-    """A flop's data, scan-in or scan-enable pin, with its setup and hold."""
+    """A flop's data, scan-in, scan-enable or enable pin, with its setup and hold."""
     caps, ff = cell["inputs"][pin], cell["ff"]
-    role = next(key for key in NEXTSTATE_TYPES if ff[key] == pin)
+    role = next(key for key in NEXTSTATE_TYPES if ff.get(key) == pin)
     lines = [f'        pin ("{pin}") {{',
              f"            capacitance : {fmt(caps['whole'])};",
              '            clock : "false";',
@@ -566,9 +580,13 @@ def ff_lines(ff, next_state, indent):
 
 
 def test_cell_lines(cell):
-    """The non-scan view, as the kit writes it: the ff on the data pin alone, and the scan pins' roles."""
+    """The non-scan view, as the kit writes it: the ff on the data pin (and the enable, which keeps the
+    state while low) alone, and the scan pins' roles."""
     ff = cell["ff"]
-    lines = ["        test_cell () {", *ff_lines(ff, ff["data"], 12)]
+    next_state = ff["data"]
+    if "enable" in ff:
+        next_state = f"({ff['data']}&{ff['enable']}) | ({FF_STATE[0]}&!{ff['enable']})"
+    lines = ["        test_cell () {", *ff_lines(ff, next_state, 12)]
     roles = {ff[key]: signal for key, signal in TEST_SIGNALS.items()}
     for pin in sorted(cell["inputs"]):
         lines += [f'            pin ("{pin}") {{', '                direction : "input";']

@@ -142,11 +142,12 @@ def read_cells(library):
             if missing:
                 raise LibertyError(f"{name}/{pin}: function {function!r} names {sorted(missing)}, not input pins")
         if ff:
+            # An enable flop's next state reads its own state, which the model's reg feeds back
             named = free_pins(ff["next_state"], f"{name} ff")
-            missing = named - set(inputs)
+            missing = named - set(inputs) - {ff["state"][0]}
             if missing or ff["clocked_on"] not in inputs:
                 raise LibertyError(f"{name}: ff names {sorted(missing) or ff['clocked_on']}, not input pins")
-            ff.setdefault("data", sorted(named)[0])
+            ff.setdefault("data", sorted(named - {ff["state"][0]})[0])
         for arc in arcs + constraints:
             if arc["related_pin"] not in inputs:
                 raise LibertyError(f"{name}/{arc['pin']}: related_pin {arc['related_pin']!r} is not an input pin")

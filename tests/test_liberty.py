@@ -414,3 +414,103 @@ def test_inverter_and_tap_are_written_as_without_the_flop(lib_path, flop_lib):
         return text[start:text.index("\n    }\n", start)]
     for name in ("grims12t_inv_1", "grims12t_tap_1"):
         assert cell_text(lib_path.read_text(), name) == cell_text(flop_lib.read_text(), name)
+
+
+# ---- an enable flop (tests/cases/liberty/results_sedff_tt.json) -------------
+
+SEDFF_RESULTS = CASES / "results_sedff_tt.json"
+
+
+def with_enable_flop():
+    data = results()
+    data["cells"] |= json.loads(SEDFF_RESULTS.read_text())["cells"]
+    return data
+
+
+def enable_flop(data):
+    return data["cells"]["grims12t_sedff_1"]
+
+
+@pytest.fixture(scope="module")
+def enable_lib(tmp_path_factory):
+    return write(with_enable_flop(), tmp_path_factory.mktemp("sedff"))
+
+
+def test_enable_flop_groups_read_back(enable_lib):
+    source = enable_flop(with_enable_flop())
+    cell = parse_liberty(enable_lib.read_text()).get_group("cell", "grims12t_sedff_1")
+    (ff,) = cell.get_groups("ff")
+    assert ff["next_state"].value == "(SI&SE) | (D&DE&!SE) | (IQ&!DE&!SE)"
+    de = pin(cell, "DE")
+    assert de["nextstate_type"].value == "load" and de["clock"].value == "false"
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert close(de[key], source["pins"]["DE"][key.replace("capacitance", "capacitance_pf")])
+    for constraint in (c for c in source["constraints"] if c["pin"] == "DE"):
+        (group,) = [t for t in de.get_groups("timing") if t["timing_type"].value == constraint["timing_type"]]
+        for edge in ("rise_constraint", "fall_constraint"):
+            same_table(group.get_group(edge), constraint["index_related_ns"], constraint["index_constrained_ns"], constraint[edge])
+    assert {t["timing_type"].value for t in de.get_groups("timing")} == {"setup_rising", "hold_rising"}
+    test = cell.get_groups("test_cell")[0]
+    assert test.get_groups("ff")[0]["next_state"].value == "(D&DE) | (IQ&!DE)"
+    signals = {p.args[0].value: p.get("signal_type") for p in test.get_groups("pin")}
+    assert set(signals) == {"CLK", "D", "DE", "SE", "SI", "Q"}
+    assert {k: v.value for k, v in signals.items() if v} == {"SE": "test_scan_enable", "SI": "test_scan_in", "Q": "test_scan_out"}
+    assert len(cell.get_groups("leakage_power")) == 64
+
+
+def test_enable_flop_opensta_reads_it_with_no_warning(enable_lib, tmp_path):
+    need("sta")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {enable_lib}\nreport_lib_cell {LIB_NAME}/grims12t_sedff_1\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120,
+                         stdin=subprocess.DEVNULL)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert [line for line in output.splitlines() if "Warning" in line or "Error" in line] == []
+    arcs = re.findall(r"(?m)^ (\w+ -> \w+)\n  ([\w ]+)$", output)
+    for data in ("D", "DE", "SE", "SI"):
+        assert (f"CLK -> {data}", "setup") in arcs and (f"CLK -> {data}", "hold") in arcs
+
+
+def test_enable_flop_yosys_reads_it(enable_lib):
+    need("yosys")
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {enable_lib}"], capture_output=True, text=True,
+                         timeout=120, stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr
+    assert "ERROR" not in run.stdout and "Warning" not in run.stdout
+
+
+def enable_constraint(data, pin, kind):
+    return next(c for c in enable_flop(data)["constraints"] if (c["pin"], c["timing_type"]) == (pin, kind))
+
+
+ENABLE_REFUSALS = {
+    "missing DE hold": (lambda d: enable_flop(d)["constraints"].remove(enable_constraint(d, "DE", "hold_rising")),
+                        r"no constraint \[\('DE', 'hold_rising'\)\]"),
+    "missing DE setup": (lambda d: enable_flop(d)["constraints"].remove(enable_constraint(d, "DE", "setup_rising")),
+                         r"no constraint \[\('DE', 'setup_rising'\)\]"),
+    "short DE table": (lambda d: enable_constraint(d, "DE", "setup_rising")["fall_constraint"][2].pop(), "missing point"),
+    "enable no input": (lambda d: enable_flop(d)["ff"].__setitem__("enable", "Q"), "enable 'Q' is not an input pin"),
+    "enable twice": (lambda d: enable_flop(d)["ff"].__setitem__("enable", "SE"), "a pin has two roles"),
+    "Q without enable": (lambda d: enable_flop(d)["ff"].pop("enable"), r"names \['Q'\].*only an enable flop"),
+    "no DE capacitance": (lambda d: enable_flop(d)["pins"]["DE"].pop("capacitance_pf"), "no 'capacitance_pf'"),
+}
+
+
+@pytest.mark.parametrize("spoil", ENABLE_REFUSALS, ids=str)
+def test_enable_flop_refused(spoil):
+    data = with_enable_flop()
+    change, words = ENABLE_REFUSALS[spoil]
+    change(data)
+    with pytest.raises(liberty.ResultsError, match=words):
+        liberty.liberty_text(data, LEF_DIR)
+
+
+def test_scan_flop_is_written_as_without_the_enable_flop(flop_lib, tmp_path):
+    """The enable flop adds its own cell; the scan flop's lines stay as they were."""
+    data = with_flop()
+    data["cells"] |= json.loads(SEDFF_RESULTS.read_text())["cells"]
+    both = write(data, tmp_path).read_text()
+    start = both.index('    cell ("grims12t_sdff_1")')
+    alone = flop_lib.read_text()
+    assert both[start:both.index("\n    }\n", start)] == alone[alone.index('    cell ("grims12t_sdff_1")'):alone.index("\n    }\n", alone.index('    cell ("grims12t_sdff_1")'))]

@@ -280,3 +280,74 @@ endmodule
     # 5 ns: D = 0 stored; 15 ns: D = 1; 25 ns: SI = 1 (no change); 35 ns: SI = 0; 45 ns: D = 1
     assert [q for _, q in events] == ["0", "1", "0", "1"], sim.stdout
     assert [t for t, _ in events] == pytest.approx([5 + fall, 15 + rise, 35 + fall, 45 + rise], abs=0.0015)
+
+
+# ---- an enable flop ---------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def enable_built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sedff")
+    data = json.loads((CASES / "results_tt.json").read_text())
+    data["cells"] |= json.loads((CASES / "results_sedff_tt.json").read_text())["cells"]
+    lib = folder / f"{LIB_NAME}.lib"
+    lib.write_text(liberty.liberty_text(data, CASES / "lef"))
+    verilog.write_models(lib, folder / "verilog")
+    path = folder / "verilog" / "grims12t_sedff_1.v"
+    return lib, path, path.read_text()
+
+
+def test_enable_flop_model(enable_built):
+    lib, path, text = enable_built
+    for line in ["module grims12t_sedff_1 (output wire Q, input wire CLK, input wire D, input wire DE, input wire SE, input wire SI);",
+                 "    reg IQ;", "    always @(posedge CLK) IQ <= (SE & SI) | (D & DE & ~SE) | (IQ & ~DE & ~SE);",
+                 "    buf (Q, IQ);", "        (posedge CLK => (Q +: D)) = ("]:
+        assert line in text
+    checks = SETUPHOLD.findall(text)
+    assert [(edge, pin) for edge, pin, _, _ in checks] == [(e, p) for p in ("D", "DE", "SE", "SI") for e in ("posedge", "negedge")]
+    cell = parse_liberty(lib.read_text()).get_group("cell", "grims12t_sedff_1")
+    for edge, pin, setup, hold in (check for check in checks if check[1] == "DE"):
+        table = "rise_constraint" if edge == "posedge" else "fall_constraint"
+        for value, kind in ((setup, "setup_rising"), (hold, "hold_rising")):
+            group = next(t for t in cell.get_group("pin", "DE").get_groups("timing") if t["timing_type"].value == kind)
+            assert float(value) == pytest.approx(group.get_group(table).get_array("values")[1][1], rel=1e-9)
+    assert "index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (DE slew)" in text
+    assert verilog.specify_faults(path, lib) == []
+
+
+def test_enable_flop_missing_de_setuphold_is_found(enable_built, tmp_path):
+    lib, _, text = enable_built
+    copy = tmp_path / "grims12t_sedff_1.v"
+    copy.write_text(re.sub(r"(?m)^.*posedge DE.*\n", "", text))
+    assert verilog.specify_faults(copy, lib) == ["grims12t_sedff_1 posedge DE: Liberty setup and hold with no $setuphold"]
+
+
+def test_enable_flop_icarus_runs_the_enable(enable_built, tmp_path):
+    """DE = 0 keeps Q, DE = 1 stores D, SE = 1 stores SI whatever DE is."""
+    need("iverilog")
+    need("vvp")
+    lib, path, _ = enable_built
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns/1ps
+module bench;
+    reg clk = 0, d = 0, de = 1, se = 0, si = 0;
+    wire q;
+    grims12t_sedff_1 dut (.Q(q), .CLK(clk), .D(d), .DE(de), .SE(se), .SI(si));
+    always #5 clk = ~clk;
+    initial begin
+        #12 d = 1;            // DE = 1: the edge at 15 ns stores D = 1
+        #10 d = 0; de = 0;    // DE = 0: the edge at 25 ns keeps Q = 1
+        #10 de = 1;           // the edge at 35 ns stores D = 0
+        #10 de = 0; d = 1;    // the edge at 45 ns keeps Q = 0
+        #10 se = 1; si = 1;   // SE = 1: the edge at 55 ns stores SI = 1 with DE = 0
+        #10 $finish;
+    end
+    always @(q) $display("t=%0.3f q=%b", $realtime, q);
+endmodule
+""")
+    run = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "a.vvp"), str(bench), str(path)],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    sim = subprocess.run(["vvp", "-n", str(tmp_path / "a.vvp")], capture_output=True, text=True, timeout=120)
+    events = [(round(float(t)), q) for t, q in re.findall(r"t=([\d.]+) q=(\w)", sim.stdout)]
+    assert [q for _, q in events] == ["0", "1", "0", "1"], sim.stdout
+    assert [t for t, _ in events] == [5, 15, 35, 55], sim.stdout

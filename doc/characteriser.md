@@ -107,15 +107,17 @@ The choices of the input edge and of the pin capacitance came from trials run be
 
 A flop is characterised on one instance, with one transient ("trial") after another, all in the corner's ngspice process. ngspice's time step serves every copy of a circuit at once, so the edges of each copy would add time points to all the others. The combinational copies switch together, but a flop's trials and search steps do not, so the flop runs one-copy transients in sequence instead.
 
+The flop's behaviour is the `next_state` expression of its definition (`function` in `cells/CELL/cell.toml`), which the characteriser evaluates for every capture it plans. An enable flop (grims12t_sedff_1) has one more input, the enable DE, and its expression reads the output Q as the stored state, so Q keeps its level while DE and SE are low.
+
 Each input pin is driven by three sources in series, pin = fixed + up - down. The fixed source carries the trial's set edges, and the up and down sources carry the one edge that a search moves. This keeps every source's PWL at or above 0 V, because ngspice's `alter ... = [ ]` reads "t -v" as a difference. VPWR and VPB share one supply source, VGND and VNB are ground, and Q has one load capacitor. Between trials the control script alters the sources and the load that change.
 
 The trials run in this order, each from its own DC operating point:
 
 | trial | what it does |
 |---|---|
-| clock-to-Q | one per point (clock slew, Q load) of the 7 x 7 index. D and CLK move at the clock's slew, with SE = SI = 0. CLK first rises with D = 0 and falls, so Q takes 0 whatever the operating point held. Then D rises, CLK rises (Q rises, measured) and falls (Q idle, measured), D falls, CLK rises (Q falls, measured), falls, and rises again (Q idle, measured). |
-| leakage | one per state of CLK, D, SE, SI and the stored Q. A clocked preamble stores Q (CLK rises with D = Q), then the inputs take the state's levels. The supply's mean current is taken over two spans of 0.25 ms after a quiet tail of 0.5 ms. The two spans must agree within 2 % (or 10 fA), and Q must still hold the stored level. |
-| capacitance | SI and SE edges at the capacitance point's slew, with CLK = 0. D's and CLK's charges come from the clock-to-Q trial at that point. |
+| clock-to-Q | one per point (clock slew, Q load) of the 7 x 7 index. D and CLK move at the clock's slew, with SE = SI = 0 and DE = 1. CLK first rises with D = 0 and falls, so Q takes 0 whatever the operating point held. Then D rises, CLK rises (Q rises, measured) and falls (Q idle, measured), D falls, CLK rises (Q falls, measured), falls, and rises again (Q idle, measured). |
+| leakage | one per state of CLK, D, SE, SI, DE (if the flop has it) and the stored Q, 64 for grims12t_sedff_1. A clocked preamble stores Q (CLK rises with D = Q, SE = 0 and DE = 1), then the inputs take the state's levels. The supply's mean current is taken over two spans of 0.25 ms after a quiet tail of 0.5 ms. The two spans must agree within 2 % (or 10 fA), and Q must still hold the stored level. |
+| capacitance | SI and SE edges at the capacitance point's slew, with CLK = 0. An enable flop then stores Q = 1 through SI, SE falls with D = 0, and DE falls and rises, so that each DE edge switches the enable's mux. D's and CLK's charges come from the clock-to-Q trial at that point. |
 | reference | one per capture that a search needs. The data moves long before the clock, at the 50 ps preamble slew, and its CLK-to-Q is the nominal delay of that capture. |
 | search | one per constraint point and stored level, 12 transients bisected by ngspice's control language |
 
@@ -127,7 +129,15 @@ The energies are the supply's energy over the window, less the leakage of the st
 
 ### Constraint searches
 
-Setup and hold of D, SI and SE are searched for each edge of the pin on a 3 x 3 index of clock slew and data slew, and the clock's high and low pulse widths at the same 3 clock slews. A point passes when the flop stores the right level with CLK-to-Q at most 110 % of its nominal. In the deck this means that Q is beyond 50 % towards its new level at the clock's crossing plus 1.1 x nominal, and within 10 % of the swing from its rail at the end of the step. Each of D, SI and SE is searched twice, with the other input at either level (D with SI low and high, SI with D low and high, SE storing either level), and the clock's pulse widths with the flop storing either level; the table keeps the worse value, because signoff's arcs check re-simulates these states. The side levels matter for a gate mux: the AOI22 of grims12t_sdff_1 pulls its output up faster when both D and SI are low, and a table searched with SI low alone was 24 ps short for D falling at tt.
+Setup and hold of D, SI, SE and DE are searched for each edge of the pin on a 3 x 3 index of clock slew and data slew, and the clock's high and low pulse widths at the same 3 clock slews. A point passes when the flop stores the right level with CLK-to-Q at most 110 % of its nominal. In the deck this means that Q is beyond 50 % towards its new level at the clock's crossing plus 1.1 x nominal, and within 10 % of the swing from its rail at the end of the step. Each of D, SI and SE is searched twice, with the other input at either level (D with SI low and high, SI with D low and high, SE storing either level), and the clock's pulse widths with the flop storing either level; the table keeps the worse value, because signoff's arcs check re-simulates these states. The side levels matter for a gate mux: the AOI22 of grims12t_sdff_1 pulls its output up faster when both D and SI are low, and a table searched with SI low alone was 24 ps short for D falling at tt. On an enable flop these searches run with DE = 1. DE itself matters only with SE = 0 and D different from the stored Q, so it is searched with D low and Q high, and with D high and Q low.
+
+Each search and reference starts with a preamble: the clock rises and falls once to store the old Q, and then the inputs take the levels of the capture. The preamble's inputs are the capture's own where these store the old Q whatever Q held before. Where they do not (DE = 0, or D equal to the wanted Q), the fewest inputs are changed so that they do, for example D set to the wanted Q with DE = 1, or SE = 1 with SI at the wanted Q, and these inputs return to the capture's levels at the preamble slew once the clock is low again.
+
+### The no-edge rule
+
+For DE-fall setup and DE-rise hold, the right capture keeps Q at its old level, so there is no Q edge whose CLK-to-Q could be pushed out, and these searches have no reference. A step of these two tables passes only if Q stays within 10 % of the supply of its old rail from the start of the clock edge to the end of one clock cycle, and Q still lies there at the end of that cycle. A step that stores D instead, or that disturbs Q by more than 10 % of the supply and lets it recover, fails. The clock cycle is twice the cell's `clock_to_q_ns`, counted from the clock's 50 % crossing (3 ns for grims12t_sedff_1), and each step of these searches runs at least that long. Every other search keeps the push-out rule.
+
+In the deck, each step measures the extreme of Q over that span (`MIN` when Q holds 1, `MAX` when it holds 0) and Q at the end of the span (`FIND ... AT`), sets the step's verdict from both, and echoes `@held NAME EXTREME END`. ngspice keeps the verdict of the step before when a measure fails, so the reader refuses a search whose log names a failed measure of it, or that lacks an `@held` line with two finite numbers for any of its steps. The same check of failed measures applies to the push-out searches.
 
 A search looks for the least value at which the cell still works, between a fail end, where it must fail, and a pass end, where it must work. Each of the 12 steps tries the middle of the bracket. A pass moves the passing end there, and a fail moves the failing end there. The result is the passing end of the last bracket, within |pass end - fail end| / 2^12 of the boundary. A search whose every step passes, or whose every step fails, is an error that names the search, never a number, because either its window or the cell is wrong.
 
@@ -188,11 +198,11 @@ A flip-flop has two more keys, and its clock pin two more:
 
 | key | holds |
 |---|---|
-| `ff` | `clocked_on`, `next_state`, `data`, `scan_in`, `scan_enable` |
+| `ff` | `clocked_on`, `next_state`, `data`, `scan_in`, `scan_enable`, and `enable` for an enable flop, whose `next_state` names the output pin as the stored state |
 | `pins.CLOCK.clock` | `true` |
 | `pins.CLOCK.internal_energy` | `index_slew_ns` (7 clock slews), `rise_energy_pj` and `fall_energy_pj` (7 values each) |
 | `arcs` | exactly one arc, clock to Q, `non_unate`, `rising_edge` |
-| `constraints` | a setup and a hold for each of the data, scan-in and scan-enable pins, and the clock's `min_pulse_width` |
+| `constraints` | a setup and a hold for each of the data, scan-in, scan-enable and enable pins, and the clock's `min_pulse_width` |
 
 A flop's leakage `when` names its inputs and its output, the stored state. Each constraint holds:
 
@@ -211,11 +221,13 @@ A flop's leakage `when` names its inputs and its output, the stored state. Each 
 
 A flip-flop is written as the kit writes `sky130_fd_sc_hd__sdfxtp_1`: an `ff ("IQ", "IQ_N")` group, the clock pin with `clock : "true"`, its own internal power and its `min_pulse_width` timing group, `setup_rising` and `hold_rising` groups on the data, scan-in and scan-enable pins, a `rising_edge` arc to the output, and a `test_cell` group (the non-scan view).
 
+An enable flop is written as the kit writes `sky130_fd_sc_hd__sedfxtp_1`. Its `next_state` names the state `IQ` where the results name the output pin, for example `(SI&SE) | (D&DE&!SE) | (IQ&!DE&!SE)`. DE is written as the other data pins are, with its own capacitances and its `setup_rising` and `hold_rising` groups, and with `nextstate_type : "load"`. The `test_cell`'s `next_state` is `(D&DE) | (IQ&!DE)`. A results file that lacks a setup or a hold of DE is refused.
+
 ## Verilog writer
 
 `grims.verilog` writes `CELL.v` for each cell of a Liberty file. Each timing arc becomes one specify path whose rise and fall delays are `cell_rise` and `cell_fall` at the third slew and third load point of the tables, and each delay states its table and point in a comment. A Liberty file that lacks a table, a unit or a pin that a model needs is refused with exit status 1.
 
-A flip-flop becomes a `reg` set to its `next_state` on the clock's rising edge, buffered to the output, with the edge-sensitive path `(posedge CLK => (Q +: D))`. Each constrained pin and edge gets `$setuphold(posedge CLK, posedge|negedge PIN, SETUP, HOLD)` at the middle point of the constraint tables. Icarus parses these timing checks and warns that it does not run them.
+A flip-flop becomes a `reg` set to its `next_state` on the clock's rising edge, buffered to the output, with the edge-sensitive path `(posedge CLK => (Q +: D))`. Each constrained pin and edge gets `$setuphold(posedge CLK, posedge|negedge PIN, SETUP, HOLD)` at the middle point of the constraint tables. Icarus parses these timing checks and warns that it does not run them. An enable flop's `reg` feeds itself back where `next_state` names `IQ`, so the model keeps Q while DE and SE are low, and DE gets its own `$setuphold` pair.
 
 ## signoff's waveform file
 

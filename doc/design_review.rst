@@ -75,8 +75,8 @@ Severity: *high* means a cell, a view or a figure of the specification is wrong 
      - DE-fall setup and DE-rise hold of the scan-enable flop have no Q edge, so a 10 % CLK-to-Q push-out has no reference, and passing every point where Q does not cross half supply accepts points with a large glitch.
      - high
      - For these two arcs a point passes only if Q's disturbance stays below 10 % of the supply and Q holds its old value to the end of the clock cycle.
-     - Scan-enable flop: tests of a glitch just over and just under 10 %, a level held only half a cycle, and a missing or garbled measure.
-     - open (``grims:char:de_constraints``)
+     - ``tests/test_char_flop.py`` on the behavioural outputs of ``tests/cases/char/no_edge_q.cir``: a glitch of 10.5 % of the supply fails and one of 9.5 % passes, held high or low; a level held only half a cycle fails; a run that ends before the cycle, a missing ``@held`` line and a garbled one are refused though ngspice reads the step as passed. The plan of grims12t_sedff_1 applies the rule to exactly these two tables.
+     - closed
    * - D1
      - Magic's GDS output grows HVTP 0.18 um around every hvt pfet and bridges gaps under 0.38 um, so a clocked pfet_01v8 drawn at contacted pitch beside an hvt pfet is written under HVTP. Magic's own DRC is silent (its hvtp.4 rule names pfethvt, not scpfethvt), and only sign-off's GDS-based LVS sees the device as hvt.
      - high

@@ -87,6 +87,13 @@ CANDIDATES = {
 }
 SEDFF = Candidate("sedff", "sky130_fd_sc_hd__sedfxtp_1", KIT_SPICE, {**KIT_PINS, "DE": "DE"},
                   "the kit's scan flop with data enable (the twin's stage A)")
+ENABLED = Candidate("E", "sedff_gated", "cells/grims12t_sedff_1/candidates/sedff_gated.spice",
+                    {**OURS_PINS, "DE": "DE"},
+                    "grims12t_sedff_1 as drawn: G's core at its drawn sizes, an AOI222 enable and scan mux, Q fed back")
+DRAWN = Candidate("G_drawn", "sdff_drawn", "cells/grims12t_sdff_1/candidates/sdff_drawn.spice", OURS_PINS,
+                  "grims12t_sdff_1 as drawn: G with IMP and ISP at 0.42 um and FSN1 at 0.36 um")
+ENABLE_FLOPS = {"E": ENABLED, "sedff": SEDFF}
+REFERENCE = {"E": "sedff", "sedff": "sedff"}  # the kit flop each ratio is taken against; else "kit"
 DRIVER = "sky130_fd_sc_hd__clkbuf_4"
 
 
@@ -325,8 +332,13 @@ def run_energy(candidate, corner, points, folder, states=None):
     inverters = [f"{i.input}->{i.output} ({len(i.nfets)}n {len(i.pfets)}p)" for i in result.inverters]
     failed = [f"{tag}: {state['flop_failure']}" for tag, state in per_state.items() if "flop_failure" in state]
     worst_tag = None if failed else max(per_state, key=lambda tag: per_state[tag]["E_total_fj"])
+    by_enable = None
+    if "DE" in candidate.pins and not failed:
+        by_enable = {str(de): max(state["E_total_fj"] for tag, state in per_state.items() if tag.endswith(f"de{de}"))
+                     for de in (1, 0)}
     return {"states": per_state, "worse_state": worst_tag,
             "E_total_worse_fj": per_state[worst_tag]["E_total_fj"] if worst_tag else None,
+            "E_total_worse_by_de_fj": by_enable,
             "flop_failure": "; ".join(failed) or None, "clock_inverters": inverters,
             "clock_gates": clocknet.gate_counts(candidate.text(), candidate.pins["CLK"], top=candidate.subckt),
             "folder": shown(folder)}
@@ -463,8 +475,11 @@ def timing_deck(candidate, corner, points, folder, plan=TimingPlan()):
              pins["SE"]: "se", pins["SI"]: "si", pins["Q"]: "q"}
     start, edges = plan.data("setup", 1, -NOMINAL_LEAD)
     lines += [f"vdd vdd 0 {vdd:g}", f"vck clk 0 {pwl(pwl_pairs(points, vdd, 0, clock_edges(2, plan.first, plan.period)))}",
-              f"vd d 0 {pwl(pwl_pairs(points, vdd, start, edges))}", "vse se 0 0", "vsi si 0 0",
-              instance("dut", ports_of(candidate), wires, candidate.subckt), f"cq q 0 {LOAD:.6g}"]
+              f"vd d 0 {pwl(pwl_pairs(points, vdd, start, edges))}", "vse se 0 0", "vsi si 0 0"]
+    if "DE" in pins:
+        wires[pins["DE"]] = "de"
+        lines.append(f"vde de 0 {pwl([(0.0, vdd), (plan.stop, vdd)])}")
+    lines += [instance("dut", ports_of(candidate), wires, candidate.subckt), f"cq q 0 {LOAD:.6g}"]
     return lines + [".end"]
 
 
@@ -474,15 +489,24 @@ def ports_of(candidate):
 
 
 def point(live, corner, points, plan, kind, rising, offset):
-    """One transient: {'pass', 'tcq', 'q'...}. MeasureError when a measure that must work fails."""
-    vdd = corner.vdd
+    """One transient of a D search: {'pass', 'tcq', 'q'}."""
     start, edges = plan.data(kind, rising, offset)
-    pairs = pwl_pairs(points, vdd, start, edges)
+    old, new = plan.expected(kind, rising)
+    label = f"{kind} {'rise' if rising else 'fall'} at {offset * 1e12:.4g} ps"
+    return trial(live, corner, points, plan, {"vd": pwl_pairs(points, corner.vdd, start, edges)}, old, new, label)
+
+
+def trial(live, corner, points, plan, waves, old, new, label):
+    """One transient with the PWL sources of waves {source: pairs} altered: {'pass', 'tcq', 'q'}. Q must be
+    old before the tested edge and new at both checks; when new is old, Q must not cross vdd/2 at all.
+    MeasureError when a measure that must work fails."""
+    vdd = corner.vdd
     ahead = lead(points, SLEW)
     before = plan.edge - ahead
     check_high, check_end = plan.checks
     log = live.send([
-        "alter @vd[pwl] = [ " + " ".join(f"{t:.12g} {v:.9g}" for t, v in pairs) + " ]",
+        *(f"alter @{source}[pwl] = [ " + " ".join(f"{t:.12g} {v:.9g}" for t, v in pairs) + " ]"
+          for source, pairs in waves.items()),
         f"tran {TIMING_STEP / 4:.6g} {plan.stop:.12g} 0 {TIMING_STEP:.6g}",
         f"meas tran qold FIND v(q) AT={before:.12g}",
         f"meas tran qhigh FIND v(q) AT={check_high:.12g}",
@@ -490,21 +514,25 @@ def point(live, corner, points, plan, kind, rising, offset):
         f"meas tran tcq TRIG v(clk) VAL={vdd / 2:.9g} TD={before:.12g} RISE=1 "
         f"TARG v(q) VAL={vdd / 2:.9g} TD={before:.12g} CROSS=1",
         "destroy all"])
-    old, new = plan.expected(kind, rising)
+    return judged(log, vdd, old, new, label)
 
+
+def judged(log, vdd, old, new, label):
+    """The verdict of one timing transient's measures (qold, qhigh, qend, tcq): {'pass', 'tcq', 'q'}."""
     def is_level(volts, level):
         return volts > HIGH * vdd if level else volts < LOW * vdd
 
     q_old = log.value("qold")
     if not is_level(q_old, old):
-        raise MeasureError(f"{kind} {'rise' if rising else 'fall'} at {offset * 1e12:.4g} ps: Q = {q_old:.4g} V "
-                           f"before the edge, not the old value {old}")
+        raise MeasureError(f"{label}: Q = {q_old:.4g} V before the edge, not the old value {old}")
     levels = log.value("qhigh"), log.value("qend")
     correct = all(is_level(volts, new) for volts in levels)
     if "tcq" in log.failed:
-        if correct:
-            raise MeasureError(f"{kind} at {offset * 1e12:.4g} ps: Q reached {new} with no crossing measured")
-        return {"pass": False, "tcq": None, "q": levels}
+        if correct and new != old:
+            raise MeasureError(f"{label}: Q reached {new} with no crossing measured")
+        return {"pass": correct, "tcq": None, "q": levels}
+    if new == old:  # Q crossed vdd/2 and should not have moved
+        return {"pass": False, "tcq": log.value("tcq"), "q": levels}
     return {"pass": correct, "tcq": log.value("tcq"), "q": levels}
 
 
@@ -556,6 +584,84 @@ def run_timing(candidate, corner, points, folder):
             "transients": runs, "folder": shown(folder)}
 
 
+# ---------------------------------------------------------------- enable setup and hold (live ngspice)
+
+ENABLE_DROP = 0.25  # DE falls this far into the first cycle, after Q's old value is in, before a rising DE test
+
+
+def enable_waves(points, vdd, plan, rising, value, offset):
+    """{source: pairs} of one DE test. D is old (1 - value) at the first edge and value from mid low
+    phase. A rising DE is dropped early in the first cycle and rises at the offset; a falling DE is high
+    from the start and falls at the offset."""
+    middle = plan.edge + offset
+    d = pwl_pairs(points, vdd, 1 - value, [(plan.first + 0.65 * plan.period, value)])
+    de = [(plan.first + ENABLE_DROP * plan.period, 0), (middle, 1)] if rising else [(middle, 0)]
+    return {"vd": d, "vde": pwl_pairs(points, vdd, 1, de)}
+
+
+def enable_outcome(kind, rising, value):
+    """(Q's old value, Q's new value) of a DE test: setup sees the new DE level, hold the old one."""
+    seen = int(rising) if kind == "setup" else int(not rising)
+    return 1 - value, value if seen else 1 - value
+
+
+def run_enable(candidate, corner, points, folder):
+    """Setup and hold of DE, both edges, with D capturing 1 and 0: the study's bisection. A point
+    passes when Q ends as the DE level the search needs implies: a capture within the push-out limit
+    of D's nominal CLK-to-Q, or a hold in which Q never crosses vdd/2."""
+    if "DE" not in candidate.pins:
+        raise BenchError(f"{candidate.key} has no DE pin")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "enable.cir"
+    deck.write_text("\n".join(timing_deck(candidate, corner, points, folder)) + "\n")
+    live = Live(deck, folder)
+    plan = TimingPlan()
+    runs = 0
+    try:
+        nominal = {}
+        for rising in (1, 0):
+            got = point(live, corner, points, plan, "setup", rising, -NOMINAL_LEAD)
+            runs += 1
+            if not got["pass"]:
+                raise FlopFailure(f"{candidate.key} at {corner.name}: does not capture D = {rising} with DE high")
+            nominal[rising] = got["tcq"]
+        searches = {}
+        for kind, start, stop in (("setup", -WINDOW, WINDOW), ("hold", WINDOW, -WINDOW)):
+            for rising in (1, 0):
+                for value in (1, 0):
+                    old, new = enable_outcome(kind, rising, value)
+                    limit = (1 + PUSH_OUT) * nominal[value]
+                    label = f"DE {kind} {'rise' if rising else 'fall'}, D = {value}"
+                    tried = []
+
+                    def passes(offset):
+                        waves = enable_waves(points, corner.vdd, plan, rising, value, offset)
+                        got = trial(live, corner, points, plan, waves, old, new, f"{label} at {offset * 1e12:.4g} ps")
+                        ok = got["pass"] and (new == old or got["tcq"] <= limit)
+                        tried.append([offset * 1e12, got["tcq"] * 1e12 if got["tcq"] is not None else None, ok])
+                        return ok
+
+                    found = bisect(passes, start, stop)
+                    runs += len(tried)
+                    if found.found and len(tried) != 2 + BISECTION_STEPS:
+                        raise BenchError(f"the bisection ran {len(tried)} transients, not {2 + BISECTION_STEPS}")
+                    ps = None
+                    if found.found:
+                        ps = (-found.passing if kind == "setup" else found.passing) * 1e12
+                    searches[f"{kind}_{'rise' if rising else 'fall'}_d{value}"] = {
+                        "status": found.status, "ps": ps, "outcome": "capture" if new != old else "hold",
+                        "tcq_limit_ps": limit * 1e12 if new != old else None, "points": tried}
+    finally:
+        live.close()
+    worse = {}
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            pair = [searches[f"{kind}_{edge}_d{value}"] for value in (1, 0)]
+            worse[f"{kind}_{edge}"] = max(s["ps"] for s in pair) if all(s["ps"] is not None for s in pair) else None
+    return {"searches": searches, "worse_ps": worse, "tcq_nominal_ps": {str(k): v * 1e12 for k, v in nominal.items()},
+            "transients": runs, "folder": shown(folder)}
+
+
 # ---------------------------------------------------------------- chain
 
 CHAIN_D = (0, 1, 0, 1, 0)  # D of the first flop at each rising edge
@@ -563,38 +669,133 @@ CHAIN_D = (0, 1, 0, 1, 0)  # D of the first flop at each rising edge
 
 def run_chain(candidate, corner, points, folder):
     """Two like flops, Q1 -> D2, one clock: does the second capture the first's old value?"""
+    return chain(candidate, candidate, "D", corner, points, folder)
+
+
+def chain_to_drawn(candidate, corner, points, folder):
+    """candidate -> grims12t_sdff_1 as drawn, through SI with SE high."""
+    return chain(candidate, DRAWN, "SI", corner, points, folder)
+
+
+def chain_from_drawn(candidate, corner, points, folder):
+    """grims12t_sdff_1 as drawn -> candidate, through SI with SE high."""
+    return chain(DRAWN, candidate, "SI", corner, points, folder)
+
+
+def chain(first, second, path, corner, points, folder):
+    """Q1 -> D2 (path "D", SE low) or Q1 -> SI2 (path "SI", SE high), one clock. On the scan path each
+    flop's D carries the opposite of the value it must take, and DE is high, so a flop that takes D
+    in place of SI fails the check."""
     vdd = corner.vdd
-    pins = candidate.pins
-    ports = ports_of(candidate)
     edges = clock_edges(len(CHAIN_D))
     data, level = [], CHAIN_D[0]
-    for k, value in enumerate(CHAIN_D[1:], 1):  # D1 changes mid low phase before edge k
+    for k, value in enumerate(CHAIN_D[1:], 1):  # the input changes mid low phase before edge k
         if value != level:
             data.append((FIRST + (k - 1) * PERIOD + 0.75 * PERIOD, value))
             level = value
-    lines = header(corner, [candidate.include(folder)], f"shift chain of {candidate.subckt}")
+    includes = [first.include(folder)] + ([second.include(folder)] if second.source != first.source else [])
+    title = f"shift chain of {first.subckt}" if first is second else f"shift chain {first.subckt} -> {second.subckt}"
+    lines = header(corner, includes, f"{title} through {path}")
     lines += [f"vdd vdd 0 {vdd:g}", f"vck clk 0 {pwl(pwl_pairs(points, vdd, 0, edges))}",
-              f"vd d1 0 {pwl(pwl_pairs(points, vdd, CHAIN_D[0], data))}", "vse se 0 0", "vsi si 0 0"]
-    for k, (d, q) in enumerate((("d1", "q1"), ("q1", "q2")), 1):
-        wires = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd", pins["CLK"]: "clk", pins["D"]: d,
-                 pins["SE"]: "se", pins["SI"]: "si", pins["Q"]: q}
-        lines.append(instance(f"f{k}", ports, wires, candidate.subckt))
-    lines.append(f"cq q2 0 {LOAD:.6g}")  # q1 carries only D2: the fastest path
-    checks = []
+              f"vd d1 0 {pwl(pwl_pairs(points, vdd, CHAIN_D[0], data))}", f"vse se 0 {vdd if path == 'SI' else 0:g}"]
+    if path == "SI":
+        # Drive D1 with the opposite of SI1, and D2 with SI1, which is the opposite of Q1's old value
+        opposite = [(middle, 1 - value) for middle, value in data]
+        lines.append(f"vdn dn1 0 {pwl(pwl_pairs(points, vdd, 1 - CHAIN_D[0], opposite))}")
+        inputs = ({"SI": "d1", "D": "dn1"}, {"SI": "q1", "D": "d1"})
+    elif path == "D":
+        lines.append("vsi si 0 0")
+        inputs = ({"D": "d1", "SI": "si"}, {"D": "q1", "SI": "si"})
+    else:
+        raise ValueError(f"a chain runs through D or SI, not {path!r}")
+    for k, (candidate, fed, q) in enumerate(((first, inputs[0], "q1"), (second, inputs[1], "q2")), 1):
+        pins = candidate.pins
+        wires = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd", pins["CLK"]: "clk", pins["SE"]: "se",
+                 pins["Q"]: q, **{pins[role]: net for role, net in fed.items()}}
+        if "DE" in pins:
+            wires[pins["DE"]] = "vdd"
+        lines.append(instance(f"f{k}", ports_of(candidate), wires, candidate.subckt))
+    lines.append(f"cq q2 0 {LOAD:.6g}")  # q1 carries only the second flop's input: the fastest path
     for k in range(1, len(CHAIN_D)):
-        for at, when in ((FIRST + k * PERIOD + 0.45 * PERIOD, "high"), (FIRST + (k + 1) * PERIOD - 0.05 * PERIOD, "end")):
-            checks.append((k, when, at))
+        for when, at in chain_checks(k):
             lines += [f".meas tran q2_{k}_{when} FIND v(q2) AT={at:.12g}", f".meas tran q1_{k}_{when} FIND v(q1) AT={at:.12g}"]
     stop = FIRST + len(CHAIN_D) * PERIOD
     log = batch(folder, "chain", lines, [f"tran {TIMING_STEP / 4:.6g} {stop:.12g} 0 {TIMING_STEP:.6g}"])
+    wrong = chain_wrong(log, vdd)
+    return {"pass": not wrong, "wrong": wrong, "edges": len(CHAIN_D) - 1, "path": path,
+            "flops": [first.key, second.key], "folder": shown(folder)}
+
+
+def chain_checks(k):
+    """(name, time) of the checks after edge k: the end of the high phase and of the cycle."""
+    return ("high", FIRST + k * PERIOD + 0.45 * PERIOD), ("end", FIRST + (k + 1) * PERIOD - 0.05 * PERIOD)
+
+
+def chain_wrong(log, vdd):
+    """Each check of a chain's log at which a flop does not hold its value, as a line."""
     wrong = []
-    for k, when, at in checks:
-        for flop, want in (("q1", CHAIN_D[k]), ("q2", CHAIN_D[k - 1])):
-            volts = log.value(f"{flop}_{k}_{when}")
-            if not (volts > HIGH * vdd if want else volts < LOW * vdd):
-                wrong.append(f"{flop} = {volts:.3g} V after edge {k} ({when}), expected {want}")
-    return {"pass": not wrong, "wrong": wrong, "edges": len(CHAIN_D) - 1,
-            "folder": shown(folder)}
+    for k in range(1, len(CHAIN_D)):
+        for when, _ in chain_checks(k):
+            for flop, want in (("q1", CHAIN_D[k]), ("q2", CHAIN_D[k - 1])):
+                volts = log.value(f"{flop}_{k}_{when}")
+                if not (volts > HIGH * vdd if want else volts < LOW * vdd):
+                    wrong.append(f"{flop} = {volts:.3g} V after edge {k} ({when}), expected {want}")
+    return wrong
+
+
+# ---------------------------------------------------------------- recirculation
+
+RECIRCULATED = 24  # clock cycles held with DE low, each with a D edge
+LEAST_RECIRCULATED = 20
+DISTURBANCE = 0.10  # of vdd: the most that Q may leave its rail while held
+
+
+def run_recirculation(candidate, corner, points, folder, cycles=RECIRCULATED):
+    """Q held by the enable mux: DE and SE low for cycles clock cycles while D toggles at every rising
+    clock edge, one copy storing 0 and one storing 1. Q must stay within DISTURBANCE vdd of its rail."""
+    if "DE" not in candidate.pins:
+        raise BenchError(f"{candidate.key} has no DE pin")
+    vdd = corner.vdd
+    pins = candidate.pins
+    drop = FIRST + ENABLE_DROP * PERIOD
+    begin = drop - lead(points, SLEW)
+    stop = FIRST + (cycles + 0.95) * PERIOD
+    lines = header(corner, [candidate.include(folder)], f"recirculation of {candidate.subckt}")
+    lines += [f"vdd vdd 0 {vdd:g}", f"vck clk 0 {pwl(pwl_pairs(points, vdd, 0, clock_edges(cycles + 1)))}",
+              "vse se 0 0", "vsi si 0 0", f"vde de 0 {pwl(pwl_pairs(points, vdd, 1, [(drop, 0)]))}"]
+    for value in (0, 1):
+        # Load the value at the first edge, then toggle D with every later rising clock edge
+        toggles = [(FIRST + k * PERIOD, (1 - value) if k % 2 else value) for k in range(1, cycles + 1)]
+        lines.append(f"vd{value} d{value} 0 {pwl(pwl_pairs(points, vdd, value, toggles))}")
+        wires = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd", pins["CLK"]: "clk", pins["D"]: f"d{value}",
+                 pins["SE"]: "se", pins["SI"]: "si", pins["DE"]: "de", pins["Q"]: f"q{value}"}
+        lines += [instance(f"f{value}", ports_of(candidate), wires, candidate.subckt), f"cq{value} q{value} 0 {LOAD:.6g}",
+                  f".meas tran top{value} MAX v(q{value}) FROM={begin:.12g} TO={stop:.12g}",
+                  f".meas tran bottom{value} MIN v(q{value}) FROM={begin:.12g} TO={stop:.12g}",
+                  f".meas tran start{value} FIND v(q{value}) AT={begin:.12g}"]
+    log = batch(folder, "recirculation", lines, [f"tran {TIMING_STEP / 4:.6g} {stop:.12g} 0 {TIMING_STEP:.6g}"])
+    return {**recirculation_verdict(log, vdd, cycles), "folder": shown(folder)}
+
+
+def recirculation_verdict(log, vdd, cycles):
+    """{'pass', 'wrong', 'cycles', 'stored': {value: figures}} from the recirculation bench's log."""
+    if not isinstance(cycles, int) or cycles < LEAST_RECIRCULATED:
+        raise BenchError(f"recirculation over {cycles!r} cycles; at least {LEAST_RECIRCULATED} are needed")
+    wrong, stored = [], {}
+    for value in (0, 1):
+        rail = vdd * value
+        start, top, bottom = (log.value(f"{name}{value}") for name in ("start", "top", "bottom"))
+        if top < bottom:
+            raise MeasureError(f"recirculation, Q = {value}: MAX {top:.4g} V below MIN {bottom:.4g} V")
+        if not (start > HIGH * vdd if value else start < LOW * vdd):
+            wrong.append(f"Q = {start:.3g} V when DE falls, not the loaded value {value}")
+        disturbance = max(abs(top - rail), abs(bottom - rail))
+        if disturbance > DISTURBANCE * vdd:
+            wrong.append(f"Q = {value}: Q left its rail by {disturbance * 1e3:.1f} mV, more than "
+                         f"{DISTURBANCE * vdd * 1e3:.0f} mV")
+        stored[str(value)] = {"disturbance_mv": disturbance * 1e3, "max_v": top, "min_v": bottom,
+                              "limit_mv": DISTURBANCE * vdd * 1e3}
+    return {"pass": not wrong, "wrong": wrong, "cycles": cycles, "stored": stored}
 
 
 # ---------------------------------------------------------------- driver and projection
@@ -698,7 +899,7 @@ def attempt(job, *args):
 
 
 def failures(results):
-    """Every error and flop failure of the results, as lines."""
+    """Every error, flop failure and failed check of the results, as lines."""
     lines = []
     for name, found in results["corners"].items():
         for key, benches in found.items():
@@ -707,6 +908,8 @@ def failures(results):
                     for kind in ("error", "flop_failure"):
                         if value.get(kind):
                             lines.append(f"{name} {key} {bench}: {kind.replace('_', ' ')}: {value[kind]}")
+                    if value.get("pass") is False and not (value.get("error") or value.get("flop_failure")):
+                        lines.append(f"{name} {key} {bench}: fails: {'; '.join(value.get('wrong') or ['no reason given'])}")
     if results.get("projection", {}).get("error"):
         lines.append(f"projection: {results['projection']['error']}")
     return lines
@@ -730,13 +933,18 @@ def write_early(path, found, facts):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m grims.study.flopclock",
-        description="Flop clock-scheme study: the grims12t_sdff_1 candidates against the kit's sdfxtp_1 at tt and ss "
-                    "(clock energy, CLK-to-Q, setup and hold, shift chain, block projection). Needs "
-                    "build/char/waveform.json. Writes build/flopclock/results.json and early.txt and prints a table; "
-                    "the exit status is 1 on any failure. Method: doc/study/flop-clock.md.")
+        description="Flop clock-scheme study: the grims12t_sdff_1 candidates against the kit's sdfxtp_1, and "
+                    "grims12t_sedff_1 (E) against sedfxtp_1, at tt and ss (clock energy, CLK-to-Q, setup and hold, "
+                    "shift chain, block projection; for E also recirculation, scan chains with grims12t_sdff_1 and "
+                    "DE setup and hold). Needs build/char/waveform.json. Writes build/flopclock/results.json and "
+                    "early.txt and prints a table; the exit status is 1 on any failure. Method: doc/study/flop-clock.md.")
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1), help="ngspice processes at once")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="corners (default: both)")
+    parser.add_argument("--flop", action="append", choices=[*CANDIDATES, *ENABLE_FLOPS],
+                        help="flops to run (default: all); the projection needs all of them")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     began = time.monotonic()
     try:
         facts = run_facts()
@@ -745,49 +953,62 @@ def main(argv=None):
     except (OSError, ValueError, RuntimeError) as error:
         print(f"grims.study.flopclock: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    every = {**CANDIDATES, **ENABLE_FLOPS}
+    flops = {key: every[key] for key in every if not args.flop or key in args.flop}
     OUT.mkdir(parents=True, exist_ok=True)
     early = OUT / "early.txt"
     early.unlink(missing_ok=True)
     results = {"run": facts, "settings": settings(),
                "candidates": {c.key: {"subckt": c.subckt, "source": c.source, "about": c.about}
-                              for c in (*CANDIDATES.values(), SEDFF)},
+                              for c in (*flops.values(), DRAWN)},
                "corners": {name: {} for name in corners}}
     lock = threading.Lock()
     tt = CORNERS[0]
     order = sorted(corners, key=lambda name: name != tt)  # tt first
 
-    def store(name, key, bench):
+    def store(name, key, bench, count):
         def done(future):
             with lock:
                 results["corners"][name].setdefault(key, {})[bench] = future.result()
+                finished.append(bench)
+                print(f"grims.study.flopclock: [{len(finished)}/{count}] {name} {key} {bench} "
+                      f"({time.monotonic() - began:.0f} s)", file=sys.stderr, flush=True)
                 have = results["corners"][name]
                 if name == tt and bench == "energy" and all("energy" in have.get(k, {}) for k in ("K", "kit")) \
                         and not early.exists():
                     write_early(early, have, facts)
         return done
 
+    finished = []
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         jobs = []
+        first = [key for key in ("K", "kit") if key in flops]
         for name in order:  # energy first, K and the kit first
-            for key in ("K", "kit", *(k for k in CANDIDATES if k not in ("K", "kit"))):
-                jobs.append((name, key, "energy", run_energy, CANDIDATES[key]))
-            if name == tt:
-                jobs.append((name, "sedff", "energy", run_energy, SEDFF))
+            for key in (*first, *(k for k in flops if k not in first)):
+                jobs.append((name, key, "energy", run_energy, flops[key]))
         for name in order:
-            for key in CANDIDATES:
-                jobs.append((name, key, "timing", run_timing, CANDIDATES[key]))
-                jobs.append((name, key, "chain", run_chain, CANDIDATES[key]))
+            for key in flops:
+                jobs.append((name, key, "timing", run_timing, flops[key]))
+                jobs.append((name, key, "chain", run_chain, flops[key]))
+            if "E" in flops:
+                jobs += [(name, "E", "recirculation", run_recirculation, ENABLED),
+                         (name, "E", "chain_to_sdff", chain_to_drawn, ENABLED),
+                         (name, "E", "chain_from_sdff", chain_from_drawn, ENABLED)]
+                if name == tt:
+                    jobs.append((name, "E", "enable", run_enable, ENABLED))
         futures = []
         for name, key, bench, job, candidate in jobs:
             future = pool.submit(attempt, job, candidate, corners[name], points, OUT / name / f"{bench}_{key}")
-            future.add_done_callback(store(name, key, bench))
+            future.add_done_callback(store(name, key, bench, len(jobs)))
             futures.append(future)
         concurrent.futures.wait(futures)
     for name, found in results["corners"].items():
-        for key in CANDIDATES:
+        for key in flops:
             timing = found[key]["timing"]
-            found[key]["hold_race"] = hold_race(timing) if "searches" in timing else {"margin_ps": None, "bound": None}
-    if tt in corners:
+            race = hold_race(timing) if "searches" in timing else {"margin_ps": None, "bound": None}
+            ok, reason = hold_race_verdict(race)
+            found[key]["hold_race"] = {**race, "pass": ok, "wrong": [reason] if reason else []}
+    if tt in corners and all(key in flops for key in (*CANDIDATES, "sedff")):
         results["projection"] = attempt(project, results["corners"][tt], corners[tt], points)
     results["failures"] = failures(results)
     results["seconds"] = round(time.monotonic() - began, 1)
@@ -839,14 +1060,32 @@ def hold_race(timing):
     return {"margin_ps": None, "bound": f"> {tcq + WINDOW * 1e12:.1f} ps (hold below -{WINDOW * 1e12:g} ps)"}
 
 
+def hold_race_verdict(race):
+    """(pass, reason) of a hold-race margin: it must be a finite number above zero, or a bound above zero."""
+    margin, bound = race.get("margin_ps"), race.get("bound")
+    if margin is not None:
+        if not isinstance(margin, (int, float)) or not math.isfinite(margin):
+            return False, f"margin {margin!r} is no number"
+        return (True, None) if margin > 0 else (False, f"margin {margin:.1f} ps is not positive")
+    if isinstance(bound, str) and (match := re.fullmatch(r"> (-?\d+(?:\.\d+)?) ps \(.*\)", bound)):
+        return (True, None) if float(match[1]) > 0 else (False, f"margin {bound}")
+    return False, f"no margin ({bound or 'no hold time'})"
+
+
 def figure(value, digits=1):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
 def ratio(found, key):
-    """E_total (worse state) of key over the kit's, at one corner; None when either is missing."""
-    ours, kit = (found.get(k, {}).get("energy", {}).get("E_total_worse_fj") for k in (key, "kit"))
+    """E_total (worse state) of key over its kit flop's, at one corner; None when either is missing."""
+    ours, kit = (found.get(k, {}).get("energy", {}).get("E_total_worse_fj") for k in (key, REFERENCE.get(key, "kit")))
     return ours / kit if ours is not None and kit else None
+
+
+def stored_energy(states, d):
+    """E_total with d stored: the worse of DE high and low where the flop has DE."""
+    values = [state.get("E_total_fj") for tag, state in states.items() if re.fullmatch(rf"d{d}(de[01])?", tag)]
+    return max(values) if values and None not in values else None
 
 
 def table(results):
@@ -854,13 +1093,13 @@ def table(results):
     rows = [("corner", "flop", "E_tot D0", "E_tot D1", "worse", "ratio", "E_vclk", "E_pin", "tcq r/f",
              "setup r/f", "hold r/f", "hold-race", "chain")]
     for name, found in results["corners"].items():
-        for key in CANDIDATES:
+        for key in (k for k in (*CANDIDATES, *ENABLE_FLOPS) if k in found):
             e, t, chain = (found.get(key, {}).get(bench, {}) for bench in ("energy", "timing", "chain"))
             states = e.get("states", {})
             worse = states.get(e.get("worse_state"), {})
             race = found.get(key, {}).get("hold_race", {})
             searches = t.get("searches", {})
-            rows.append((name, key, *(figure(states.get(tag, {}).get("E_total_fj"), 2) for tag in ("d0", "d1")),
+            rows.append((name, key, *(figure(stored_energy(states, d), 2) for d in (0, 1)),
                          figure(e.get("E_total_worse_fj"), 2), figure(ratio(found, key), 3),
                          figure(worse.get("E_vclk_fj"), 2), figure(worse.get("E_pin_fj"), 2),
                          f"{figure(t.get('tcq_rise_ps'))}/{figure(t.get('tcq_fall_ps'))}",
@@ -870,7 +1109,9 @@ def table(results):
                          {True: "pass", False: "FAIL"}.get(chain.get("pass"), "-")))
     widths = [max(len(str(row[i])) for row in rows) for i in range(len(rows[0]))]
     lines = ["  ".join(str(cell).rjust(width) for cell, width in zip(row, widths)) for row in rows]
-    lines.insert(1, "energies in fJ per cycle, ratio = E_total worse / the kit's, times in ps")
+    lines.insert(1, "energies in fJ per cycle, ratio = E_total worse / the kit's (sdfxtp_1, or sedfxtp_1 for E), "
+                    "times in ps")
+    lines += enable_lines(results)
     p = results.get("projection", {})
     if "ours" in p:
         lines.append(f"projection at tt: twin {p['twin_fj']:.0f} fJ per cycle; " + "; ".join(
@@ -878,6 +1119,35 @@ def table(results):
     lines.append(f"run: {results['run']['command'].strip()}, {results['run']['date']}, {results['run']['commit']}, "
                  f"{results['seconds']} s")
     return "\n".join(lines)
+
+
+def enable_lines(results):
+    """E's own checks, one line each."""
+    lines = []
+    for name, found in results["corners"].items():
+        benches = found.get("E", {})
+        if not benches:
+            continue
+        energy = benches.get("energy", {}).get("E_total_worse_by_de_fj")
+        if energy:
+            lines.append(f"{name} E: E_total worse with DE high {energy['1']:.2f} fJ, DE low {energy['0']:.2f} fJ")
+        held = benches.get("recirculation", {})
+        if "stored" in held:
+            lines.append(f"{name} E recirculation over {held['cycles']} cycles: " + ", ".join(
+                f"Q = {value} moved {figures['disturbance_mv']:.1f} mV" for value, figures in held["stored"].items())
+                + f" (limit {held['stored']['0']['limit_mv']:.0f} mV): {'pass' if held['pass'] else 'FAIL'}")
+        for bench, path in (("chain_to_sdff", "E -> sdff_1"), ("chain_from_sdff", "sdff_1 -> E")):
+            if bench in benches:
+                lines.append(f"{name} chain {path} through SI: "
+                             f"{ {True: 'pass', False: 'FAIL'}.get(benches[bench].get('pass'), '-') }")
+        enable = benches.get("enable", {})
+        if "worse_ps" in enable:
+            lines.append(f"{name} E DE setup rise/fall " + "/".join(figure(enable["worse_ps"][f"setup_{edge}"])
+                                                                   for edge in ("rise", "fall"))
+                         + " ps, hold rise/fall " + "/".join(figure(enable["worse_ps"][f"hold_{edge}"])
+                                                            for edge in ("rise", "fall"))
+                         + " ps (worse of D = 1 and 0)")
+    return lines
 
 
 def shown_search(search):

@@ -10,8 +10,8 @@ XMAEN a SE VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMABN c seb VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMAGN b DE c VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMADN xb D b VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMAHN d deb c VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMAQN xb Q d VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMAHN g deb c VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMAQN xb Q g VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMASP e SI VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 m=1
 XMAEP e SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 m=1
 XMABP xb seb e VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 m=1

@@ -39,6 +39,10 @@ PUSH_OUT = 0.10  # a point passes while CLK-to-Q <= (1 + PUSH_OUT) x nominal
 NOMINAL_LEAD = 3e-9  # s, data edge before the clock edge for the nominal CLK-to-Q
 HIGH = 0.9  # Q is 1 above HIGH vdd, 0 below LOW vdd
 LOW = 0.1
+DISTURBANCE = 0.10  # of vdd: the most Q may leave its rail while it holds
+ENABLE_DROP = 0.25  # periods after the first edge: DE falls ahead of a rising-DE test
+RECIRCULATED = 24  # cycles held with DE low, each with a D edge
+LEAST_RECIRCULATED = 20
 
 
 class BenchError(RuntimeError):
@@ -498,8 +502,7 @@ def point(live, corner, points, plan, kind, rising, offset):
 
 def trial(live, corner, points, plan, waves, old, new, label):
     """One transient with the PWL sources of waves {source: pairs} altered: {'pass', 'tcq', 'q'}. Q must be
-    old before the tested edge and new at both checks; when new is old, Q must not cross vdd/2 at all.
-    MeasureError when a measure that must work fails."""
+    old before the tested edge and new at both checks. MeasureError when a measure that must work fails."""
     vdd = corner.vdd
     ahead = lead(points, SLEW)
     before = plan.edge - ahead
@@ -513,12 +516,16 @@ def trial(live, corner, points, plan, waves, old, new, label):
         f"meas tran qend FIND v(q) AT={check_end:.12g}",
         f"meas tran tcq TRIG v(clk) VAL={vdd / 2:.9g} TD={before:.12g} RISE=1 "
         f"TARG v(q) VAL={vdd / 2:.9g} TD={before:.12g} CROSS=1",
+        f"meas tran qtop MAX v(q) FROM={before:.12g} TO={plan.stop:.12g}",
+        f"meas tran qbottom MIN v(q) FROM={before:.12g} TO={plan.stop:.12g}",
         "destroy all"])
     return judged(log, vdd, old, new, label)
 
 
 def judged(log, vdd, old, new, label):
-    """The verdict of one timing transient's measures (qold, qhigh, qend, tcq): {'pass', 'tcq', 'q'}."""
+    """The verdict of one timing transient's measures: {'pass', 'tcq', 'q', 'disturbance'}. When Q must
+    keep its value there is no Q edge to time, so Q passes only if it stays within DISTURBANCE vdd of its
+    rail from the clock edge to the end of the cycle (design review C2)."""
     def is_level(volts, level):
         return volts > HIGH * vdd if level else volts < LOW * vdd
 
@@ -527,12 +534,17 @@ def judged(log, vdd, old, new, label):
         raise MeasureError(f"{label}: Q = {q_old:.4g} V before the edge, not the old value {old}")
     levels = log.value("qhigh"), log.value("qend")
     correct = all(is_level(volts, new) for volts in levels)
+    if new == old:
+        top, bottom = log.value("qtop"), log.value("qbottom")
+        if top < bottom:
+            raise MeasureError(f"{label}: MAX of Q {top:.4g} V below its MIN {bottom:.4g} V")
+        disturbance = max(abs(top - vdd * old), abs(bottom - vdd * old))
+        return {"pass": correct and disturbance < DISTURBANCE * vdd, "tcq": None, "q": levels,
+                "disturbance": disturbance}
     if "tcq" in log.failed:
-        if correct and new != old:
+        if correct:
             raise MeasureError(f"{label}: Q reached {new} with no crossing measured")
-        return {"pass": correct, "tcq": None, "q": levels}
-    if new == old:  # Q crossed vdd/2 and should not have moved
-        return {"pass": False, "tcq": log.value("tcq"), "q": levels}
+        return {"pass": False, "tcq": None, "q": levels}
     return {"pass": correct, "tcq": log.value("tcq"), "q": levels}
 
 
@@ -586,8 +598,6 @@ def run_timing(candidate, corner, points, folder):
 
 # ---------------------------------------------------------------- enable setup and hold (live ngspice)
 
-ENABLE_DROP = 0.25  # DE falls this far into the first cycle, after Q's old value is in, before a rising DE test
-
 
 def enable_waves(points, vdd, plan, rising, value, offset):
     """{source: pairs} of one DE test. D is old (1 - value) at the first edge and value from mid low
@@ -607,8 +617,8 @@ def enable_outcome(kind, rising, value):
 
 def run_enable(candidate, corner, points, folder):
     """Setup and hold of DE, both edges, with D capturing 1 and 0: the study's bisection. A point
-    passes when Q ends as the DE level the search needs implies: a capture within the push-out limit
-    of D's nominal CLK-to-Q, or a hold in which Q never crosses vdd/2."""
+    passes when Q does what the DE level the search needs implies: a capture within the push-out limit
+    of D's nominal CLK-to-Q, or a hold within DISTURBANCE vdd of Q's rail."""
     if "DE" not in candidate.pins:
         raise BenchError(f"{candidate.key} has no DE pin")
     folder.mkdir(parents=True, exist_ok=True)
@@ -744,11 +754,6 @@ def chain_wrong(log, vdd):
 
 
 # ---------------------------------------------------------------- recirculation
-
-RECIRCULATED = 24  # clock cycles held with DE low, each with a D edge
-LEAST_RECIRCULATED = 20
-DISTURBANCE = 0.10  # of vdd: the most that Q may leave its rail while held
-
 
 def run_recirculation(candidate, corner, points, folder, cycles=RECIRCULATED):
     """Q held by the enable mux: DE and SE low for cycles clock cycles while D toggles at every rising

@@ -945,7 +945,7 @@ def main(argv=None):
                     "early.txt and prints a table; the exit status is 1 on any failure. Method: doc/study/flop-clock.md.")
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1), help="ngspice processes at once")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="corners (default: both)")
-    parser.add_argument("--flop", action="append", choices=[*CANDIDATES, *ENABLE_FLOPS],
+    parser.add_argument("--flop", action="append", choices=[*CANDIDATES, *ENABLE_FLOPS, DRAWN.key],
                         help="flops to run (default: all); the projection needs all of them")
     args = parser.parse_args(argv)
     if args.jobs < 1:
@@ -958,14 +958,14 @@ def main(argv=None):
     except (OSError, ValueError, RuntimeError) as error:
         print(f"grims.study.flopclock: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    every = {**CANDIDATES, **ENABLE_FLOPS}
+    every = {**CANDIDATES, **ENABLE_FLOPS, DRAWN.key: DRAWN}
     flops = {key: every[key] for key in every if not args.flop or key in args.flop}
     OUT.mkdir(parents=True, exist_ok=True)
     early = OUT / "early.txt"
     early.unlink(missing_ok=True)
     results = {"run": facts, "settings": settings(),
                "candidates": {c.key: {"subckt": c.subckt, "source": c.source, "about": c.about}
-                              for c in (*flops.values(), DRAWN)},
+                              for c in {**flops, DRAWN.key: DRAWN}.values()},
                "corners": {name: {} for name in corners}}
     lock = threading.Lock()
     tt = CORNERS[0]
@@ -1098,7 +1098,7 @@ def table(results):
     rows = [("corner", "flop", "E_tot D0", "E_tot D1", "worse", "ratio", "E_vclk", "E_pin", "tcq r/f",
              "setup r/f", "hold r/f", "hold-race", "chain")]
     for name, found in results["corners"].items():
-        for key in (k for k in (*CANDIDATES, *ENABLE_FLOPS) if k in found):
+        for key in (k for k in (*CANDIDATES, DRAWN.key, *ENABLE_FLOPS) if k in found):
             e, t, chain = (found.get(key, {}).get(bench, {}) for bench in ("energy", "timing", "chain"))
             states = e.get("states", {})
             worse = states.get(e.get("worse_state"), {})

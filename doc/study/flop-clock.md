@@ -1,6 +1,6 @@
 # Flop clock scheme: the grims12t_sdff_1 candidates against the kit's sdfxtp_1
 
-The schematic goal for a flop is an idle clock energy at most 0.70 of the kit's `sky130_fd_sc_hd__sdfxtp_1` at tt; its gate for layout is a projected block ratio at most 0.75 at tt; and a scan chain of like flops needs a positive hold-race margin at every corner. Three clock schemes were simulated. K meets the ratio (0.473) but cannot store a 1 at ss and takes 1.74 ns from CLK to a rising Q at tt. C works at both corners but its per-flop ratio, 0.702 at tt, misses the goal by 0.002. **C36, C with every clocked nfet at the template's least width (0.36 um), meets all three: per-flop ratio 0.649 at tt (0.626 at ss), projected block ratio 0.704, hold-race margins 230 ps (tt) and 370 ps (ss), and its shift chain passes at both corners. C36 was the circuit of the first grims12t_sdff_1.** A fourth candidate, G, is C36 with its inputs on transistor gates (an AOI22 in place of the transmission-gate mux), compared with C36 under "Inputs on gates (candidate G)"; G is the circuit of the redrawn grims12t_sdff_1, whose layout shrinks two inverter pfets and one feedback nfet (see that section).
+The schematic goal for a flop is an idle clock energy at most 0.70 of the kit's `sky130_fd_sc_hd__sdfxtp_1` at tt; its gate for layout is a projected block ratio at most 0.75 at tt; and a scan chain of like flops needs a positive hold-race margin at every corner. Three clock schemes were simulated. K meets the ratio (0.473) but cannot store a 1 at ss and takes 1.74 ns from CLK to a rising Q at tt. C works at both corners but its per-flop ratio, 0.702 at tt, misses the goal by 0.002. **C36, C with every clocked nfet at the template's least width (0.36 um), meets all three: per-flop ratio 0.649 at tt (0.626 at ss), projected block ratio 0.704, hold-race margins 230 ps (tt) and 370 ps (ss), and its shift chain passes at both corners. C36 was the circuit of the first grims12t_sdff_1.** A fourth candidate, G, is C36 with its inputs on transistor gates (an AOI22 in place of the transmission-gate mux), compared with C36 under "Inputs on gates (candidate G)"; G is the circuit of the redrawn grims12t_sdff_1, whose layout shrinks two inverter pfets and one feedback nfet (see that section). The scan-enable flop grims12t_sedff_1, G's core with an enable mux, is compared with the kit's sedfxtp_1 under "Scan-enable flop (sedff_1)": 0.644 of its clock energy at tt, with recirculation, scan chains and hold-race margins that pass at tt and ss.
 
 ## The run
 
@@ -21,7 +21,7 @@ What was run: clock energy (K, C, C36, G, sdfxtp_1 at tt and ss; sedfxtp_1 at tt
 What was not run:
 - Layout netlists. Every figure comes from a netlist without parasitics: the candidates' SPICE and the kit's `sky130_fd_sc_hd.spice`, which has no drain areas (AS/AD) and no wire capacitance. The kit's tt Liberty gives sdfxtp_1 about 2.2 times the clock energy measured here (see "The kit against its own Liberty").
 - Toggle energy (D switching every cycle), setup and hold at more than one slew pair, SE/SI arcs, and minimum pulse width.
-- sedfxtp_1 at ss. The twin is an estimate, not a synthesised and routed block. Our column driver (clkdrv_4) does not exist yet, so the kit's clkbuf_4 stands in for it on both sides.
+- sedfxtp_1 at ss (the runs of "Scan-enable flop (sedff_1)" add it). The twin is an estimate, not a synthesised and routed block. Our column driver (clkdrv_4) does not exist yet, so the kit's clkbuf_4 stands in for it on both sides.
 
 ## Candidates
 
@@ -162,10 +162,91 @@ The input side moves the data edges. A rising D now reaches the master sooner. S
 
 G keeps a positive hold-race margin at both corners, 208.6 ps at tt and 331.5 ps at ss, about 10 % below C36's 230.2 ps and 370.3 ps, and its shift chain passes at both. Its worse setup, with D falling, is 209.0 ps at tt and 286.1 ps at ss, longer than C36's by 23.0 ps (12 %) and 27.3 ps (11 %). These are schematic figures like the rest of the page. G is the circuit of the redrawn grims12t_sdff_1, whose figures after layout are in `doc/study/flop-layout.md`. The layout draws IMP and ISP at 0.42 um instead of 0.64 um and FSN1 at 0.36 um (`special_nfet_01v8`) instead of 0.42 um, to fit its tiers; the schematic `cells/grims12t_sdff_1/grims12t_sdff_1.sch` has the same sizes, and the candidate file keeps the sizes simulated here.
 
+## Scan-enable flop (sedff_1)
+
+grims12t_sedff_1 is grims12t_sdff_1 as drawn (candidate G with IMP and ISP at 0.42 um and FSN1 at 0.36 um) with a wider input gate. An AOI222, xb = !(SE SI + seb DE D + seb deb Q), takes the place of G's AOI22, and a second inverter gives deb = !DE. Q is fed back from the output pin to the AOI222, so with DE low the flop writes its own value back at every clock edge; the clock is never gated, and the clock nets carry G's gates (CLK 6, ckb 4, one clock inverter found by `grims.clocknet`).
+
+The study simulates the schematic as candidate E (`sedff_gated`, `cells/grims12t_sedff_1/candidates/sedff_gated.spice`) against the kit's `sky130_fd_sc_hd__sedfxtp_1`. The chains below use grims12t_sdff_1 as drawn (`sdff_drawn`, `cells/grims12t_sdff_1/candidates/sdff_drawn.spice`). Both files are the xschem netlists, with the path comment dropped and the subcircuit renamed. Write them again whenever a schematic changes:
+
+    scripts/netlist.sh grims12t_sedff_1 build/netlist
+    { echo '* grims12t_sedff_1 as drawn: scripts/netlist.sh output, .subckt renamed sedff_gated'
+      sed -e '/^\*\* sch_path:/d' -e 's/^\.subckt grims12t_sedff_1 /.subckt sedff_gated /' build/netlist/grims12t_sedff_1.spice
+    } > cells/grims12t_sedff_1/candidates/sedff_gated.spice
+    scripts/netlist.sh grims12t_sdff_1 build/netlist
+    { echo '* grims12t_sdff_1 as drawn: scripts/netlist.sh output, .subckt renamed sdff_drawn'
+      sed -e '/^\*\* sch_path:/d' -e 's/^\.subckt grims12t_sdff_1 /.subckt sdff_drawn /' build/netlist/grims12t_sdff_1.spice
+    } > cells/grims12t_sdff_1/candidates/sdff_drawn.spice
+
+### The runs
+
+| | E and sedfxtp_1 | sdff_1 as drawn |
+|---|---|---|
+| command | `python3 -m grims.study.flopclock --jobs 2 --flop E --flop sedff` (exit status 0) | `python3 -m grims.study.flopclock --jobs 2 --flop G_drawn` (exit status 0) |
+| date | 2026-12-21 00:41 UTC | 2026-12-21 00:55 UTC |
+| git commit | ed35c80, a clean working tree | 9cd325f, a clean working tree |
+| wall time | 746 s, 2 ngspice processes at once | 167 s, 2 ngspice processes at once |
+
+Models, input edges and outputs are those of "The run". The benches added for E are part of `grims.study.flopclock` and run whenever E is selected.
+
+### Method
+
+E and sedfxtp_1 go through G's benches with DE high and SE low, with these differences:
+- **Energy.** The bench stores D = 0 and D = 1, each once with DE high and once with DE dropped low during the settling cycles, so that the measured cycles hold the value by recirculation. E_total worse is the largest of the four.
+- **Recirculation.** One copy loads 0 and another loads 1 with DE high at the first clock edge. DE then falls, and for 24 cycles (10 ns period, SE low) D changes at every rising clock edge, at the same 50 % time, so that D moves while the master closes. From DE's fall to the end, Q must stay within 10 % of vdd of its rail, and Q must hold the loaded value when DE falls. The bench refuses fewer than 20 cycles.
+- **Scan chains.** Two flops, Q1 into SI2, with SE high and DE high, in both orders: E then sdff_1, and sdff_1 then E. SI1 runs 0, 1, 0, 1, 0 as in G's chain. D1 carries the opposite of SI1 and D2 carries SI1, the opposite of the value the second flop must take, so a flop that takes D in place of SI fails. The checks are G's (both flops, end of each high phase and of each cycle, 4 edges).
+- **Setup and hold of DE** (tt only). D is the old value at the first edge and the new one from mid low phase. A rising DE is dropped 2.5 ns after the first edge and rises at the tested offset. A falling DE is high from the start and falls at the offset. Each search is G's bisection (the same window, steps and 10 % push-out against D's nominal CLK-to-Q). Setup searches need the flop to see DE's new level, and hold searches its old level. When DE low is the level to be seen, there is no Q edge to time, so the point passes only if Q stays within 10 % of vdd of its rail from the clock edge to the end of the cycle (design review C2). Each search runs with D capturing 1 and with D capturing 0, and the table gives the larger time.
+
+### Figures
+
+Energies are in fJ per cycle and times in ps. "ratio" is E_total worse over sedfxtp_1's at the same corner. The run of sdff_1 as drawn has no kit flop, so its row has no ratio. "rise" and "fall" name the data edge, as in "Figures".
+
+| corner | flop | E_total worse (DE = 1 / DE = 0) | ratio to kit | CLK-to-Q rise / fall | setup rise / fall | hold rise / fall | hold-race margin | chain of like flops |
+|---|---|---|---|---|---|---|---|---|
+| tt | E | 13.49 (13.49 / 13.49) | **0.644** | 197.6 / 172.9 | 184.6 / 322.8 | -108.9 / -176.8 | **281.8** | pass |
+| tt | sedfxtp_1 | 20.96 (20.95 / 20.96) | 1 | 214.7 / 295.4 | 134.3 / 268.1 | -118.7 / -223.1 | 333.3 | pass |
+| tt | sdff_1 as drawn | 13.50 | - | 192.6 / 170.1 | 119.6 / 196.8 | -61.5 / -123.5 | 231.6 | pass |
+| ss | E | 10.07 (10.07 / 10.07) | **0.618** | 321.5 / 296.0 | 312.5 / 462.4 | -164.1 / -309.1 | **460.0** | pass |
+| ss | sedfxtp_1 | 16.30 (16.30 / 16.30) | 1 | 355.8 / 491.1 | 237.8 / 432.1 | -208.0 / -347.2 | 563.8 | pass |
+| ss | sdff_1 as drawn | 10.07 | - | 314.5 / 290.9 | 195.8 / 265.6 | -85.9 / -208.5 | 376.9 | pass |
+
+E's clock energy is sdff_1's to within 0.01 fJ at both corners, and it does not depend on DE (at most 0.002 fJ apart), because the enable acts on the data side only. Against sedfxtp_1 it takes 0.644 at tt and 0.618 at ss. The projection of "Projected block ratio (tt)" took our sedff's clock energy equal to our sdff's, and E confirms this at schematic level.
+
+Recirculation, DE and SE low, D toggling at every rising clock edge:
+
+| corner | cycles | largest disturbance, Q = 0 | largest disturbance, Q = 1 | limit (10 % of vdd) | result |
+|---|---|---|---|---|---|
+| tt | 24 | 3.5 mV | 7.0 mV | 180 mV | pass |
+| ss | 24 | 3.7 mV | 6.3 mV | 160 mV | pass |
+
+Both scan chains (E to sdff_1 and sdff_1 to E, through SI with SE high) shift correctly at tt and at ss.
+
+Setup and hold of DE at tt, the larger of the D = 1 and D = 0 searches (the other in parentheses). "rise" and "fall" name the DE edge.
+
+| | rise | fall |
+|---|---|---|
+| setup | 280.3 (166.5 with D = 1) | 236.8 (170.9 with D = 0) |
+| hold | -144.5 (-247.6 with D = 0) | -156.2 (-206.5 with D = 1) |
+
+These are rough figures for the Liberty's DE arcs, at one slew pair and 5 fF. The characteriser's DE constraints are a separate item (`grims:char:de_constraints`).
+
+### What the figures mean for the layout
+
+The clock side needs nothing new. E's clock energy and CLK pin are sdff_1's, so E can be drawn on the shared flop core as it stands.
+
+The cost is on the data side. Against sdff_1 as drawn, E's setup grows by 65.0 ps for a rising D and by 126.0 ps for a falling D at tt (116.7 ps and 196.8 ps at ss), because D now reaches xb through three series devices in each network (seb, DE and D nfets; SE or SI, D or DE, and deb or Q pfets) where G has two. E's worse setup, 322.8 ps at tt and 462.4 ps at ss, is longer than sedfxtp_1's (268.1 ps and 432.1 ps). In the layout, keep the inner junctions of the AOI222 stacks (b, c, g on the nfet row; e, f on the pfet row) in shared, uncontacted diffusion where the order allows, and keep xb's wire to the master transmission gate short, because these are the nodes that set D's setup time. Wider AOI222 devices would shorten it, but they would load D, DE and Q and the 20-site bar; no size is changed here.
+
+Q now drives two more gates (MAQN 0.42 um, MAQP 0.64 um). This adds 5.0 ps (rise) and 2.8 ps (fall) to CLK-to-Q at tt. The Q feedback wire to the AOI222 adds a little more after layout, and it should be routed to stay short.
+
+The hold-race margin is positive at both corners, 281.8 ps at tt and 460.0 ps at ss, and larger than sdff_1's. A D edge after the clock edge also takes longer through the three-device stacks, so E's hold times are 47 ps to 53 ps more negative at tt. The margin uses D's hold times, as for G. The scan path itself (SI into a flop fed by the other) is covered by the two chains, which pass at both corners.
+
+Recirculation disturbs Q by at most 7.0 mV, about 4 % of its 10 % limit. After layout this margin leaves room for coupling from D and DE wires into xb and Q, so no keeper or resizing is needed.
+
+The first netlist of this schematic named an inner node of the AOI222 nfet stack `d`. SPICE reads node names without case, so that node was pin D, and E could not store a 0. With `python3 -m grims.study.flopclock --jobs 2 --flop E --corner ss_100C_1v60` at git commit 7096b23 (2026-12-21 00:33 UTC, a clean tree), the recirculation bench found Q 1650.4 mV (Q = 0) and 1604.1 mV (Q = 1) from its rail, the chain of like flops failed, and only the two scan chains passed. `scripts/sedff_sch.py` now names the node `g` (commit 13bfc7f). No internal net of a schematic may share a pin's name.
+
 ## Reproducing
 
     python3 -m grims.char.waveform          # if build/char/waveform.json is missing
-    python3 -m grims.study.flopclock        # about 6 min on 8 cores; --jobs N, --corner NAME
+    python3 -m grims.study.flopclock        # about 6 min on 8 cores; --jobs N, --corner NAME, --flop KEY
     python3 -m pytest tests/test_clocknet.py tests/test_flopclock.py
 
 Tests:
@@ -174,4 +255,7 @@ Tests:
   - the bisection on synthetic pass functions: a known edge found within one 0.49 ps step in both directions, and never-fails and always-fails as "none in window";
   - the edge shape;
   - energy parsing, which refuses failed, garbled, missing or mis-windowed measures;
+  - the scan-enable checks: the hold-race verdict (a margin just above and just below zero, bounds, a missing or garbled margin), a held Q just under and just over 10 % of vdd, a Q held only half a cycle, recirculation and chain levels just past their limits, at least 20 recirculated cycles, and missing or garbled measures, which are refused;
+  - the scan chain's deck, which must feed each D the opposite of the value its flop must take;
+  - two faulty netlists in `tests/cases/flopclock/` run in ngspice at tt: `sedff_d_joined.spice` (the first netlist, its node d joined to D) must fail recirculation, and `sedff_scan_swapped.spice` (D and SI exchanged on the AOI222) must fail the scan chain that E passes;
   - the energy bench on `inv_cap.spice`. A hand calculation gives: 20 fF on the clock inverter's output gives E_vclk = 64.8 fJ; 10 fF on CLK plus the inverter's gates (2 W L Cox = 1.05 fF) gives E_pin = 35.8 fJ. The bench must agree within 5 %. At de78de5 (`flopclock.run_energy` on the case, tt, in a clean clone) it measured 66.8 fJ and 36.0 fJ in both stored states.

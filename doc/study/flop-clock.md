@@ -164,7 +164,7 @@ G keeps a positive hold-race margin at both corners, 208.6 ps at tt and 331.5 ps
 
 ## Scan-enable flop (sedff_1)
 
-grims12t_sedff_1 is grims12t_sdff_1 as drawn (candidate G with IMP and ISP at 0.42 um and FSN1 at 0.36 um) with a wider input gate. An AOI222, xb = !(SE SI + seb DE D + seb deb Q), takes the place of G's AOI22, and a second inverter gives deb = !DE. Q is fed back from the output pin to the AOI222, so with DE low the flop writes its own value back at every clock edge; the clock is never gated, and the clock nets carry G's gates (CLK 6, ckb 4, one clock inverter found by `grims.clocknet`).
+grims12t_sedff_1 is grims12t_sdff_1 as drawn (candidate G with IMP and ISP at 0.42 um and FSN1 at 0.36 um) with a wider input gate. An AOI222, xb = !(SE SI + seb DE D + seb deb Q), takes the place of G's AOI22, and a second inverter gives deb = !DE. Q is fed back from the output pin to the AOI222, so with DE low the flop writes its own value back at every clock edge. The clock is never gated, and the clock nets carry G's gates (CLK 6, ckb 4, one clock inverter found by `grims.clocknet`).
 
 The study simulates the schematic as candidate E (`sedff_gated`, `cells/grims12t_sedff_1/candidates/sedff_gated.spice`) against the kit's `sky130_fd_sc_hd__sedfxtp_1`. The chains below use grims12t_sdff_1 as drawn (`sdff_drawn`, `cells/grims12t_sdff_1/candidates/sdff_drawn.spice`). Both files are the xschem netlists, with the path comment dropped and the subcircuit renamed. Write them again whenever a schematic changes:
 
@@ -246,7 +246,7 @@ The first netlist of this schematic named an inner node of the AOI222 nfet stack
 ## Reproducing
 
     python3 -m grims.char.waveform          # if build/char/waveform.json is missing
-    python3 -m grims.study.flopclock        # about 6 min on 8 cores; --jobs N, --corner NAME, --flop KEY
+    python3 -m grims.study.flopclock        # every flop; --jobs N, --corner NAME, --flop KEY (repeatable)
     python3 -m pytest tests/test_clocknet.py tests/test_flopclock.py
 
 Tests:

@@ -79,6 +79,32 @@ def subckt_ports(path):
     return tokens[1], ports
 
 
+def case_clashes(path):
+    """[(node, port)] of every node of the first .subckt that SPICE reads as one of its ports, spelled
+    otherwise: SPICE ignores case, so such a node is joined to the port."""
+    _, ports = subckt_ports(path)
+    by_case = {port.lower(): port for port in ports}
+    found = set()
+    inside = False
+    for number, stmt in spice_statements(path):
+        tokens = _tokens(stmt, f"{path}:{number}")
+        word = tokens[0].lower()
+        if word == ".subckt":
+            inside = True
+            continue
+        if word == ".ends":
+            break
+        if not inside or word.startswith("."):
+            continue
+        for token in tokens[1:]:
+            if "=" in token:
+                break
+            port = by_case.get(token.lower())
+            if port is not None and token != port:
+                found.add((token, port))
+    return sorted(found)
+
+
 def spice_number(text):
     """Float value of a SPICE number such as 0.36, 3.6e-07 or 0.36u."""
     match = _NUMBER.fullmatch(text.strip().strip("'\"{}"))

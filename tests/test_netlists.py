@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from grims import celldef
-from grims.netlist import small_nfets, subckt_ports, symbol_ports
+from grims.netlist import case_clashes, small_nfets, subckt_ports, symbol_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST_SH = ROOT / "scripts" / "netlist.sh"
@@ -241,3 +241,21 @@ def test_symbol_ports_order_rules(tmp_path):
         garbled.write_text(head + bad)
         with pytest.raises(ValueError):
             symbol_ports(garbled)
+
+
+# Node names that SPICE reads as a port
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_no_node_is_a_port_in_another_case(cell, tmp_path):
+    assert case_clashes(netlist(cell, tmp_path)) == []
+
+
+def test_a_node_spelled_as_a_port_is_found():
+    assert case_clashes(CASES / "flopclock" / "sedff_d_joined.spice") == [("d", "D")]
+
+
+def test_a_garbled_netlist_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text("X1 a b c d sky130_fd_pr__nfet_01v8\n")
+    with pytest.raises(ValueError, match="not .subckt"):
+        case_clashes(path)

@@ -8,13 +8,14 @@ SCAN_MUX = {"MSEP", "MSEN", "MADN", "MADP", "MASN", "MASP", "MABP", "MABN", "MAE
 BLOCK = re.compile(r"N [^\n]*\{lab=(\w+)\}\nN [^\n]*\nN [^\n]*\{lab=(\w+)\}\nN [^\n]*\{lab=(\w+)\}\n"
                    r"C \{sky130_fd_pr/(\w+)\.sym\} [^\n]*\{name=(M\w+)\nW=([\d.]+)\n.*?\nmodel=(\w+)\n", re.S)
 
-# Enable and scan mux: name, symbol, W, drain, gate, source
+# Enable and scan mux: name, symbol, W, drain, gate, source. SPICE reads node names without case, so no
+# internal net may share a pin's name (a net d would join D).
 MUX = [("MSEP", "pfet_01v8_hvt", "0.42", "seb", "SE", "VPWR"), ("MSEN", "nfet_01v8", "0.42", "seb", "SE", "VGND"),
        ("MDEP", "pfet_01v8_hvt", "0.42", "deb", "DE", "VPWR"), ("MDEN", "nfet_01v8", "0.42", "deb", "DE", "VGND"),
        ("MASN", "nfet_01v8", "0.42", "xb", "SI", "a"), ("MAEN", "nfet_01v8", "0.42", "a", "SE", "VGND"),
        ("MABN", "nfet_01v8", "0.42", "c", "seb", "VGND"), ("MAGN", "nfet_01v8", "0.42", "b", "DE", "c"),
-       ("MADN", "nfet_01v8", "0.42", "xb", "D", "b"), ("MAHN", "nfet_01v8", "0.42", "d", "deb", "c"),
-       ("MAQN", "nfet_01v8", "0.42", "xb", "Q", "d"),
+       ("MADN", "nfet_01v8", "0.42", "xb", "D", "b"), ("MAHN", "nfet_01v8", "0.42", "g", "deb", "c"),
+       ("MAQN", "nfet_01v8", "0.42", "xb", "Q", "g"),
        ("MASP", "pfet_01v8_hvt", "0.64", "e", "SI", "VPWR"), ("MAEP", "pfet_01v8_hvt", "0.64", "e", "SE", "VPWR"),
        ("MABP", "pfet_01v8_hvt", "0.64", "xb", "seb", "e"), ("MAGP", "pfet_01v8_hvt", "0.64", "f", "DE", "e"),
        ("MADP", "pfet_01v8_hvt", "0.64", "f", "D", "e"), ("MAHP", "pfet_01v8_hvt", "0.64", "xb", "deb", "f"),

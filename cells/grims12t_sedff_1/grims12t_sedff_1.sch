@@ -169,7 +169,7 @@ spiceprefix=X
 }
 N 760 200 720 200 {lab=deb}
 N 800 200 840 200 {lab=VNB}
-N 800 170 800 140 {lab=d}
+N 800 170 800 140 {lab=g}
 N 800 230 800 260 {lab=c}
 C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MAHN
 W=0.42
@@ -188,7 +188,7 @@ spiceprefix=X
 N 1020 200 980 200 {lab=Q}
 N 1060 200 1100 200 {lab=VNB}
 N 1060 170 1060 140 {lab=xb}
-N 1060 230 1060 260 {lab=d}
+N 1060 230 1060 260 {lab=g}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MAQN
 W=0.42
 L=0.15
@@ -727,12 +727,12 @@ C {lab_pin.sym} 540 140 1 0 {name=l8_D sig_type=std_logic lab=xb}
 C {lab_pin.sym} 540 260 3 0 {name=l8_S sig_type=std_logic lab=b}
 C {lab_pin.sym} 720 200 0 0 {name=l9_G sig_type=std_logic lab=deb}
 C {lab_pin.sym} 840 200 2 0 {name=l9_B sig_type=std_logic lab=VNB}
-C {lab_pin.sym} 800 140 1 0 {name=l9_D sig_type=std_logic lab=d}
+C {lab_pin.sym} 800 140 1 0 {name=l9_D sig_type=std_logic lab=g}
 C {lab_pin.sym} 800 260 3 0 {name=l9_S sig_type=std_logic lab=c}
 C {lab_pin.sym} 980 200 0 0 {name=l10_G sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1100 200 2 0 {name=l10_B sig_type=std_logic lab=VNB}
 C {lab_pin.sym} 1060 140 1 0 {name=l10_D sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1060 260 3 0 {name=l10_S sig_type=std_logic lab=d}
+C {lab_pin.sym} 1060 260 3 0 {name=l10_S sig_type=std_logic lab=g}
 C {lab_pin.sym} 1240 200 0 0 {name=l11_G sig_type=std_logic lab=SI}
 C {lab_pin.sym} 1360 200 2 0 {name=l11_B sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 1320 140 1 0 {name=l11_S sig_type=std_logic lab=VPWR}

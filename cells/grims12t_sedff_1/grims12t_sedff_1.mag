@@ -954,7 +954,7 @@ string GENERATED_BY cells/grims12t_sedff_1/grims12t_sedff_1.tcl, Magic Tcl; gene
 string LEFclass CORE
 string LEFsite grims12t_site
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 392 1085 816 1578 600 2024 816 1708 392 2024 816
+string MASKHINTS_HVTP 0 392 1085 816 1578 600 2024 816 1708 392 2024 816 1085 544 1104 816 1472 600 1578 816
 string MASKHINTS_NSDM 0 0 2024 392
 string MASKHINTS_PSDM 0 392 2024 816
 << end >>

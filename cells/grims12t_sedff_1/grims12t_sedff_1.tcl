@@ -126,8 +126,11 @@ fc_mcon $c8 3.45
 set core [grims_flop_core $xs $k7 $w]
 
 # ---- Implants and HVTP ----
-set grims_hints [list NSDM [list 0 0 $w $GRIMS_IMPLANT_Y] PSDM [list 0 $GRIMS_IMPLANT_Y $w $GRIMS_CELL_H] \
-    HVTP [concat [list 0 $GRIMS_IMPLANT_Y [lindex $core 0] $GRIMS_CELL_H] [lindex $core 1]]]
+# Carry both HVTP edges that reach the top rail out to the site grid (xs -/+ 1.15), so that a
+# row above, flipped or shifted, meets them edge to edge; off the grid they leave slivers.
+set hvtp [concat [list 0 $GRIMS_IMPLANT_Y [lindex $core 0] $GRIMS_CELL_H] [lindex $core 1] \
+    [list [lindex $core 0] 2.72 [expr {$xs - 1.15}] $GRIMS_CELL_H [expr {$xs + 0.69}] 3.0 [expr {$xs + 1.22}] $GRIMS_CELL_H]]
+set grims_hints [list NSDM [list 0 0 $w $GRIMS_IMPLANT_Y] PSDM [list 0 $GRIMS_IMPLANT_Y $w $GRIMS_CELL_H] HVTP $hvtp]
 
 # ---- Pins (li1), access points on the track grid ----
 grims_pin CLK locali [expr {$xs - 0.085}] 0.765 [expr {$xs + 0.085}] 2.295 [expr {[lsearch $ports CLK] + 1}] input clock

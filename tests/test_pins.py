@@ -51,7 +51,8 @@ def test_garbled_lef_fails(tmp_path):
 
 
 CASES = ROOT / "tests/cases/pins"
-COMMITTED = [ROOT / "views/lef/grims12t_inv_1.lef", ROOT / "views/lef/grims12t_sdff_1.lef"]
+COMMITTED = [ROOT / "views/lef/grims12t_inv_1.lef", ROOT / "views/lef/grims12t_sdff_1.lef",
+             ROOT / "views/lef/grims12t_sedff_1.lef"]
 
 
 def only_pin(lef):

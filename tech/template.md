@@ -93,7 +93,7 @@ Between the tiers lie li1 lanes: L0 (y 0.50, the N1 contact row), L1 (0.955), MI
 
 | item | value |
 |---|---|
-| CLK strap | li1, 0.17 um wide, y 0.765 to 2.295, on the x track 5.29 um from the cell's origin in grims12t_sdff_1; via-stack points at y tracks 2, 4 and 6 |
+| CLK strap | li1, 0.17 um wide, y 0.765 to 2.295, on the x track 5.29 um from the cell's origin in grims12t_sdff_1 and 6.67 um in grims12t_sedff_1; via-stack points at y tracks 2, 4 and 6 |
 | core, relative to the strap | from x - 2.395 (left diffusion edge) to x + 3.27 (right edge) |
 | clock inverter | on the master's CLK column: its nfet in N1 and its pfet in P2, under and over the clocked pair |
 
@@ -108,3 +108,18 @@ Every pfet_01v8 channel is at least 0.36 um from every pfet_01v8_hvt channel and
 | slave's inverter pfet and output pfet | xs + 1.87 to the cell edge | 1.96 to 4.08 |
 
 The master's hvt feedback pfet and its clocked feedback pfet share a contacted diffusion with their channels 0.37 um apart; the HVTP edge lies midway, 0.185 um from each. The clock inverter's pfet and the clocked pfets in P1 have no HVTP within 0.18 um.
+
+### grims12t_sedff_1
+
+grims12t_sedff_1 is 22 sites wide. Its AOI222 mux keeps the AOI's nfets in N1 and its pfets in P1 (2.20 to 2.84), and stacks the two inverters on the DE and SE columns, each nfet in N2 (1.18 to 1.60) and each pfet in P2. The D, SI and seb gates keep 0.31, 0.40 and 0.445 um from the inverters' contacts, clear of the inverter diffusion, and the poly contacts of SI and seb beside P2 keep the 0.235 um of licon.9 from its P diffusion.
+
+A flop's HVTP edges that reach the top rail meet the row above, whose cells may be flipped or moved by whole sites. An edge a fraction of a site from an edge above leaves a sliver or a gap under 0.38 um (hvtp.1, hvtp.2), so grims12t_sedff_1 carries both of its edges at the rail to the site grid. Its HVTP, x from its CLK strap xs = 6.67 um:
+
+| rectangle | x | y |
+|---|---|---|
+| mux and master's hvt pfets | 0 to xs - 1.245 | 1.96 to 4.08 |
+| the same, out to the site grid | xs - 1.245 to xs - 1.15 | 2.72 to 4.08 |
+| slave's feedback pfet and output pfet, from the site grid | xs + 0.69 to the cell edge | 3.0 to 4.08 |
+| slave's inverter pfet and output pfet | xs + 1.87 to the cell edge | 1.96 to 4.08 |
+
+The widened rectangles keep 0.18 um from the master's clocked pfet in P1 and lie 0.44 um above the slave's clocked pfets. The slave's edge lies at xs + 0.69 rather than xs + 1.15 because sign-off's abutment array sets a tap's edge at xs + 1.15 over the cell, and two opposite edges that meet on one grid line touch at a corner, which hvtp.1 and hvtp.2 also flag.

@@ -103,7 +103,7 @@ proc grims_flop_core {xs xb_x w} {
     fc_gate $im 0.16 2.69 scnfet $FC_N1 scpfethvt $FC_P1
     fc_gate $fm1 0.16 2.715 scnfet $FC_N1 scpfethvt $FC_P1
     fc_gate $a 1.10 3.265 scnfet $FC_N2 scpfet $FC_P1
-    fc_gate $b 0.16 3.97 scnfet $FC_CK scnfet $FC_N2 scpfet $FC_P1 scpfet $FC_P2
+    fc_gate $b 0.16 3.97 scnfet $FC_CK scnfet $FC_N2 scpfet $FC_P1 scpfethvt $FC_P2
     fc_gate $c 1.10 2.69 scnfet $FC_N2 scpfet $FC_P1
     fc_gate $d 0.335 3.265 scnfet $FC_N2 scpfet $FC_P1
     fc_gate $fs1 1.10 3.97 scnfet $FC_N2 scpfethvt $FC_P2
@@ -214,6 +214,9 @@ proc grims_flop_core {xs xb_x w} {
     fc_mcon $c6 1.36
     fc_m1 $c6 0 $c6 1.36
 
-    # HVTP: everything left of the master's fmp contact, and FSP1, ISP and IQP on the right
-    return [list [expr {$cfp - 0.005}] [list [expr {$xs + 1.22}] 3.0 $w $GRIMS_CELL_H [expr {$xs + 1.87}] 1.96 $w $GRIMS_CELL_H]]
+    # HVTP: everything left of the master's fmp contact, a band over the clocked pfets of P1, and
+    # ISP and IQP on the right. The band makes the HVTP full-width at the top rail, so that it meets
+    # any row above band to band.
+    set left [expr {$cfp - 0.005}]
+    return [list $left [list $left 2.74 [expr {$xs + 1.87}] $GRIMS_CELL_H [expr {$xs + 1.87}] 1.96 $w $GRIMS_CELL_H]]
 }

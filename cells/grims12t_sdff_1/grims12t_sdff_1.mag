@@ -25,13 +25,13 @@ rect 932 58 962 130
 rect 1492 58 1522 142
 rect 1602 58 1632 188
 << scpmos >>
-rect 932 684 962 768
 rect 846 428 876 512
 rect 932 428 962 512
 rect 1154 428 1184 512
 rect 1240 428 1270 512
 << scpmoshvt >>
 rect 436 684 466 768
+rect 932 684 962 768
 rect 1338 684 1368 768
 rect 80 440 110 568
 rect 166 440 196 568
@@ -753,7 +753,7 @@ string GENERATED_BY cells/grims12t_sdff_1/grims12t_sdff_1.tcl, Magic Tcl; genera
 string LEFclass CORE
 string LEFsite grims12t_site
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 392 809 816 1302 600 1748 816 1432 392 1748 816
+string MASKHINTS_HVTP 0 392 809 816 809 548 1432 816 1432 392 1748 816
 string MASKHINTS_NSDM 0 0 1748 392
 string MASKHINTS_PSDM 0 392 1748 816
 << end >>

@@ -29,7 +29,6 @@ rect 1208 58 1238 130
 rect 1768 58 1798 142
 rect 1878 58 1908 188
 << scpmos >>
-rect 1208 684 1238 768
 rect 1122 428 1152 512
 rect 1208 428 1238 512
 rect 1430 428 1460 512
@@ -37,6 +36,7 @@ rect 1516 428 1546 512
 << scpmoshvt >>
 rect 80 684 110 768
 rect 414 684 444 768
+rect 1208 684 1238 768
 rect 1614 684 1644 768
 rect 80 440 110 568
 rect 185 440 215 568
@@ -954,7 +954,7 @@ string GENERATED_BY cells/grims12t_sedff_1/grims12t_sedff_1.tcl, Magic Tcl; gene
 string LEFclass CORE
 string LEFsite grims12t_site
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 392 1085 816 1578 600 2024 816 1708 392 2024 816 1085 544 1104 816 1472 600 1578 816
+string MASKHINTS_HVTP 0 392 1085 816 1085 548 1708 816 1708 392 2024 816
 string MASKHINTS_NSDM 0 0 2024 392
 string MASKHINTS_PSDM 0 392 2024 816
 << end >>

@@ -126,11 +126,7 @@ fc_mcon $c8 3.45
 set core [grims_flop_core $xs $k7 $w]
 
 # ---- Implants and HVTP ----
-# Carry both HVTP edges that reach the top rail out to the site grid, because off it they leave
-# slivers against the row above. The slave's edge stays off xs + 1.15, where sign-off's abutment
-# array puts a tap's edge over it and the two would meet corner to corner.
-set hvtp [concat [list 0 $GRIMS_IMPLANT_Y [lindex $core 0] $GRIMS_CELL_H] [lindex $core 1] \
-    [list [lindex $core 0] 2.72 [expr {$xs - 1.15}] $GRIMS_CELL_H [expr {$xs + 0.69}] 3.0 [expr {$xs + 1.22}] $GRIMS_CELL_H]]
+set hvtp [concat [list 0 $GRIMS_IMPLANT_Y [lindex $core 0] $GRIMS_CELL_H] [lindex $core 1]]
 set grims_hints [list NSDM [list 0 0 $w $GRIMS_IMPLANT_Y] PSDM [list 0 $GRIMS_IMPLANT_Y $w $GRIMS_CELL_H] HVTP $hvtp]
 
 # ---- Pins (li1), access points on the track grid ----

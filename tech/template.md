@@ -87,7 +87,7 @@ The core uses four device tiers, so that the 12 tracks hold two devices per colu
 | N1 | 0.29 to 0.71 | unclocked nfets; the clock inverter's nfet (0.29 to 0.65, 0.36 um); the output nfet (0.29 to 0.94) |
 | N2 | 1.23 to 1.59 | the clocked nfets (0.36 um, `special_nfet_01v8`) and the slave's feedback nfet |
 | P1 | 2.14 to 2.56 | the clocked pfets (pfet_01v8) beside the master's and slave's inverter and feedback pfets (pfet_01v8_hvt) |
-| P2 | 3.42 to 3.84 | the clock inverter's pfet (pfet_01v8), the slave's feedback pfet (hvt); the output pfet (2.84 to 3.84, hvt) |
+| P2 | 3.42 to 3.84 | the clock inverter's pfet and the slave's feedback pfet (both hvt); the output pfet (2.84 to 3.84, hvt) |
 
 Between the tiers lie li1 lanes: L0 (y 0.50, the N1 contact row), L1 (0.955), MID (1.865, poly contacts at 1.82 to keep 0.235 um from P1), U1 (2.77) and U2 (3.11). Each clocked column's N2 and P1 gates share one poly line, contacted on the CLK bar in MID or on a pad in U2 or below N2.
 
@@ -99,27 +99,20 @@ Between the tiers lie li1 lanes: L0 (y 0.50, the N1 contact row), L1 (0.955), MI
 
 ### HVTP outline and the clocked pfets
 
-Every pfet_01v8 channel is at least 0.36 um from every pfet_01v8_hvt channel and never shares an uncontacted diffusion with one. Magic writes HVTP around each hvt pfet (0.18 um) and bridges gaps under 0.38 um, and its own DRC does not flag a clocked pfet written under HVTP; only the GDS-based LVS of sign-off does. So the flops draw HVTP as mask hints, and these outlines are the whole HVTP of grims12t_sdff_1 (x from the CLK strap xs):
+Every pfet_01v8 channel is at least 0.36 um from every pfet_01v8_hvt channel and never shares an uncontacted diffusion with one. Magic writes HVTP around each hvt pfet (0.18 um) and bridges gaps under 0.38 um, and its own DRC does not flag a clocked pfet written under HVTP; only the GDS-based LVS of sign-off does. So the flops draw HVTP as mask hints, and these outlines are the whole HVTP of each flop (x from the CLK strap xs, drawn by `grims_flop_core` and the cell's script):
 
 | rectangle | x | y |
 |---|---|---|
 | mux and master's hvt pfets | 0 to xs - 1.245 | 1.96 to 4.08 |
-| slave's feedback pfet and output pfet | xs + 1.22 to the cell edge | 3.0 to 4.08 |
+| band over the clocked pfets of P1: the clock inverter's pfet and the slave's feedback pfet | xs - 1.245 to xs + 1.87 | 2.74 to 4.08 |
 | slave's inverter pfet and output pfet | xs + 1.87 to the cell edge | 1.96 to 4.08 |
 
-The master's hvt feedback pfet and its clocked feedback pfet share a contacted diffusion with their channels 0.37 um apart; the HVTP edge lies midway, 0.185 um from each. The clock inverter's pfet and the clocked pfets in P1 have no HVTP within 0.18 um.
+The clocked pfets all lie in P1 (top edge 2.56), 0.18 um under the band. The clock inverter's pfet is therefore hvt: a pfet_01v8 in P2 would leave the band a gap at the top rail, and such a gap meets the HVTP edges of a flipped or shifted row above at some site offset, as a sliver or a corner under 0.38 um (hvtp.1, hvtp.2). With the band, every flop's HVTP is full-width at the top rail, like every other logic cell's.
+
+The master's hvt feedback pfet and its clocked feedback pfet share a contacted diffusion with their channels 0.37 um apart; the HVTP edge lies midway, 0.185 um from each.
 
 ### grims12t_sedff_1
 
 grims12t_sedff_1 is 22 sites wide. Its AOI222 mux keeps the AOI's nfets in N1 and its pfets in P1 (2.20 to 2.84), and stacks the two inverters on the DE and SE columns, each nfet in N2 (1.18 to 1.60) and each pfet in P2. The D, SI and seb gates keep 0.31, 0.40 and 0.445 um from the inverters' contacts, clear of the inverter diffusion, and the poly contacts of SI and seb beside P2 keep the 0.235 um of licon.9 from its P diffusion.
 
-A flop's HVTP edges that reach the top rail meet the row above, whose cells may be flipped or moved by whole sites. An edge a fraction of a site from an edge above leaves a sliver or a gap under 0.38 um (hvtp.1, hvtp.2), so grims12t_sedff_1 carries both of its edges at the rail to the site grid. Its HVTP, x from its CLK strap xs = 6.67 um:
-
-| rectangle | x | y |
-|---|---|---|
-| mux and master's hvt pfets | 0 to xs - 1.245 | 1.96 to 4.08 |
-| the same, out to the site grid | xs - 1.245 to xs - 1.15 | 2.72 to 4.08 |
-| slave's feedback pfet and output pfet, from the site grid | xs + 0.69 to the cell edge | 3.0 to 4.08 |
-| slave's inverter pfet and output pfet | xs + 1.87 to the cell edge | 1.96 to 4.08 |
-
-The widened rectangles keep 0.18 um from the master's clocked pfet in P1 and lie 0.44 um above the slave's clocked pfets. The slave's edge lies at xs + 0.69 rather than xs + 1.15 because sign-off's abutment array sets a tap's edge at xs + 1.15 over the cell, and two opposite edges that meet on one grid line touch at a corner, which hvtp.1 and hvtp.2 also flag.
+Its HVTP is the core's outline above with xs = 6.67 um, and its mux lies wholly in the left rectangle.

@@ -40,8 +40,15 @@ proc grims_rails {w} {
 proc grims_wells {w {hvtp 1}} {
     global GRIMS_IMPLANT_Y GRIMS_CELL_H grims_hints
     grims_well_bands $w
-    set grims_hints [list NSDM [list 0 0 $w $GRIMS_IMPLANT_Y] PSDM [list 0 $GRIMS_IMPLANT_Y $w $GRIMS_CELL_H]]
+    set grims_hints [grims_implant_bands $w]
     if {$hvtp} { lappend grims_hints HVTP [list 0 $GRIMS_IMPLANT_Y $w $GRIMS_CELL_H] }
+}
+
+# List the nsdm and psdm bands of a logic cell, as mask hints
+proc grims_implant_bands {w} {
+    global GRIMS_IMPLANT_Y GRIMS_IMPLANT_OVER GRIMS_CELL_H
+    return [list NSDM [list 0 -$GRIMS_IMPLANT_OVER $w $GRIMS_IMPLANT_Y] \
+        PSDM [list 0 $GRIMS_IMPLANT_Y $w [expr {$GRIMS_CELL_H + $GRIMS_IMPLANT_OVER}]]]
 }
 
 # Draw the well bands

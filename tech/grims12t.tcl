@@ -19,6 +19,7 @@ set GRIMS_RAIL_W 0.48
 set GRIMS_NWELL_Y 1.96
 set GRIMS_NWELL_OVER 0.19
 set GRIMS_IMPLANT_Y 1.96
+set GRIMS_IMPLANT_OVER 0.19
 
 # Latch-up reach and tap pitch, floor(2 LU_REACH / SITE_W)
 set GRIMS_LU_REACH 15.0

@@ -1,6 +1,7 @@
 // grims12t_ctrl, growing with the library: two chains of 10 grims12t_inv_1
-// (each chain's stage-5 output is also a port) and a shift chain of four
-// grims12t_sdff_1 that captures the chains' outputs or shifts scan data.
+// (each chain's stage-5 output is also a port), a shift chain of four
+// grims12t_sdff_1 that captures the chains' outputs or shifts scan data, and
+// a grims12t_sedff_1 that registers the load enable at the chain's end.
 // Supplies are not ports here: pdngen joins VPWR/VPB and VGND/VNB globally.
 module grims12t_ctrl (
   input  wire clk,
@@ -8,11 +9,14 @@ module grims12t_ctrl (
   input  wire scan_in,
   input  wire in_a,
   input  wire in_b,
+  input  wire load_req,
+  input  wire load_upd,
   output wire mid_a,
   output wire mid_b,
   output wire out_a,
   output wire out_b,
-  output wire [3:0] q
+  output wire [3:0] q,
+  output wire load_en
 );
 
   // chain a: in_a -> 5 inverters -> mid_a -> 5 inverters -> out_a
@@ -46,5 +50,8 @@ module grims12t_ctrl (
   grims12t_sdff_1 ff1 (.CLK(clk), .D(out_a), .SE(scan_en), .SI(q[0]),    .Q(q[1]));
   grims12t_sdff_1 ff2 (.CLK(clk), .D(mid_b), .SE(scan_en), .SI(q[1]),    .Q(q[2]));
   grims12t_sdff_1 ff3 (.CLK(clk), .D(out_b), .SE(scan_en), .SI(q[2]),    .Q(q[3]));
+
+  // load enable: takes load_req while load_upd is high, else holds; last in the scan chain
+  grims12t_sedff_1 le (.CLK(clk), .D(load_req), .DE(load_upd), .SE(scan_en), .SI(q[3]), .Q(load_en));
 
 endmodule

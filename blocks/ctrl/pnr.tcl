@@ -20,6 +20,7 @@ source $template
 
 # Set block parameters
 set tap_cell  grims12t_tap_1
+set fill_cell grims12t_fill_1
 set util      0.45  ;# target core utilisation by the logic cells (taps come on top)
 set margin_x  10    ;# sites of die margin left and right, for the pins
 set margin_y  1     ;# rows of die margin below and above
@@ -52,7 +53,7 @@ proc track_offset {origin first pitch} {
 
 proc main {} {
   global design template tech_lef site_lef cell_lefs hd_tracks verilog out_dir threads
-  global tap_cell util margin_x margin_y signal_layers seed strap_w
+  global tap_cell fill_cell util margin_x margin_y signal_layers seed strap_w
   global GRIMS_SITE GRIMS_SITE_W GRIMS_CELL_H GRIMS_TRACK_X0 GRIMS_TRACK_XPITCH
   global GRIMS_TRACK_Y0 GRIMS_TRACK_YPITCH GRIMS_RAIL_W GRIMS_LU_REACH GRIMS_TAP_PITCH_SITES
 
@@ -149,9 +150,9 @@ proc main {} {
   check_placement -verbose
   step_done detailed_place
 
-  # Fill gaps with the tap cell, which stands in until fill cells exist. Fill before routing, so that
-  # the router sees the final rows.
-  filler_placement -prefix FILL_ $tap_cell
+  # Fill gaps before routing, so that the router sees the final rows. A tap as filler would meet a
+  # diagonal tap across a rail with its implants corner to corner.
+  filler_placement -prefix FILL_ $fill_cell
   check_placement -verbose
   step_done fill
 

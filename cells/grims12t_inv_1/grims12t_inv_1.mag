@@ -147,6 +147,6 @@ string LEFclass CORE
 string LEFsite grims12t_site
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 392 276 816
-string MASKHINTS_NSDM 0 0 276 392
-string MASKHINTS_PSDM 0 392 276 816
+string MASKHINTS_NSDM 0 -38 276 392
+string MASKHINTS_PSDM 0 392 276 854
 << end >>

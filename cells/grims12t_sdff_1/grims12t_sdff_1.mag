@@ -754,6 +754,6 @@ string LEFclass CORE
 string LEFsite grims12t_site
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 392 809 816 809 548 1432 816 1432 392 1748 816
-string MASKHINTS_NSDM 0 0 1748 392
-string MASKHINTS_PSDM 0 392 1748 816
+string MASKHINTS_NSDM 0 -38 1748 392
+string MASKHINTS_PSDM 0 392 1748 854
 << end >>

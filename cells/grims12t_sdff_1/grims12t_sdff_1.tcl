@@ -77,8 +77,8 @@ fc_m1 $xbx 0.465 $xbx 2.10
 set core [grims_flop_core $xs $xbx $w]
 
 # ---- Implants and HVTP ----
-set grims_hints [list NSDM [list 0 0 $w $GRIMS_IMPLANT_Y] PSDM [list 0 $GRIMS_IMPLANT_Y $w $GRIMS_CELL_H] \
-    HVTP [concat [list 0 $GRIMS_IMPLANT_Y [lindex $core 0] $GRIMS_CELL_H] [lindex $core 1]]]
+set grims_hints [concat [grims_implant_bands $w] \
+    [list HVTP [concat [list 0 $GRIMS_IMPLANT_Y [lindex $core 0] $GRIMS_CELL_H] [lindex $core 1]]]]
 
 # ---- Pins (li1), access points on the track grid ----
 grims_pin CLK locali [expr {$xs - 0.085}] 0.765 [expr {$xs + 0.085}] 2.295 [expr {[lsearch $ports CLK] + 1}] input clock

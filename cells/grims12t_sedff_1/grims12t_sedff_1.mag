@@ -955,6 +955,6 @@ string LEFclass CORE
 string LEFsite grims12t_site
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 392 1085 816 1085 548 1708 816 1708 392 2024 816
-string MASKHINTS_NSDM 0 0 2024 392
-string MASKHINTS_PSDM 0 392 2024 816
+string MASKHINTS_NSDM 0 -38 2024 392
+string MASKHINTS_PSDM 0 392 2024 854
 << end >>

@@ -127,7 +127,7 @@ set core [grims_flop_core $xs $k7 $w]
 
 # ---- Implants and HVTP ----
 set hvtp [concat [list 0 $GRIMS_IMPLANT_Y [lindex $core 0] $GRIMS_CELL_H] [lindex $core 1]]
-set grims_hints [list NSDM [list 0 0 $w $GRIMS_IMPLANT_Y] PSDM [list 0 $GRIMS_IMPLANT_Y $w $GRIMS_CELL_H] HVTP $hvtp]
+set grims_hints [concat [grims_implant_bands $w] [list HVTP $hvtp]]
 
 # ---- Pins (li1), access points on the track grid ----
 grims_pin CLK locali [expr {$xs - 0.085}] 0.765 [expr {$xs + 0.085}] 2.295 [expr {[lsearch $ports CLK] + 1}] input clock

@@ -1,4 +1,4 @@
-"""Tap cell bench."""
+"""Tap and fill cell bench."""
 
 import os
 import re
@@ -10,7 +10,10 @@ from grims.char import spice
 from grims.netlist import text_statements
 
 ROOT = Path(__file__).resolve().parents[2]
-ROW = ["grims12t_inv_1", "grims12t_tap_1", "grims12t_inv_1"]
+TAP = "grims12t_tap_1"
+ROW = ["grims12t_inv_1", TAP, "grims12t_inv_1"]
+# A fill between an inverter and the tap: the tap ties the inverter only through the fill's wells
+ROWS = {TAP: ROW, "grims12t_fill_1": ["grims12t_inv_1", "grims12t_fill_1", TAP, "grims12t_inv_1"]}
 MOS = re.compile(r"sky130_fd_pr__\w*[np]fet\w*")
 
 
@@ -40,16 +43,16 @@ def extract_row(cells, folder):
     return (Path(folder) / "row.spice").read_text()
 
 
-def leakage_pa(folder):
-    """Supply current of the tap at vdd, from ngspice's operating point, in pA."""
+def leakage_pa(folder, cell=TAP):
+    """Supply current of the cell at vdd, from ngspice's operating point, in pA."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = Path(folder) / "tap_leakage.sp"
-    deck.write_text(f"""* grims12t_tap_1 leakage at vdd
+    deck = Path(folder) / f"{cell}_leakage.sp"
+    deck.write_text(f"""* {cell} leakage at vdd
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 Vdd vpwr 0 {vdd}
 Rg vgnd 0 0
-X1 vgnd vpwr grims12t_tap_1
+X1 vgnd vpwr {cell}
 .control
 op
 print -i(Vdd)
@@ -67,14 +70,18 @@ quit
     return float(found[0]) * 1e12
 
 
-def main():
+def main(argv=None):
+    cell = next(iter(sys.argv[1:] if argv is None else argv), TAP)
+    if cell not in ROWS:
+        print(f"tap bench: {cell} is none of {', '.join(ROWS)}", file=sys.stderr)
+        return 1
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
-        figures = {
-            "leakage_pa": abs(leakage_pa(folder)),
-            "untied_bodies": untied_bodies(extract_row(ROW, folder / "row")),
-            "untied_bodies_without_tap": untied_bodies(extract_row([c for c in ROW if c != "grims12t_tap_1"], folder / "row_without_tap")),
-        }
+        figures = {"leakage_pa": abs(leakage_pa(folder, cell)),
+                   "untied_bodies": untied_bodies(extract_row(ROWS[cell], folder / "row"))}
+        if cell == TAP:
+            figures["untied_bodies_without_tap"] = untied_bodies(
+                extract_row([c for c in ROW if c != TAP], folder / "row_without_tap"))
     except (RuntimeError, ValueError, OSError, KeyError) as error:
         print(f"tap bench: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,9 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {grims12t_fill_1: fill, rails, wells and implant bands, no devices} -60 -100 0 0 0.4 0.4 {}
+C {iopin.sym} 0 40 0 0 {name=p1 lab=VGND}
+C {iopin.sym} 0 -40 0 0 {name=p2 lab=VPWR}

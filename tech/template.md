@@ -22,13 +22,13 @@ Every logic cell draws the same bands across its whole width:
 |---|---|---|---|
 | nwell | 1.96 (GRIMS_NWELL_Y) | 4.27 (4.08 + GRIMS_NWELL_OVER) | Magic `nwell` |
 | pwell (VNB label only) | 0 | 1.96 | Magic `pwell` |
-| nsdm | 0 | 1.96 (GRIMS_IMPLANT_Y) | `MASKHINTS_NSDM` |
-| psdm | 1.96 | 4.08 | `MASKHINTS_PSDM` |
+| nsdm | -0.19 (0 - GRIMS_IMPLANT_OVER) | 1.96 (GRIMS_IMPLANT_Y) | `MASKHINTS_NSDM` |
+| psdm | 1.96 | 4.27 (4.08 + GRIMS_IMPLANT_OVER) | `MASKHINTS_PSDM` |
 | hvtp | 1.96 | 4.08 | `MASKHINTS_HVTP` (cells with pfet_01v8_hvt) |
 
 The implants are drawn as Magic mask hints so that their edges lie on the cell's edges, not wherever Magic's growth from each diffusion would put them: two abutted cells then meet band to band, with no sliver under 0.38. Magic 8.3.629 writes the hint properties without their values, so `tech/draw.tcl` writes the values into the saved `.mag` (Magic reads them back).
 
-The nwell passes the top edge by 0.19, so that a cell alone still covers its pfets, and so that the rows mirrored about a VPWR rail share one nwell. Implants stop at the cell's edges: a cell in the mirrored row may carry the other implant there (the tap's p+ tap band meets a logic cell's nsdm across VGND).
+The nwell passes the top edge by 0.19, so that a cell alone still covers its pfets, and so that the rows mirrored about a VPWR rail share one nwell. The implants pass each rail by 0.19 in the same way, so that the mirrored rows overlap band to band: every cell carries nsdm for 0.19 on each side of VGND and psdm for 0.19 on each side of VPWR, the tap included. A cell whose implants stopped at the rail would meet a diagonal neighbour in the mirrored row corner to corner, or through a neck under 0.38 um, wherever the two rows present different implants at the rail (nsdm.1, nsdm.2, psdm.1, psdm.2).
 
 What the bands allow, and the rules that fix it:
 
@@ -40,13 +40,17 @@ What the bands allow, and the rules that fix it:
 | difftap.3: diffusion spacing | 0.27 | every diffusion >= 0.135 from each cell edge, so abutted and mirrored cells keep 0.27 |
 | nwell.1: width | 0.84 | band is 2.31 tall |
 | nwell.2a: spacing | 1.27 | bands of one row abut; rows mirrored about VPWR overlap; across VGND the bands are 3.92 apart |
-| nsdm.1, nsdm.2, psdm.1, psdm.2, hvtp.1, hvtp.2: width, spacing | 0.38 | bands are full-width; the tap, which has no hvtp, leaves a 0.46 gap between neighbours' hvtp |
+| nsdm.1, nsdm.2, psdm.1, psdm.2, hvtp.1, hvtp.2: width, spacing | 0.38 | bands are full-width, and pass the rails by 0.19 |
 
 So between the nfet zone (y <= 1.62) and the pfet zone (y >= 2.14) lies a 0.52 band, widened in each cell as its poly contacts need (licon.14: poly contact to diffusion 0.19).
 
 ## Tap cell
 
-`grims12t_tap_1` is one site wide. Its p+ tap (y 0.135 to 0.545) lies under VGND and its n+ tap (y 3.535 to 3.945) under VPWR, each 0.19 wide (x 0.135 to 0.325) with one licon (tap enclosure of licon 0.01 across and 0.12 along, licon.7). Both taps keep 0.135 from every cell edge, so taps side by side and in mirrored rows keep 0.27 apart (difftap.3). Its implants are its own: psdm from y = 0 to 0.67 and nsdm from 3.41 to 4.08, each 0.125 past its tap; it meets the neighbours' opposite implant edge to edge, which is legal (the deck forbids an overlap over active). Its nwell passes each side by 0.045 so that it covers the n+ tap by 0.18 (diff/tap.10) where a neighbour's band does not.
+`grims12t_tap_1` is one site wide. Its p+ tap (y 0.325 to 0.735) lies above VGND and its n+ tap (y 3.345 to 3.755) below VPWR, each 0.19 wide (x 0.135 to 0.325) with one licon (tap enclosure of licon 0.01 across and 0.12 along, licon.7), joined to its rail on li1. Both taps keep 0.135 from the side edges, so taps side by side keep 0.27 apart (difftap.3). Across each rail the tap carries the logic cells' implant for 0.19 on either side (nsdm from y = -0.19 to 0.19, psdm from 3.89 to 4.27); its own implants lie between, psdm from 0.19 to 0.86 and nsdm from 3.22 to 3.89, each 0.125 past its tap, and meet the neighbours' opposite implant edge to edge, which is legal (the deck forbids an overlap over active). Its hvtp is the logic cells' band (1.96 to 4.08), so that the hvtp of a row stays full-width at the tap. Its nwell passes each side by 0.045 so that it covers the n+ tap by 0.18 (diff/tap.10) where a neighbour's band does not.
+
+## Fill cell
+
+`grims12t_fill_1` is one site wide and holds no device: the rails, the well bands and the logic cells' implant and hvtp bands. The control block fills the gaps of its rows with it, so that every gap carries the same bands as the cells beside it.
 
 The tap has no transistor, so Magic writes no areaid.sc (81/4) for it: Magic derives that layer from the scnfet, scpfet and scpfethvt devices and the abutment box. The template asks for areaid.sc in every cell, so the tap stands on `signoff/pending` (`grims:template:tap_areaid_sc`) until it carries one.
 

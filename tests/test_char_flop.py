@@ -55,7 +55,7 @@ def test_one_instance_three_sources_a_pin(written):
 def test_control_script(written):
     plan, _, script = written
     assert script.count("\nsource ") == 1  # one deck, one set of models
-    assert script.count(f"repeat {bisect.STEPS}\n") == len(plan.searches)
+    assert len(re.findall(r"(?m)^while ", script)) == len(plan.searches)
     assert script.count("\ntran ") == len(plan.trials)
     # searches and references at SEARCH_TOLERANCES, then the deck's again for whatever follows
     options = re.findall(r"(?m)^option .*$", script)
@@ -106,7 +106,8 @@ def ran(tmp_path_factory, progress):
 def test_one_ngspice_process_one_thread(ran):
     one = ran[1]
     assert "set num_threads=1" in (one.folder / ".spiceinit").read_text()
-    assert one.log.read_text().count("@search") == bisect.STEPS * len(one.plans[0].searches)
+    steps = one.log.read_text().count("@search")
+    assert len(one.plans[0].searches) <= steps < bisect.STEPS * len(one.plans[0].searches)
 
 
 def test_clock_to_q(ran):
@@ -144,12 +145,58 @@ def test_a_search_that_never_fails_is_an_error_naming_its_point(ran):
     _, one = ran
     plan, text = one.plans[0], one.log.read_text()
     search = next(s for s in plan.searches if s.table == ("D", "setup_rising", "fall_constraint"))
-    middles = bisect.steps(*search.window, [True] * bisect.STEPS)
-    steps = iter(f"@search {search.name} {middle:.6g} 1" for middle in middles)
-    forged = re.sub(rf"(?m)^@search {search.name} .*$", lambda _: next(steps), text)
+    assert search.guess is None
+    _, tried = bisect.walk(lambda index: True)
+    forged = forge(text, search.name, [(bisect.point(*search.window, index), 1) for index, _ in tried])
     with pytest.raises(MeasureError, match=r"setup_rising fall_constraint of D at \(0, 0\) .*never fails inside its window"):
         flop.read(plan, Log(forged), forged)
 
+
+def forge(text, name, steps):
+    """The log with a search's @search lines replaced by these (middle, verdict) steps."""
+    lines = [line for line in text.splitlines() if not line.startswith(f"@search {name} ")]
+    at = next(n for n, line in enumerate(text.splitlines()) if line.startswith(f"@search {name} "))
+    return "\n".join([*lines[:at], *(f"@search {name} {middle:.6g} {int(passed)}" for middle, passed in steps), *lines[at:]]) + "\n"
+
+
+def test_a_garbled_search_log_is_an_error_naming_its_dependents(ran):
+    """A search whose steps break the rule fails, and so does every search whose guess reads it."""
+    _, one = ran
+    plan, text = one.plans[0], one.log.read_text()
+    logged = flop.searched(text)
+    search = next(s for s in plan.searches if s.guess is None)
+    dependents = [s.name for s in plan.searches if s.guess and search.name in dict(map(reversed, s.guess.terms))]
+    assert dependents
+    steps = logged[search.name]
+    moved = [(steps[0][0] + 1e-11, steps[0][1]), *steps[1:]]
+    for bad in (moved, steps[:-1], [*steps, steps[-1]], []):
+        forged = forge(text, search.name, bad) if bad else "\n".join(line for line in text.splitlines()
+                                                                      if not line.startswith(f"@search {search.name} "))
+        with pytest.raises(MeasureError) as error:
+            flop.read(plan, Log(forged), forged)
+        assert f"({search.name}:" in str(error.value)
+        assert all(f"no prediction, since {search.name} gave no grid index" in str(error.value) for _ in dependents)
+
+
+def test_guesses_come_from_earlier_searches(written):
+    """Inside a 3 x 3 table a plane, on its edges the twin or the neighbour, a full bisection only at
+    the first point of a series without a twin."""
+    plan = written[0]
+    names = [search.name for search in plan.searches]
+    kinds = {}
+    for at, search in enumerate(plan.searches):
+        if search.guess is None:
+            assert search.point == (0, 0), search.about
+            continue
+        assert all(source in names[:at] for _, source in search.guess.terms), search.about
+        kind = {v: k for k, v in flop.FIRST_STEPS.items()}[search.guess.first]
+        kinds[kind] = kinds.get(kind, 0) + 1
+        if search.point[0] and search.point[1]:
+            assert kind == "plane" and [weight for weight, _ in search.guess.terms] == [1, 1, -1]
+    # The first series of each timing type and edge has no twin: D's setup and hold, rise and fall,
+    # and the clock's high and low pulses storing 1
+    assert len(plan.searches) - sum(kinds.values()) == 4 + 2
+    assert kinds["plane"] == 24 * 4
 
 def test_full_results_validate():
     """The schema takes a full flop entry (tests/cases/liberty/results_sdff_tt.json) and refuses a

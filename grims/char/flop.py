@@ -75,6 +75,8 @@ class Search:
     level: int  # Q's new level
     clock_slew: float  # s, the clock edge's at the anchor
     wait: float  # s, from the later of the clock's and the moved edge's ends to Q's last check
+    side: tuple  # the other inputs' levels, sorted (pulse widths: D's level)
+    guess: bisect.Guess = None  # the prediction from searches before it; None for a full bisection
 
 
 @dataclasses.dataclass
@@ -193,6 +195,7 @@ def plan(cell, corner, points, tag):
         trial = search.pop("reference")
         name = references.setdefault(trial.key, dataclasses.replace(trial, name=f"{tag}r{len(references)}")).name
         searches.append(Search(**search, reference=name))
+    searches = predict(searches)
     return Plan(cell, corner, tag, points, has_devices(path), clock_to_q, leakage, capacitance,
                 {trial.name: trial for trial in references.values()}, searches)
 
@@ -251,7 +254,7 @@ def constraint_searches(cell, points, tag, light):
                                       "kind": kind, "table": table, "point": (i, j), "trial": trial,
                                       "moving": Edge(pin, anchor, data_slew, rising), "source": "up" if rising else "down",
                                       "window": (-window, window), "anchor": anchor, "level": level, "clock_slew": clock_slew,
-                                      "wait": bound + settle,
+                                      "wait": bound + settle, "side": tuple(sorted(side.items())),
                                       "reference": reference(cell, points, tag, before, pin, clock_slew, light, preamble_rise,
                                                              preamble_fall, free, bound, settle)})
     for kind, table_edge in (("high", "rise_constraint"), ("low", "fall_constraint")) * (clock in constrained(cell)):
@@ -277,9 +280,44 @@ def constraint_searches(cell, points, tag, light):
                               f"{clock_slew * 1e9:g} ns, Q to {level}", "kind": kind, "table": (clock, "min_pulse_width", table_edge),
                               "point": (i, 0), "trial": Trial("search", name, "", before, edges, light, end + TAIL, SEARCH_STEP),
                               "moving": moving, "source": "down", "window": (0.0, 2 * window), "anchor": anchor,
-                              "level": level, "clock_slew": clock_slew, "wait": bound + settle,
+                              "level": level, "clock_slew": clock_slew, "wait": bound + settle, "side": ((data, level),),
                               "reference": reference(cell, points, tag, before, data, clock_slew, light, preamble_rise,
                                                      preamble_fall, free, bound, settle)})
+    return found
+
+
+# First step outward (grid intervals) by the kind of prediction. Each is the one that took the
+# fewest transients over grims12t_sdff_1's logged searches at tt and ss (doc/characteriser.md).
+FIRST_STEPS = {"plane": 4, "twin": 8, "corner": 32, "line": 128}
+
+
+def predict(searches):
+    """The searches with their guesses, each from searches before it. A series is one table at one set
+    of side levels; its twin is the latest earlier series of the same timing type and edge."""
+    done, order, found = {}, [], []
+    for search in searches:
+        series = (search.table, search.side)
+        if series not in done:
+            order.append(series)
+            done[series] = {}
+        own = done[series]
+        twins = [done[earlier] for earlier in order[:order.index(series)] if earlier[0][1:] == search.table[1:]]
+        i, j = search.point
+        before = (i, j - 1) if j else (i - 1, j) if i else None
+        twin = twins[-1] if twins and all(at in twins[-1] for at in ((i, j), before) if at) else None
+        if i and j:
+            kind, terms = "plane", ((1, own[i - 1, j]), (1, own[i, j - 1]), (-1, own[i - 1, j - 1]))
+        elif twin and before:
+            kind, terms = "twin", ((1, twin[i, j]), (1, own[before]), (-1, twin[before]))
+        elif twin:
+            kind, terms = "corner", ((1, twin[i, j]),)
+        elif before:
+            kind, terms = "line", ((1, own[before]),)
+        else:
+            kind = None
+        guess = bisect.Guess(terms, FIRST_STEPS[kind]) if kind else None
+        found.append(dataclasses.replace(search, guess=guess))
+        own[search.point] = search.name
     return found
 
 
@@ -365,7 +403,7 @@ def text(the_plan, folder):
     wires = {**dict.fromkeys(cell_data.GROUND, "0"), **dict.fromkeys(cell_data.POWER, "vpwr")}
     wires |= {pin: node(pin) for pin in cell["pins"]}
     lines = [f"* grims.char: {cell['name']} at {corner.name}: one instance, {len(the_plan.trials)} trials and "
-             f"{len(the_plan.searches)} searches of {bisect.STEPS} steps, one transient after another"]
+             f"{len(the_plan.searches)} searches on a grid of {bisect.GRID}, one transient after another"]
     if the_plan.devices:
         lines.append(spice.models(corner.process))
     lines += [f'.include "{os.path.relpath(path, folder)}"', f".temp {corner.temp:g}", spice.OPTIONS,
@@ -453,9 +491,11 @@ def charge_measures(the_plan, trial, what, pin):
 
 
 def search_lines(the_plan, search, driver):
-    """One search: STEPS transients; ngspice moves the edge, judges each step and echoes
-    `@search NAME MIDDLE PASSED`; its bracket lives in the const plot. Each step stops `wait` after the
-    later of the clock edge's and the moved edge's ends (an edge that would come later is not run)."""
+    """One search on the window's grid (grims.char.bisect.walk): ngspice moves the edge, judges each
+    step and echoes `@search NAME MIDDLE PASSED`; its bracket (grid indices NAME_lo and NAME_hi) lives
+    in the const plot, where later searches read NAME_hi for their guesses. Each step stops `wait`
+    after the later of the clock edge's and the moved edge's ends (an edge that would come later is
+    not run)."""
     vdd, name, moving, points = the_plan.corner.vdd, search.name, search.moving, the_plan.points
     source = f"v{search.source[0]}_{node(moving.pin)}"
     values, mask = moving_base(points, vdd, moving.slew)
@@ -464,14 +504,15 @@ def search_lines(the_plan, search, driver):
     clock_end = search.anchor + ramp(points, search.clock_slew) - lead(points, search.clock_slew)
     moved_trail = ramp(points, moving.slew) - lead(points, moving.slew)
     steps = search.trial.step
+    begin, middle, narrow = grid_lines(name, search.window, search.guess)
     lines = [f"* search {name}: {search.about}; fails at {fail_end * 1e9:g} ns, passes at {pass_end * 1e9:g} ns",
              *driver.set(search.trial, moving=source), "setplot const",
              f"compose {name}_base values {values}", f"compose {name}_mask values {mask}",
-             *(f"let {name}_{what} = {value}" for what, value in (("lo", f"{fail_end:.12g}"), ("hi", f"{pass_end:.12g}"),
-                                                                  ("mid", "0"), ("ok", "0"), ("end", "0"), ("at", "0"))),
+             *(f"let {name}_{what} = 0" for what in ("mid", "ok", "end", "at")),
+             *begin,
              f"let {name}_pw = {name}_base",
-             f"repeat {bisect.STEPS}",
-             f"  let {name}_mid = ({name}_lo + {name}_hi) / 2",
+             f"while {name}_hi - {name}_lo gt 1",
+             *middle,
              f"  let {name}_pw = {name}_base + ({search.anchor:.12g} + ({sign}) * {name}_mid) * {name}_mask",
              f"  alter @{source}[pwl] = [ $&{name}_pw ]",
              # Place Q's checks. The first is kept after the clock's crossing, because a failed reference
@@ -485,11 +526,57 @@ def search_lines(the_plan, search, driver):
              f"  tran {steps:.6g} $&{name}_stop 0 {steps:.6g}",
              *verdict_lines(the_plan, search),
              f"  echo @search {name} $&{name}_mid $&{name}_ok",
-             f"  let {name}_hi = {name}_ok * {name}_mid + (1 - {name}_ok) * {name}_hi",
-             f"  let {name}_lo = {name}_ok * {name}_lo + (1 - {name}_ok) * {name}_mid",
+             *narrow,
              "  destroy all",
-             "end"]
+             "end",
+             # Drop every vector of the search but its index. ngspice finds a vector by going through
+             # the plot's list, so each one left in the const plot slows every later let.
+             f"unlet {' '.join(f'{name}_{what}' for what in SCRATCH)}"]
     return lines
+
+
+SCRATCH = ("base", "mask", "pw", "mid", "ok", "end", "at", "stop", "lo", "step", "gallop", "first", "down", "next", "k",
+           "a", "x", "y", "v", "left")  # a search's vectors in the const plot, but NAME_hi
+
+
+def grid_lines(name, window, guess):
+    """The control lines of grims.char.bisect.walk: (before the loop, the step's middle NAME_mid from
+    its grid index NAME_k, the bracket's update from the verdict NAME_ok). The loop runs while
+    NAME_hi - NAME_lo gt 1."""
+    fail_end, pass_end = window
+    grid = bisect.GRID
+    if guess:
+        predicted = " ".join(f"{'+' if weight > 0 else '-'} {abs(weight)} * {source}_hi" for weight, source in guess.terms)
+        start = [f"let {name}_k = 0 {predicted}",
+                 f"let {name}_k = {name}_k + ({name}_k lt 1) * (1 - {name}_k) - ({name}_k gt {grid - 1}) * ({name}_k - {grid - 1})"]
+    else:
+        start = [f"let {name}_k = {grid // 2}"]
+    begin = [*(f"let {name}_{what} = {value}" for what, value in (
+                 ("lo", 0), ("hi", grid), ("step", guess.first if guess else 1), ("gallop", int(bool(guess))),
+                 ("first", 1), ("down", 0), ("next", 0))),
+             *start]
+    # Halve down to the index as a plain bisection would, so that each middle is the same double as
+    # that bisection's. The levels are written out, since each let costs a look-up through the plot.
+    middle = [f"  let {name}_a = 0", f"  let {name}_x = {fail_end:.12g}", f"  let {name}_y = {pass_end:.12g}"]
+    for level in range(1, bisect.STEPS + 1):
+        half = grid >> level
+        middle += [f"  let {name}_left = {name}_k lt ({name}_a + {half})",
+                   f"  let {name}_v = ({name}_x + {name}_y) / 2",
+                   f"  let {name}_y = {name}_left * {name}_v + (1 - {name}_left) * {name}_y",
+                   f"  let {name}_x = {name}_left * {name}_x + (1 - {name}_left) * {name}_v",
+                   f"  let {name}_a = {name}_a + (1 - {name}_left) * {half}"]
+    middle.append(f"  let {name}_mid = {name}_x")
+    # Step outward, doubling, while the verdict matches the guess's and the step stays inside the
+    # bracket; else take the bracket's middle
+    narrow = [f"  let {name}_hi = {name}_ok * {name}_k + (1 - {name}_ok) * {name}_hi",
+              f"  let {name}_lo = {name}_ok * {name}_lo + (1 - {name}_ok) * {name}_k",
+              f"  let {name}_down = {name}_first * {name}_ok + (1 - {name}_first) * {name}_down",
+              f"  let {name}_first = 0",
+              f"  let {name}_next = {name}_down * ({name}_hi - {name}_step) + (1 - {name}_down) * ({name}_lo + {name}_step)",
+              f"  let {name}_gallop = {name}_gallop * ({name}_ok eq {name}_down) * ({name}_next gt {name}_lo) * ({name}_next lt {name}_hi)",
+              f"  let {name}_step = 2 * {name}_step",
+              f"  let {name}_k = {name}_gallop * {name}_next + (1 - {name}_gallop) * floor(({name}_lo + {name}_hi) / 2)"]
+    return begin, middle, narrow
 
 
 def verdict_lines(the_plan, search):
@@ -551,6 +638,13 @@ def searched(text):
                 raise MeasureError(f"cannot read the search line {line.strip()!r}")
             found.setdefault(words[1].lower(), []).append((middle, bool(passed)))
     return found
+
+
+def replay(where, search, logged, indices):
+    """A logged search's (grid index, steps), its guess taken from the indices of the searches before it."""
+    if search.guess is None:
+        return bisect.replay(where, *search.window, logged)
+    return bisect.replay(where, *search.window, logged, search.guess.index(indices, where), search.guess.first)
 
 
 def charge(log, name, rising):
@@ -618,10 +712,14 @@ def read(the_plan, log, text):
     for name, trial in the_plan.references.items():
         faults.attempt(f"{name} ({trial.about})", lambda: read_reference(the_plan, log, name, trial))
 
-    logged, found = searched(text), {}
+    logged, found, indices = searched(text), {}, {}
     for search in the_plan.searches:
         where = f"{search.table[1]} {search.table[2]} of {search.table[0]} at {search.point} ({search.name}: {search.about})"
-        result = faults.attempt("search", lambda: bisect.replay(where, *search.window, logged.get(search.name.lower(), [])))
+        walked = faults.attempt("search", lambda: replay(where, search, logged.get(search.name.lower(), []), indices))
+        if walked is None:
+            continue
+        indices[search.name] = walked[0]
+        result = faults.attempt("search", lambda: bisect.conclude(where, *search.window, *walked))
         if result:
             found.setdefault(search.table, {}).setdefault(search.point, []).append(result.value)
 

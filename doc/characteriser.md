@@ -42,7 +42,7 @@ The command exits non-zero on any failure, and a corner that fails leaves no `re
 | `waveform` | the input edge, from a cascade of `grims12t_inv_1` |
 | `deck` | a combinational cell's deck: parallel copies per arc, leakage copies, measures |
 | `flop` | a flip-flop's deck: one instance and its trials, one after another |
-| `bisect` | the constraint search: 12 steps, replayed from the log |
+| `bisect` | the constraint search on a grid of 4096 intervals, replayed from the log |
 | `measure` | strict reading of the ngspice log |
 | `session` | one ngspice process per corner, and the figures read from its log |
 | `results` | the schema of `results.json`, its writing and validation |
@@ -117,7 +117,7 @@ The trials run in this order, each from its own DC operating point:
 | leakage | one per state of CLK, D, SE, SI and the stored Q. A clocked preamble stores Q (CLK rises with D = Q), then the inputs take the state's levels. The supply's mean current is taken over two spans of 0.25 ms after a quiet tail of 0.5 ms. The two spans must agree within 2 % (or 10 fA), and Q must still hold the stored level. |
 | capacitance | SI and SE edges at the capacitance point's slew, with CLK = 0. D's and CLK's charges come from the clock-to-Q trial at that point. |
 | reference | one per capture that a search needs. The data moves long before the clock, at the 50 ps preamble slew, and its CLK-to-Q is the nominal delay of that capture. |
-| search | one per constraint point and stored level, 12 transients bisected by ngspice's control language |
+| search | one per constraint point and stored level, one transient a step, stepped by ngspice's control language |
 
 The leakage trial needs its long quiet tail. A node inside a clocked stack floats, so the last edge can kick it past a rail, and it returns only through junction leakage over microseconds. A short run then reads far more leakage than the settled cell draws. The tail runs in a few large time steps, so it costs little.
 
@@ -129,7 +129,28 @@ The energies are the supply's energy over the window, less the leakage of the st
 
 Setup and hold of D, SI and SE are searched for each edge of the pin on a 3 x 3 index of clock slew and data slew, and the clock's high and low pulse widths at the same 3 clock slews. A point passes when the flop stores the right level with CLK-to-Q at most 110 % of its nominal. In the deck this means that Q is beyond 50 % towards its new level at the clock's crossing plus 1.1 x nominal, and within 10 % of the swing from its rail at the end of the step. Each of D, SI and SE is searched twice, with the other input at either level (D with SI low and high, SI with D low and high, SE storing either level), and the clock's pulse widths with the flop storing either level; the table keeps the worse value, because signoff's arcs check re-simulates these states. The side levels matter for a gate mux: the AOI22 of grims12t_sdff_1 pulls its output up faster when both D and SI are low, and a table searched with SI low alone was 24 ps short for D falling at tt.
 
-A search looks for the least value at which the cell still works, between a fail end, where it must fail, and a pass end, where it must work. Each of the 12 steps tries the middle of the bracket. A pass moves the passing end there, and a fail moves the failing end there. The result is the passing end of the last bracket, within |pass end - fail end| / 2^12 of the boundary. A search whose every step passes, or whose every step fails, is an error that names the search, never a number, because either its window or the cell is wrong.
+A search looks for the least value at which the cell still works, between a fail end, where it must fail, and a pass end, where it must work. The window is cut into 2^12 = 4096 equal intervals, and a search finds the lowest grid point that passes. Its result is the passing end of a bracket one interval wide, within |pass end - fail end| / 4096 of the boundary, exactly what a 12-step bisection over the whole window gives when the boundary is single. The window's ends are never simulated. A search whose lowest passing point is the first one inside the window (it never fails) or that passes nowhere inside it (it always fails) is an error that names the search, never a number, because either its window or the cell is wrong.
+
+Each search starts from a guess, a grid index predicted from the searches already done in the session. A series is one table searched at one set of side levels (a pulse-width table at one stored level), and its twin is the latest earlier series of the same timing type and edge. The second side level of a table thus has the first as its twin, and the first series of SI has the last of D. With k(i, j) the index found at point (i, j), the guess is:
+
+| point | guess | first step |
+|---|---|---|
+| inside the table, i > 0 and j > 0 | the plane through the three points before it, k(i-1, j) + k(i, j-1) - k(i-1, j-1) | 4 |
+| on the first row or column, with a twin | the twin's index at the point, plus the step between this series and the twin at the point before it | 8 |
+| the first point, with a twin | the twin's index at the point | 32 |
+| on the first row or column, without a twin | the point before it | 128 |
+| the first point, without a twin | none, so the search is a plain bisection | |
+
+The guess is clamped to the window's inside and tried first. After a pass the search steps towards the fail end, and after a fail towards the pass end, by the first step and then by doubling steps, until the verdict flips or the next step would reach the bracket's end. It then halves the bracket down to one interval. A good guess takes 4 or 5 transients. A bad one can take more than the 12 of a bisection, up to 22 with a first step of 4. ngspice reaches each grid point by halving the window as a bisection would, so each step's middle is the same double that the bisection tries there.
+
+The first steps are the ones that took the fewest transients when this rule was replayed over the logged searches of grims12t_sdff_1 at tt and ss, from a CI run at commit 22e4231.
+
+The table below compares the rule with the plain bisection on the same machine, with each corner run as `taskset -c N python3 -m grims.char.run --corner CORNER --folder FOLDER` on a core of its own and both corners at the same time. The plain bisection ran at commit e9adf57 and the guessed search at commit 71bb7da. Each session characterises grims12t_inv_1, grims12t_tap_1 and grims12t_sdff_1, and its time is the one that `grims.char.run` prints. Every value of the two `results.json` files is the same, and the Liberty files written from the guessed search equal those in `views/lib/`.
+
+| corner | transients of sdff_1's 228 searches, bisection | with guesses | session, bisection | with guesses |
+|---|---|---|---|---|
+| tt_025C_1v80 | 2736 | 1548 | 560 s | 334 s |
+| ss_100C_1v60 | 2736 | 1638 | 529 s | 325 s |
 
 The searched edge lies at a time set by the value, where the anchor is the clock edge's 50 % crossing:
 
@@ -140,7 +161,7 @@ The searched edge lies at a time set by the value, where the anchor is the clock
 | high pulse | the clock's fall | anchor + value (the clock rose at the anchor) |
 | low pulse | the clock's fall | anchor - value (the clock rises at the anchor) |
 
-Setup and hold are searched in [-window, +window] and pulse widths in [0, 2 x window], with the window set per cell (`constraint_window_ns`). ngspice runs each step and echoes `@search NAME MIDDLE PASSED`. `grims.char.bisect.replay` then checks every logged step against the rule and rebuilds the result, so a log that does not add up is an error. The same rule runs in Python (`bisect.search`) for the tests.
+Setup and hold are searched in [-window, +window] and pulse widths in [0, 2 x window], with the window set per cell (`constraint_window_ns`). ngspice runs each step, echoes `@search NAME MIDDLE PASSED`, and keeps each search's final index in the const plot (`NAME_hi`), where later searches read their guesses. `grims.char.bisect.replay` then checks every logged step against the rule, guess included, and rebuilds the result, so a log that does not add up is an error. A search whose log does not add up also fails every search whose guess reads it. The same rule runs in Python (`bisect.search`) for the tests.
 
 Searches and references use looser tolerances (`reltol=1e-3`, `chgtol=1e-16`, `trtol=7`) and a 50 ps largest step. Clock-to-Q trials use a 20 ps largest step.
 

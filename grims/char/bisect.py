@@ -28,6 +28,7 @@ class Found:
 class Guess:
     terms: tuple  # (weight, search name) pairs; the predicted index is the weighted sum of their indices
     first: int  # the first step outward, in grid intervals
+    kind: str = ""  # how it was predicted (grims.char.flop.predict)
 
     def index(self, indices, name="search"):
         missing = [source for _, source in self.terms if source not in indices]

@@ -315,7 +315,7 @@ def predict(searches):
             kind, terms = "line", ((1, own[before]),)
         else:
             kind = None
-        guess = bisect.Guess(terms, FIRST_STEPS[kind]) if kind else None
+        guess = bisect.Guess(terms, FIRST_STEPS[kind], kind) if kind else None
         found.append(dataclasses.replace(search, guess=guess))
         own[search.point] = search.name
     return found

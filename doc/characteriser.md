@@ -43,6 +43,7 @@ The command exits non-zero on any failure, and a corner that fails leaves no `re
 | `deck` | a combinational cell's deck: parallel copies per arc, leakage copies, measures |
 | `flop` | a flip-flop's deck: one instance and its trials, one after another |
 | `bisect` | the constraint search on a grid of 4096 intervals, replayed from the log |
+| `guesses` | the transients that the search's guesses would take over logged searches, by first step |
 | `measure` | strict reading of the ngspice log |
 | `session` | one ngspice process per corner, and the figures read from its log |
 | `results` | the schema of `results.json`, its writing and validation |
@@ -143,7 +144,16 @@ Each search starts from a guess, a grid index predicted from the searches alread
 
 The guess is clamped to the window's inside and tried first. After a pass the search steps towards the fail end, and after a fail towards the pass end, by the first step and then by doubling steps, until the verdict flips or the next step would reach the bracket's end. It then halves the bracket down to one interval. A good guess takes 4 or 5 transients. A bad one can take more than the 12 of a bisection, up to 22 with a first step of 4. ngspice reaches each grid point by halving the window as a bisection would, so each step's middle is the same double that the bisection tries there.
 
-The first steps are the ones that took the fewest transients when this rule was replayed over the logged searches of grims12t_sdff_1 at tt and ss, from a CI run at commit 22e4231.
+The first steps are the ones that took the fewest transients over grims12t_sdff_1's logged searches at tt and ss. `python3 -m grims.char.guesses --corner tt_025C_1v80 --corner ss_100C_1v60` (commit 8d44222) counts them from the session logs in `build/char/`, here those of a CI run at commit 22e4231:
+
+| guess | searches, both corners | first step 1 | 2 | 4 | 8 | 16 | 32 | 64 | 128 | 256 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| plane | 192 | 1198 | 1126 | **1088** | 1136 | 1240 | 1374 | 1552 | 1728 | 1920 |
+| twin | 168 | 1292 | 1218 | 1170 | **1162** | 1188 | 1288 | 1406 | 1538 | 1688 |
+| first point, twin | 44 | 472 | 438 | 412 | 386 | 378 | **374** | 382 | 404 | 440 |
+| point before | 40 | 618 | 580 | 540 | 506 | 476 | 454 | 438 | **420** | 432 |
+
+The 12 searches without a guess took 144 transients, so the rule takes 3188 over both corners, where the plain bisection took 5472.
 
 The table below compares the rule with the plain bisection on the same machine, with each corner run as `taskset -c N python3 -m grims.char.run --corner CORNER --folder FOLDER` on a core of its own and both corners at the same time. The plain bisection ran at commit e9adf57 and the guessed search at commit 71bb7da. Each session characterises grims12t_inv_1, grims12t_tap_1 and grims12t_sdff_1, and its time is the one that `grims.char.run` prints. Every value of the two `results.json` files is the same, and the Liberty files written from the guessed search equal those in `views/lib/`.
 
@@ -161,7 +171,7 @@ The searched edge lies at a time set by the value, where the anchor is the clock
 | high pulse | the clock's fall | anchor + value (the clock rose at the anchor) |
 | low pulse | the clock's fall | anchor - value (the clock rises at the anchor) |
 
-Setup and hold are searched in [-window, +window] and pulse widths in [0, 2 x window], with the window set per cell (`constraint_window_ns`). ngspice runs each step, echoes `@search NAME MIDDLE PASSED`, and keeps each search's final index in the const plot (`NAME_hi`), where later searches read their guesses. `grims.char.bisect.replay` then checks every logged step against the rule, guess included, and rebuilds the result, so a log that does not add up is an error. A search whose log does not add up also fails every search whose guess reads it. The same rule runs in Python (`bisect.search`) for the tests.
+Setup and hold are searched in [-window, +window] and pulse widths in [0, 2 x window], with the window set per cell (`constraint_window_ns`). ngspice runs each step, echoes `@search NAME MIDDLE PASSED`, and keeps each search's final index in the const plot (`NAME_hi`), where later searches read their guesses. A search unlets its other vectors when it ends, because ngspice looks a vector up through the whole plot, so each one left behind slows every later step. `grims.char.bisect.replay` then checks every logged step against the rule, guess included, and rebuilds the result, so a log that does not add up is an error. A search whose log does not add up also fails every search whose guess reads it. The same rule runs in Python (`bisect.search`) for the tests.
 
 Searches and references use looser tolerances (`reltol=1e-3`, `chgtol=1e-16`, `trtol=7`) and a 50 ps largest step. Clock-to-Q trials use a 20 ps largest step.
 

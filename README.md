@@ -8,7 +8,9 @@ Every cell is 4.08 um tall (12 met1 tracks of 0.34 um) and a whole number of 0.4
 |---|---|---|---|
 | `grims12t_inv_1` | Y = !A | 3 | nfet 0.65 um, pfet_01v8_hvt 1.0 um |
 | `grims12t_tap_1` | well and substrate ties | 1 | no device; a bench stands in for the logic checks |
-| `grims12t_sdff_1` | Q <= SE ? SI : D on CLK rise | 22 | transmission-gate master and slave, one local clock inverter, clocked feedback, clocked nfets at 0.36 um (`doc/study/flop-clock.md`) |
+| `grims12t_fill_1` | fill | 1 | no device: rails, wells and the implant bands; a bench stands in for the logic checks |
+| `grims12t_sdff_1` | Q <= SE ? SI : D on CLK rise | 19 | AOI22 scan mux, transmission-gate master and slave, one local clock inverter, clocked feedback, clocked nfets at 0.36 um, on the shared flop core (`doc/study/flop-clock.md`, `doc/study/flop-layout.md`) |
+| `grims12t_sedff_1` | Q <= SE ? SI : (DE ? D : Q) on CLK rise | 22 | the same core with an AOI222 mux that feeds Q back while DE is low, never gating the clock |
 
 The cells still to come, and what each step of the work delivers, are in `doc/roadmap.md`. `signoff/pending` lists everything that is not built or not met yet.
 

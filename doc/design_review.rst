@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding of the design reviews of Grims is a row below, with the case that fails without its fix, how serious it is, the fix (or why there is none), and the test or run that covers it. Rows R1 to R8 come from the first review of the library and datapath design. C1 and C2 are cases from a second reading of the clock-energy measure and the scan-enable flop's constraints. D1 to D5 come from the review of the flop-layout rules that followed the first flop's layout.
+Each finding of the design reviews of Grims is a row below, with the case that fails without its fix, how serious it is, the fix (or why there is none), and the test or run that covers it. Rows R1 to R8 come from the first review of the library and datapath design. C1 and C2 are cases from a second reading of the clock-energy measure and the scan-enable flop's constraints. D1 to D5 come from the review of the flop-layout rules that followed the first flop's layout. T1 was found when the scan-enable flop and the fill cell joined the library.
 
 A row stays "open" until the test or run in its fifth column exists and passes. The part of the roadmap (``doc/roadmap.md``) that will close an open row is named in that column. An open row that sign-off can see is also a row of ``signoff/pending``.
 
@@ -107,3 +107,9 @@ Severity: *high* means a cell, a view or a figure of the specification is wrong 
      - One measure on both sides (both flops from ``signoff extract``, the flop's own supply plus the CLK pin's charge times vdd, less leakage, worse stored state); bars at 0.60 of sdfxtp_1 (goal 0.55) and 0.52 of sedfxtp_1 (goal 0.47) at tt with data held; the toggling figure split into the clock's part and the data's own switching.
      - ``doc/study/flop-layout.md`` (``grims/study/flop_layout.py``): grims12t_sdff_1 and sdfxtp_1 both from ``signoff extract``, CLK from a kit clkbuf_1, the driver's energy beside, the toggling figure split; sdff_1 is at 0.485 of sdfxtp_1 at tt. sedff_1 joins it with the scan-enable flop.
      - closed for grims12t_sdff_1; open for grims12t_sedff_1
+   * - T1
+     - Implants and hvtp stopped at the rails, and the tap carried the opposite implant (p+ at VGND, n+ at VPWR) and no hvtp. Where the rows mirrored about a rail present different layers on either side of one x, a diagonal neighbour meets the cell corner to corner or through a neck under 0.38 um (nsdm.1, nsdm.2, psdm.1, psdm.2, hvtp.1, hvtp.2). Sign-off's abutment array met it once the cell list grew, and the control block met it where two taps used as filler stood diagonally across VGND; a flop whose hvtp left a gap at the top rail met a shifted copy of itself.
+     - high
+     - Every cell's nsdm and psdm pass the rail by 0.19 (as the kit's cells do), the tap carries the logic cells' implant for 0.19 on each side of each rail and the logic cells' hvtp band, the flops' hvtp is full-width at the top rail (the clock inverter's pfet is hvt), and the control block fills its gaps with grims12t_fill_1 rather than the tap.
+     - Sign-off's ``abutment`` array and ``routed`` (the control block's DRC), with grims12t_fill_1 and grims12t_sedff_1 in the library; ``tech/template.md`` ("Wells and implants", "Tap cell", "HVTP outline and the clocked pfets").
+     - closed

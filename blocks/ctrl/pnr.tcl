@@ -150,8 +150,7 @@ proc main {} {
   check_placement -verbose
   step_done detailed_place
 
-  # Fill gaps before routing, so that the router sees the final rows. A tap as filler would meet a
-  # diagonal tap across a rail with its implants corner to corner.
+  # Fill gaps before routing, so that the router sees the final rows
   filler_placement -prefix FILL_ $fill_cell
   check_placement -verbose
   step_done fill

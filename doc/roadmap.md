@@ -8,9 +8,9 @@ Grims grows in steps, each one deliverable that ends with `.ci/run` green on a c
 | characteriser | one ngspice session per corner on the cells that `signoff extract` writes, Liberty at tt and ss, Verilog from the Liberty, the lab study | built |
 | scan flop | grims12t_sdff_1 (candidate C36, chosen by the flop clock study) with its Liberty, setup, hold and CLK pin capacitance; faults `scan_mux_d_si_swapped` and `liberty_clk_cap_doubled` | built |
 | flop core redrawn | grims12t_sdff_1 redrawn on a shared flop core (local clock inverter and clocked columns around a li1 CLK strap, two device tiers, inputs on gates, pin access on non-adjacent tracks); the flop study's post-layout section, both sides from `signoff extract` | built; the cell is 19 sites against the bar of 18 (`grims:figure:sdff_1_area`) |
-| scan-enable flop | grims12t_sedff_1 on the same core, enable as a recirculating mux; DE constraints that expect no Q edge; fault `enable_mux_inverted`; both flops characterised within the 2-core budget; the scan mux's inverter stacked on its gate column, for both flops | next |
+| scan-enable flop | grims12t_sedff_1 on the same core, enable as a recirculating mux; DE constraints that expect no Q edge; fault `enable_mux_inverted`; constraint searches that start from earlier results; grims12t_fill_1 and implant bands that pass the rails, for the control block | built; the cell is 22 sites against the bar of 20 (`grims:figure:sedff_1_area`), and both flops' characterisation overruns its 2-core budget (`grims:budget:characterisation`) |
 | column driver and driver model | grims12t_clkdrv_4 sized by IRSIM-style parameters of the kit's devices; the PMOS-width sweep; the `column` bench's first form on a stand-in column; fault `clkdrv_contact_removed` | later |
-| further row cells and control block | grims12t_buf_2, grims12t_inv_4, grims12t_tiehi_1, grims12t_tielo_1, grims12t_fill_1, grims12t_fill_2; the control block with every row cell and its OpenSTA timing at tt and ss | later |
+| further row cells and control block | grims12t_buf_2, grims12t_inv_4, grims12t_tiehi_1, grims12t_tielo_1, grims12t_fill_2; denser input muxes, so that sdff_1 reaches its 18-site bar and sedff_1 its 20; the control block with every row cell and its OpenSTA timing at tt and ss | later |
 | datapath | grims12t_capreg16 tiled by Magic Tcl with its xschem schematic, the Icarus vectors on the RTL and the datapath, the `column` bench with the specification's `driver_err` rows; fault `row_shifted_one_site` | later |
 | twin and clock load | the same register through the OpenROAD flow on the kit's sky130hd cells, its vectors, and the `clockload` bench with the 20 % clock-energy target | later |
 | datasheets and the ff corner | a datasheet per cell, the kit comparison for every cell, the ff corner once a 2-core CI run with it fits the budget, the twin's block sign-off | later |

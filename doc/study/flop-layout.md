@@ -1,15 +1,17 @@
 # Flop clock energy after layout
 
-This bench measures grims12t_sdff_1 against the kit's `sky130_fd_sc_hd__sdfxtp_1` with both flops taken from `signoff extract`, so that both carry the parasitic capacitance of their own layout, extracted the same way. Each flop's CLK is driven by the kit's `sky130_fd_sc_hd__clkbuf_1`, itself extracted the same way. The kit's `sky130_fd_sc_hd__sedfxtp_1` is measured beside them. Where the flop clock study (`doc/study/flop-clock.md`) chose the circuit from netlists without parasitics, this bench judges the layout.
+This bench measures grims12t_sdff_1 against the kit's `sky130_fd_sc_hd__sdfxtp_1`, and grims12t_sedff_1 against the kit's `sky130_fd_sc_hd__sedfxtp_1`, with every flop taken from `signoff extract`, so that each carries the parasitic capacitance of its own layout, extracted the same way. Each flop's CLK is driven by the kit's `sky130_fd_sc_hd__clkbuf_1`, itself extracted the same way. Where the flop clock study (`doc/study/flop-clock.md`) chose the circuits from netlists without parasitics, this bench judges the layouts.
 
-The layout measured here is the redrawn grims12t_sdff_1: 19 sites on the shared flop core (`tech/flopcore.tcl`), with CLK a li1 strap between the local clock inverter and the clocked columns, and the inputs on transistor gates through an AOI22 scan mux. Its circuit is candidate G of the flop clock study, except that IMP and ISP are 0.42 um wide and FSN1 is a 0.36 um `special_nfet_01v8` (`cells/grims12t_sdff_1/grims12t_sdff_1.sch`).
+Both of our flops are drawn on the shared flop core (`tech/flopcore.tcl`), with CLK a li1 strap between the local clock inverter and the clocked columns, and the inputs on transistor gates. grims12t_sdff_1 (19 sites) has an AOI22 scan mux; its circuit is candidate G of the flop clock study, except that IMP and ISP are 0.42 um wide, FSN1 is a 0.36 um `special_nfet_01v8` and the clock inverter's pfet is hvt (`cells/grims12t_sdff_1/grims12t_sdff_1.sch`). grims12t_sedff_1 (22 sites) has the same core and an AOI222 mux that feeds Q back while DE is low (`cells/grims12t_sedff_1/grims12t_sedff_1.sch`).
 
-**The redrawn layout meets both bars and the energy goal.** At tt, grims12t_sdff_1 takes 23.68 fJ per cycle with D held, 0.485 of sdfxtp_1's 48.86 fJ, against a bar of 0.60 (goal 0.55). Its CLK pin is 3.60 fF against a bar of 4.0 fF. The pin misses its 3.5 fF goal by 0.10 fF at tt and meets it at ss (3.46 fF).
+**Both flops meet their energy bars and goals and their CLK-pin bars.** At tt with D held, grims12t_sdff_1 takes 23.68 fJ per cycle, 0.485 of sdfxtp_1's 48.86 fJ, and grims12t_sedff_1 takes 23.85 fJ, 0.401 of sedfxtp_1's 59.49 fJ (the worse of its stored states and of DE = 1 and DE = 0 on both sides). Each CLK pin is 3.59 fF at tt, under the 4.0 fF bar and 0.09 fF over the 3.5 fF goal, which both meet at ss.
 
 | bar (specification) | limit | goal | tt | ss | bar met | goal met |
 |---|---|---|---|---|---|---|
 | sdff_1's figure with D held over sdfxtp_1's, at tt | at most 0.60 | 0.55 | 0.485 | 0.477 | yes | yes |
-| sdff_1's extracted CLK pin capacitance | at most 4.0 fF | 3.5 fF | 3.60 fF | 3.46 fF | yes | no at tt, yes at ss |
+| sdff_1's extracted CLK pin capacitance | at most 4.0 fF | 3.5 fF | 3.59 fF | 3.43 fF | yes | no at tt, yes at ss |
+| sedff_1's figure with D held, worse of DE = 1 and 0, over sedfxtp_1's, at tt | at most 0.52 | 0.47 | 0.401 | 0.393 | yes | yes |
+| sedff_1's extracted CLK pin capacitance | at most 4.0 fF | 3.5 fF | 3.59 fF | 3.44 fF | yes | no at tt, yes at ss |
 
 ## What is measured
 
@@ -19,12 +21,12 @@ Each flop is measured in one testbench per corner. Every data case has its own f
 - **Cycles.** Two cycles settle the flop, then four whole periods are integrated. After them the clock stops, first low and then high, and each supply's leakage is the mean of its current over 7.5 ns with the clock stopped low and over 10 ns with it stopped high. Q carries 5 fF. The largest time step is 5 ps.
 - **Stored state.** The bench reads Q at the end of the window, with the clock stopped low and with it stopped high. While D toggles, Q is read 0.5 ns before the end of every measured high phase. A Q off its expected value by more than 10 % of vdd is a flop failure, and that case gets no figure.
 
-| case | D | SE | SI | DE (sedfxtp_1 only) |
+| case | D | SE | SI | DE (sedff_1 and sedfxtp_1 only) |
 |---|---|---|---|---|
 | D held 0 | 0 | 0 | 0 | 1 |
 | D held 1 | 1 | 0 | 1 | 1 |
 | D toggling | changes every cycle, 1 ns after the falling clock edge | 0 | 0 | 1 |
-| D held with DE = 0 (sedfxtp_1) | 0 or 1 | 0 | as D | 1, then 0 from 18 ns, after two clock edges have loaded D, so the flop holds by recirculation |
+| D held with DE = 0 (sedff_1 and sedfxtp_1) | 0 or 1 | 0 | as D | 1, then 0 from 18 ns, after two clock edges have loaded D, so the flop holds by recirculation |
 
 The figures, each per cycle and each less its leakage:
 
@@ -36,6 +38,7 @@ The figures, each per cycle and each less its leakage:
 | **figure** | E_vdd + E_vclk + E_pin. With D held, the figure is that of the worse (larger) stored state. |
 | driver | the clkbuf_1's own supply energy. It contains the charge that it gives the pin, so it is reported beside the figure and never added to it. |
 | ratio | the figure over sdfxtp_1's at the same corner, from the same bench |
+| against the kit | our flop's figure over the kit flop of the same function (sdff_1 over sdfxtp_1, sedff_1 over sedfxtp_1), each the worse of its stored states and, for a DE flop, of DE = 1 and DE = 0 |
 | C_pin | E_pin / vdd^2, the larger of the two held states |
 
 The clock inverters were found on all three extracted netlists: CLK -> ckb in grims12t_sdff_1, and CLK -> a_27_47 -> a_193_47 in both kit flops. If a later netlist hides them from the rewrite, the bench still gives the figure (E_vdd then holds the inverters' energy), reports E_vclk as not measured, and records the rewrite's reason in `results.json`.
@@ -44,35 +47,40 @@ The clock inverters were found on all three extracted netlists: CLK -> ckb in gr
 
 Energies in fJ per cycle. The state in brackets is the worse held state.
 
-| flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | D toggling | driver, D held |
-|---|---|---|---|---|---|---|
-| grims12t_sdff_1 | 23.68 | 23.68 | **23.68** (D = 1) | **0.485** | 71.04 | 28.53 |
-| sky130_fd_sc_hd__sdfxtp_1 | 48.86 | 48.85 | **48.86** (D = 0) | 1 | 96.05 | 23.20 |
-| sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | 121.73 | 23.20 |
-| sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | not run | 23.20 |
+| flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | against the kit | D toggling | driver, D held |
+|---|---|---|---|---|---|---|---|
+| grims12t_sdff_1 | 23.68 | 23.68 | **23.68** (D = 1) | 0.485 | **0.485** | 71.05 | 28.47 |
+| sky130_fd_sc_hd__sdfxtp_1 | 48.86 | 48.85 | **48.86** (D = 0) | 1 | 1 | 96.05 | 23.20 |
+| grims12t_sedff_1, DE = 1 | 23.81 | 23.85 | **23.85** (D = 1) | 0.488 | **0.401** | 80.67 | 28.49 |
+| grims12t_sedff_1, DE = 0 | 23.81 | 23.85 | **23.85** (D = 1) | 0.488 | | not run | 28.49 |
+| sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | 1 | 121.73 | 23.20 |
+| sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | | not run | 23.20 |
 
-The two held states of grims12t_sdff_1 differ by less than 0.01 fJ. The figure's parts in the worse held state:
+The held states of each of our flops differ by less than 0.05 fJ, and DE does not change sedff_1's figure: with DE low the mux feeds Q back, so its nodes stay where they are. The figure's parts in the worse held state:
 
 | flop | E_vclk | E_vdd | E_pin |
 |---|---|---|---|
-| grims12t_sdff_1 | 12.00 | 0.01 | 11.67 |
+| grims12t_sdff_1 | 12.06 | 0.01 | 11.62 |
 | sky130_fd_sc_hd__sdfxtp_1 | 42.25 | 0.01 | 6.60 |
-| sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 52.88 | 0.01 | 6.60 |
+| grims12t_sedff_1 | 12.21 | 0.01 | 11.64 |
+| sky130_fd_sc_hd__sedfxtp_1 | 52.88 | 0.01 | 6.60 |
 
-Our flop spends 28 % of sdfxtp_1's energy in its clock inverter, because it has one inverter with four gates on its output where the kit has two inverters with ten gates on their outputs. Its pin still costs 1.77 times the kit's, because six gates sit on our CLK against the kit's two, and our extracted CLK net is about twice the kit's (1.01 against 0.49 fF).
+Our flops spend 23 to 29 % of the kit flops' energy in their clock inverter, because each has one inverter with four gates on its output where the kit's have two inverters with ten gates on their outputs. Their pins still cost 1.76 times the kit's, because six gates sit on our CLK against the kit's two, and our extracted CLK net is about twice the kit's (1.01 against 0.49 fF). sedff_1's ckb carries 0.04 fF more wiring than sdff_1's (1.57 against 1.53 fF), which goes with its 0.15 fJ more in E_vclk.
 
-The driver's own energy is reported beside the figure. With our flop on its output, clkbuf_1 takes 28.53 fJ per cycle against 23.20 fJ with sdfxtp_1, because it delivers the larger pin charge.
+The driver's own energy is reported beside the figure. With either of our flops on its output, clkbuf_1 takes about 28.5 fJ per cycle against 23.20 fJ with a kit flop, because it delivers the larger pin charge.
 
 ## Figures at ss (100 C, 1.6 V)
 
-| flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | D toggling | driver, D held |
-|---|---|---|---|---|---|---|
-| grims12t_sdff_1 | 18.37 | 18.37 | **18.37** (D = 0) | **0.477** | 55.79 | 22.68 |
-| sky130_fd_sc_hd__sdfxtp_1 | 38.53 | 38.54 | **38.54** (D = 1) | 1 | 76.06 | 18.77 |
-| sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 47.11 | 46.59 | **47.11** (D = 0) | 1.222 | 96.49 | 18.77 |
-| sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 47.11 | 46.59 | **47.11** (D = 0) | 1.222 | not run | 18.77 |
+| flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | against the kit | D toggling | driver, D held |
+|---|---|---|---|---|---|---|---|
+| grims12t_sdff_1 | 18.38 | 18.38 | **18.38** (D = 0) | 0.477 | **0.477** | 55.81 | 22.61 |
+| sky130_fd_sc_hd__sdfxtp_1 | 38.53 | 38.54 | **38.54** (D = 1) | 1 | 1 | 76.06 | 18.77 |
+| grims12t_sedff_1, DE = 1 | 18.48 | 18.52 | **18.52** (D = 1) | 0.480 | **0.393** | 63.45 | 22.66 |
+| grims12t_sedff_1, DE = 0 | 18.48 | 18.52 | **18.52** (D = 1) | 0.480 | | not run | 22.66 |
+| sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 47.11 | 46.58 | **47.11** (D = 0) | 1.222 | 1 | 96.49 | 18.77 |
+| sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 47.11 | 46.59 | **47.11** (D = 0) | 1.222 | | not run | 18.77 |
 
-In the worse held state, grims12t_sdff_1's figure at ss is E_vclk 9.53 fJ, E_vdd 0.02 fJ and E_pin 8.82 fJ.
+In the worse held state, grims12t_sdff_1's figure at ss is E_vclk 9.61 fJ, E_vdd 0.02 fJ and E_pin 8.76 fJ, and grims12t_sedff_1's is E_vclk 9.70 fJ, E_vdd 0.01 fJ and E_pin 8.80 fJ.
 
 ## D toggling: the clock's part and the data's
 
@@ -80,14 +88,16 @@ With D toggling, the figure splits into the part that the clock causes and the d
 
 | corner | flop | E_pin | E_vclk | E_vdd, D held | clock's part | data's own switching | D toggling |
 |---|---|---|---|---|---|---|---|
-| tt | grims12t_sdff_1 | 11.42 | 12.06 | 0.01 | 23.49 | 47.55 | 71.04 |
+| tt | grims12t_sdff_1 | 11.36 | 12.11 | 0.01 | 23.49 | 47.56 | 71.05 |
 | tt | sky130_fd_sc_hd__sdfxtp_1 | 6.60 | 42.01 | 0.01 | 48.62 | 47.43 | 96.05 |
+| tt | grims12t_sedff_1 | 11.39 | 12.25 | 0.01 | 23.65 | 57.02 | 80.67 |
 | tt | sky130_fd_sc_hd__sedfxtp_1 | 6.60 | 52.31 | 0.01 | 58.93 | 62.81 | 121.73 |
-| ss | grims12t_sdff_1 | 8.69 | 9.55 | 0.01 | 18.25 | 37.54 | 55.79 |
+| ss | grims12t_sdff_1 | 8.62 | 9.63 | 0.01 | 18.26 | 37.55 | 55.81 |
 | ss | sky130_fd_sc_hd__sdfxtp_1 | 5.10 | 33.28 | 0.01 | 38.39 | 37.67 | 76.06 |
+| ss | grims12t_sedff_1 | 8.64 | 9.74 | 0.01 | 18.39 | 45.07 | 63.45 |
 | ss | sky130_fd_sc_hd__sedfxtp_1 | 5.10 | 41.53 | 0.01 | 46.64 | 49.85 | 96.49 |
 
-The data's own switching of grims12t_sdff_1 is 0.12 fJ above sdfxtp_1's at tt and 0.13 fJ below it at ss, so nearly all of the difference in the toggling figure comes from the clock. With D toggling, our flop takes 0.740 of sdfxtp_1's figure at tt and 0.733 at ss.
+The data's own switching of grims12t_sdff_1 is within 0.13 fJ of sdfxtp_1's at both corners, so nearly all of the difference in its toggling figure comes from the clock: with D toggling, it takes 0.740 of sdfxtp_1's figure at tt and 0.734 at ss. grims12t_sedff_1's data switching is 5.8 fJ (tt) and 4.8 fJ (ss) below sedfxtp_1's, and its toggling figure is 0.663 of the kit's at tt and 0.658 at ss. Its data switching is 9.5 fJ above sdff_1's at tt, where Q also drives the mux's two feedback gates and the AOI222 has more inner nodes. The bench does not split these parts.
 
 ## CLK pin capacitance
 
@@ -95,11 +105,12 @@ C_pin is measured by the bench. The extracted capacitance of a net is the sum of
 
 | flop | C_pin, tt | C_pin, ss | extracted on CLK | extracted on the local clock nets | gates on CLK, on the local clock nets |
 |---|---|---|---|---|---|
-| grims12t_sdff_1 | **3.60 fF** | 3.46 fF | 1.01 fF | ckb 1.53 fF | 6, ckb 4 |
+| grims12t_sdff_1 | **3.59 fF** | 3.43 fF | 1.01 fF | ckb 1.53 fF | 6, ckb 4 |
 | sky130_fd_sc_hd__sdfxtp_1 | 2.04 fF | 1.99 fF | 0.49 fF | a_27_47 3.02 fF, a_193_47 2.64 fF | 2, 6 and 4 |
+| grims12t_sedff_1 | **3.59 fF** | 3.44 fF | 1.01 fF | ckb 1.57 fF | 6, ckb 4 |
 | sky130_fd_sc_hd__sedfxtp_1 | 2.04 fF | 1.99 fF | 0.49 fF | a_27_47 4.10 fF, a_193_47 3.67 fF | 2, 6 and 4 |
 
-Of the 3.60 fF on our pin at tt, 1.01 fF is the extracted CLK net. The rest is the charge that the six gates on CLK take, plus the 0.18 fF between CLK and ckb a second time, because ckb swings the other way. The largest capacitors on CLK go to the wells (VNB 0.24 fF, VPB 0.19 fF).
+Of the 3.59 fF on either of our pins at tt, 1.01 fF is the extracted CLK net. The rest is the charge that the six gates on CLK take, plus the 0.18 fF between CLK and ckb a second time, because ckb swings the other way. The largest capacitors on CLK go to the wells (VNB 0.24 fF, VPB 0.19 fF).
 
 ### The Liberty figures
 
@@ -118,19 +129,19 @@ Our own Liberty (`views/lib/grims12t__CORNER.lib`, characterised on the redrawn 
 
 The first layout of grims12t_sdff_1 (candidate C36, 22 sites) ran a met1 CLK line across the cell beside ckb. On this bench, in the run at 820d077 (`python3 -m grims.study.flop_layout --jobs 3`, 2026-12-20 23:10 UTC), it missed both bars.
 
-| at tt | first layout, 820d077 | redrawn, 22e4231 |
+| at tt | first layout, 820d077 | redrawn, cc26057 |
 |---|---|---|
 | figure, D held (fJ) | 34.46 | 23.68 |
 | ratio to sdfxtp_1 | 0.705 | 0.485 |
-| E_pin, worse held state (fJ) | 18.67 | 11.67 |
-| E_vclk, worse held state (fJ) | 15.77 | 12.00 |
-| C_pin | 5.76 fF | 3.60 fF |
+| E_pin, worse held state (fJ) | 18.67 | 11.62 |
+| E_vclk, worse held state (fJ) | 15.77 | 12.06 |
+| C_pin | 5.76 fF | 3.59 fF |
 | extracted on CLK | 2.51 fF | 1.01 fF |
 | between CLK and ckb | 0.84 fF | 0.18 fF |
 | extracted on ckb | 2.38 fF | 1.53 fF |
-| D toggling (fJ) | 83.89 | 71.04 |
+| D toggling (fJ) | 83.89 | 71.05 |
 
-Both layouts carry the same six gates on CLK. The pin came down by 2.16 fF, which matches the 1.50 fF less extracted capacitance on CLK plus the 0.66 fF less coupling to ckb counted a second time. That is arithmetic on the two runs' figures, not a separate measurement.
+Both layouts carry the same six gates on CLK. The pin came down by 2.17 fF, which is close to the 1.50 fF less extracted capacitance on CLK plus the 0.66 fF less coupling to ckb counted a second time. That is arithmetic on the two runs' figures, not a separate measurement.
 
 ## Hand-calculation check
 
@@ -148,21 +159,21 @@ The measured figures come from `python3 -m pytest tests/test_flop_layout.py -k k
 
 | | |
 |---|---|
-| command | `python3 -m grims.study.flop_layout --jobs 4` (exit status 0) |
-| date | 2026-12-21 00:16 UTC |
-| git commit | 22e4231, clean tree |
-| wall time | 77 s, 4 ngspice processes at once, one thread each, on a shared machine |
+| command | `python3 -m grims.study.flop_layout --jobs 2` (exit status 0) |
+| date | 2026-12-21 01:19 UTC |
+| git commit | cc26057, clean tree |
+| wall time | 155 s, 2 ngspice processes at once, one thread each, on a shared machine |
 | outputs | `build/flop_layout/results.json`, one folder per ngspice run under `build/flop_layout/CORNER/FLOP/` |
 | models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`: tt at 25 C and 1.8 V, ss at 100 C and 1.6 V |
-| netlists | from `signoff extract signoff/grims12t.toml grims12t_sdff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1`, with the layouts of 22e4231. SHA-256 (first 12 digits): grims12t_sdff_1 003ff8fdd52f, sdfxtp_1 1ce0027c8be3, sedfxtp_1 4bafdb2f4226, clkbuf_1 5e681757c627 |
+| netlists | from `signoff extract signoff/grims12t.toml grims12t_sdff_1 grims12t_sedff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1`, with the layouts of cc26057. SHA-256 (first 12 digits): grims12t_sdff_1 cc2aa50828cf, grims12t_sedff_1 6b085bc54db3, sdfxtp_1 1ce0027c8be3, sedfxtp_1 4bafdb2f4226, clkbuf_1 5e681757c627 |
 
 ## Reproducing
 
 The bench does not extract. It reads `build/extracted/CELL.spice` and stops, naming the command to run, when a netlist is missing or older than its layout (our `.mag`, or the kit's `.mag` and GDS). From the project's root:
 
-    make build/netlist/grims12t_sdff_1.spice
-    signoff extract signoff/grims12t.toml grims12t_sdff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1
-    python3 -m grims.study.flop_layout --jobs 3    # about 2 min on 3 cores; --corner NAME
+    make build/netlist/grims12t_sdff_1.spice build/netlist/grims12t_sedff_1.spice
+    signoff extract signoff/grims12t.toml grims12t_sdff_1 grims12t_sedff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1
+    python3 -m grims.study.flop_layout --jobs 2    # about 3 min on 2 cores; --corner NAME
     python3 -m grims.study.kit_comparison          # rewrites doc/study/kit-comparison.md
     python3 -m pytest tests/test_flop_layout.py
 
@@ -174,4 +185,5 @@ The bench does not extract. It reads `build/extracted/CELL.spice` and stops, nam
 - the capacitance sums on the clock nets, and a garbled capacitor value, which fails;
 - the data cases, and Q's expected values while D toggles;
 - the worse-state pick with unequal values in both orders, a lost state that leaves no figure, and a toggling split that adds up and shows no zero for a part it did not measure;
+- the comparison of each of our flops with its kit counterpart at the worse of DE = 1 and DE = 0, with the worse in either order, and none where a state is lost or a flop failed to run;
 - log reading, which refuses a failed, garbled or missing measure, a wrong integration window and a negative pin charge.

@@ -81,8 +81,8 @@ Severity: *high* means a cell, a view or a figure of the specification is wrong 
      - Magic's GDS output grows HVTP 0.18 um around every hvt pfet and bridges gaps under 0.38 um, so a clocked pfet_01v8 drawn at contacted pitch beside an hvt pfet is written under HVTP. Magic's own DRC is silent (its hvtp.4 rule names pfethvt, not scpfethvt), and only sign-off's GDS-based LVS sees the device as hvt.
      - high
      - Every pfet_01v8 channel at least 0.36 um from every pfet_01v8_hvt channel, and never in one uncontacted diffusion with one; each flop's HVTP outline recorded in ``tech/template.md``.
-     - Sign-off's LVS of each cell's GDS. grims12t_sdff_1, redrawn on the flop core, passes it; its HVTP outline is in ``tech/template.md`` ("Flop core"), with its master's hvt and clocked feedback pfets 0.37 um apart in one contacted diffusion. The scan-enable flop and the column driver are drawn to the same rule when they are built.
-     - closed for grims12t_sdff_1; open for grims12t_sedff_1 and grims12t_clkdrv_4
+     - Sign-off's LVS of each cell's GDS. grims12t_sdff_1 and grims12t_sedff_1, both on the flop core, pass it; their HVTP outline is in ``tech/template.md`` ("Flop core"), with the master's hvt and clocked feedback pfets 0.37 um apart in one contacted diffusion. The column driver is drawn to the same rule when it is built.
+     - closed for grims12t_sdff_1 and grims12t_sedff_1; open for grims12t_clkdrv_4
    * - D2
      - The ff corner adds a third ngspice session that cannot be split: on 2 cores two sessions run side by side and the third after them, about 16 to 19 minutes of characterisation with both flops, and the whole run nears 60 minutes.
      - medium
@@ -105,8 +105,8 @@ Severity: *high* means a cell, a view or a figure of the specification is wrong 
      - The flop's clock energy was quoted with the driver's own energy, barred without it and reported from the Liberty, three different measures; by the barred measure the old bar asked about 8 % of sdff_1 and nothing of sedff_1, and the toggling figure was mostly the data's own switching.
      - medium
      - One measure on both sides (both flops from ``signoff extract``, the flop's own supply plus the CLK pin's charge times vdd, less leakage, worse stored state); bars at 0.60 of sdfxtp_1 (goal 0.55) and 0.52 of sedfxtp_1 (goal 0.47) at tt with data held; the toggling figure split into the clock's part and the data's own switching.
-     - ``doc/study/flop-layout.md`` (``grims/study/flop_layout.py``): grims12t_sdff_1 and sdfxtp_1 both from ``signoff extract``, CLK from a kit clkbuf_1, the driver's energy beside, the toggling figure split; sdff_1 is at 0.485 of sdfxtp_1 at tt. sedff_1 joins it with the scan-enable flop.
-     - closed for grims12t_sdff_1; open for grims12t_sedff_1
+     - ``doc/study/flop-layout.md`` (``grims/study/flop_layout.py``): grims12t_sdff_1 and sdfxtp_1 both from ``signoff extract``, CLK from a kit clkbuf_1, the driver's energy beside, the toggling figure split; at tt sdff_1 is at 0.485 of sdfxtp_1 and sedff_1 at 0.401 of sedfxtp_1 (the worse of DE = 1 and DE = 0 on both sides).
+     - closed
    * - T1
      - Implants and hvtp stopped at the rails, and the tap carried the opposite implant (p+ at VGND, n+ at VPWR) and no hvtp. Where the rows mirrored about a rail present different layers on either side of one x, a diagonal neighbour meets the cell corner to corner or through a neck under 0.38 um (nsdm.1, nsdm.2, psdm.1, psdm.2, hvtp.1, hvtp.2). Sign-off's abutment array met it once the cell list grew, and the control block met it where two taps used as filler stood diagonally across VGND; a flop whose hvtp left a gap at the top rail met a shifted copy of itself.
      - high

@@ -19,8 +19,9 @@ PREAMBLE_SLEW = 0.05e-9  # s, 20-80 %: the edges that set a trial up
 PUSH_OUT = 1.1  # a constraint point passes while CLK -> Q is at most 110 % of its nominal
 SETTLED_SHARE = 0.1  # at a search's end, Q lies within 10 % of the swing of its rail
 # Wait milliseconds before reading leakage. A floating node in a clocked stack, kicked past a rail by
-# the last edge, settles through junction leakage over microseconds, and a short run reads it high.
-LEAK_WAIT = 0.5e-3  # s after a leakage trial's last edge and clock_to_q, before the first span
+# the last edge, settles through junction leakage over microseconds to milliseconds, and a short run
+# reads it off. grims12t_sdff_1 at ss with CLK high and Q low took 1.5 ms to settle within 0.1 %.
+LEAK_WAIT = 2e-3  # s after a leakage trial's last edge and clock_to_q, before the first span
 LEAK_SPAN = 0.25e-3  # s, each of the two spans
 LEAK_AGREE = 0.02  # the spans' mean currents agree within 2 % (settled), or within LEAK_FLOOR
 LEAK_FLOOR = 1e-14  # A

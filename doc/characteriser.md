@@ -117,7 +117,7 @@ The trials run in this order, each from its own DC operating point:
 | trial | what it does |
 |---|---|
 | clock-to-Q | one per point (clock slew, Q load) of the 7 x 7 index. D and CLK move at the clock's slew, with SE = SI = 0 and DE = 1. CLK first rises with D = 0 and falls, so Q takes 0 whatever the operating point held. Then D rises, CLK rises (Q rises, measured) and falls (Q idle, measured), D falls, CLK rises (Q falls, measured), falls, and rises again (Q idle, measured). |
-| leakage | one per state of CLK, D, SE, SI, DE (if the flop has it) and the stored Q, 64 for grims12t_sedff_1. A clocked preamble stores Q (CLK rises with D = Q, SE = 0 and DE = 1), then the inputs take the state's levels. The supply's mean current is taken over two spans of 0.25 ms after a quiet tail of 0.5 ms. The two spans must agree within 2 % (or 10 fA), and Q must still hold the stored level. |
+| leakage | one per state of CLK, D, SE, SI, DE (if the flop has it) and the stored Q, 64 for grims12t_sedff_1. A clocked preamble stores Q (CLK rises with D = Q, SE = 0 and DE = 1), then the inputs take the state's levels. The supply's mean current is taken over two spans of 0.25 ms after a quiet tail of 2 ms. The two spans must agree within 2 % (or 10 fA), and Q must still hold the stored level. |
 | capacitance | SI and SE edges at the capacitance point's slew, with CLK = 0. An enable flop then stores Q = 1 through SI, SE falls with D = 0, and DE falls and rises, so that each DE edge switches the enable's mux. D's and CLK's charges come from the clock-to-Q trial at that point. |
 | reference | one per capture that a search needs. The data moves long before the clock, at the 50 ps preamble slew, and its CLK-to-Q is the nominal delay of that capture. |
 | search | one per constraint point and stored level, one transient a step, stepped by ngspice's control language |

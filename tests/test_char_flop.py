@@ -244,8 +244,11 @@ def test_next_state_reads_the_stored_output():
 def test_enable_plan_counts(enable_plan):
     plan = enable_plan
     assert len(plan.clock_to_q) == 49 and len(plan.leakage) == 64
-    # D, SI, SE and DE, setup and hold, rise and fall, 3 x 3, each with two sets of side levels
-    assert len(plan.searches) == 4 * 2 * 2 * 9 * 2 + 2 * 3 * 2
+    # D, SI and SE with two sets of side levels, DE with four (SI at either level), setup and hold,
+    # rise and fall, 3 x 3
+    assert len(plan.searches) == (3 * 2 + 4) * 2 * 2 * 9 + 2 * 3 * 2
+    de_sides = {search.side for search in plan.searches if search.table[0] == "DE"}
+    assert {dict(side)["SI"] for side in de_sides} == {0, 1} and len(de_sides) == 4
     assert len({search.table for search in plan.searches}) == 4 * 2 * 2 + 2
 
 

@@ -295,9 +295,11 @@ def constraint_searches(cell, points, tag, light):
     sides = [(data, {**enabled, enable: 0, scan_in: 0}), (data, {**enabled, enable: 0, scan_in: 1}),
              (scan_in, {**enabled, enable: 1, data: 0}), (scan_in, {**enabled, enable: 1, data: 1}),
              (enable, {**enabled, data: 0, scan_in: 1}), (enable, {**enabled, data: 1, scan_in: 0})]
-    # Set the enable's sides: D at either level, Q stored at the other
+    # Set the enable's sides: D at either level, Q stored at the other, and SI at either level, since
+    # SI high leaves the AOI's pull-up one pfet where SI low gives it two in parallel
     for pin in enable_pins(cell):
-        sides += [(pin, {enable: 0, scan_in: 0, data: 0, output: 1}), (pin, {enable: 0, scan_in: 0, data: 1, output: 0})]
+        sides += [(pin, {enable: 0, scan_in: level, data: data_level, output: 1 - data_level})
+                  for level in (0, 1) for data_level in (0, 1)]
     sides = [(pin, side) for pin, side in sides if pin in constrained(cell)]
     found = []
     preamble_rise = SETTLE_OFFSET + q_lead

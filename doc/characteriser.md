@@ -130,7 +130,7 @@ The energies are the supply's energy over the window, less the leakage of the st
 
 ### Constraint searches
 
-Setup and hold of D, SI, SE and DE are searched for each edge of the pin on a 3 x 3 index of clock slew and data slew, and the clock's high and low pulse widths at the same 3 clock slews. A point passes when the flop stores the right level with CLK-to-Q at most 110 % of its nominal. In the deck this means that Q is beyond 50 % towards its new level at the clock's crossing plus 1.1 x nominal, and within 10 % of the swing from its rail at the end of the step. Each of D, SI and SE is searched twice, with the other input at either level (D with SI low and high, SI with D low and high, SE storing either level), and the clock's pulse widths with the flop storing either level; the table keeps the worse value, because signoff's arcs check re-simulates these states. The side levels matter for a gate mux: the AOI22 of grims12t_sdff_1 pulls its output up faster when both D and SI are low, and a table searched with SI low alone was 24 ps short for D falling at tt. On an enable flop these searches run with DE = 1. DE itself matters only with SE = 0 and D different from the stored Q, so it is searched with D low and Q high, and with D high and Q low, each with SI low and high: SI high leaves the AOI222 one pfet in its first pull-up level where SI low gives it two, and a DE table searched with SI low alone was 49 ps short for DE rising at ss (signoff's arcs check found the point).
+Setup and hold of D, SI, SE and DE are searched for each edge of the pin on a 3 x 3 index of clock slew and data slew, and the clock's high and low pulse widths at the same 3 clock slews. A point passes when the flop stores the right level with CLK-to-Q at most 110 % of its nominal. In the deck this means that Q is beyond 50 % towards its new level at the clock's crossing plus 1.1 x nominal, and within 10 % of the swing from its rail at the end of the step. Each of D, SI and SE is searched twice, with the other input at either level (D with SI low and high, SI with D low and high, SE storing either level), and the clock's pulse widths with the flop storing either level; the table keeps the worse value, because signoff's arcs check re-simulates these states. The side levels matter for a gate mux: the AOI22 of grims12t_sdff_1 pulls its output up faster when both D and SI are low, and a table searched with SI low alone was 24 ps short for D falling at tt. On an enable flop these searches run with DE = 1. DE itself matters only with SE = 0 and D different from the stored Q, so it is searched with D low and Q high, and with D high and Q low, each with SI low and high: SI high leaves the AOI222 one pfet in its first pull-up level where SI low gives it two, and a DE table searched with SI low alone was at least 49 ps short for DE rising at ss (signoff's arcs check found the point).
 
 Each search and reference starts with a preamble: the clock rises and falls once to store the old Q, and then the inputs take the levels of the capture. The preamble's inputs are the capture's own where these store the old Q whatever Q held before. Where they do not (DE = 0, or D equal to the wanted Q), the fewest inputs are changed so that they do, for example D set to the wanted Q with DE = 1, or SE = 1 with SI at the wanted Q, and these inputs return to the capture's levels at the preamble slew once the clock is low again.
 

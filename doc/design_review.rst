@@ -87,8 +87,8 @@ Severity: *high* means a cell, a view or a figure of the specification is wrong 
      - The ff corner adds a third ngspice session that cannot be split: on 2 cores two sessions run side by side and the third after them, about 16 to 19 minutes of characterisation with both flops, and the whole run nears 60 minutes.
      - medium
      - ff joins CI only once a 2-core run with it fits the budget; until then it is a make target and a pending row. Constraint searches start from the neighbouring table point's result at the same resolution.
-     - ``doc/ci-budget.md``, re-timed on 2 cores at every step that changes characterisation; the scan-enable flop holds both flops' characterisation within its target. The ff corner: datasheets and the ff corner.
-     - open (``grims:corner:ff``)
+     - ``doc/ci-budget.md``, re-timed on 2 cores at every step that changes characterisation. The searches now start from earlier results (``doc/characteriser.md``), which cut sdff_1's constraint transients by about 40 % with every table value unchanged, but both flops still take about 20 minutes a corner against the 8-minute target. The ff corner: datasheets and the ff corner.
+     - open (``grims:corner:ff``, ``grims:budget:characterisation``)
    * - D3
      - The ``clockload`` bench prints ``energy_idle_ratio`` while the locked spec row is named ``clock_energy_idle_ratio``, so the row would never find its figure.
      - none

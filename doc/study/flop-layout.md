@@ -123,7 +123,7 @@ For reference, the kit's Liberty files give the figures below, read at a 53 ps C
 
 The sdfxtp_1 figures come from `python3 -m grims.study.kit_comparison --corner CORNER --out build/kitcmp_CORNER.md` at git commit 7a49b81, and the sedfxtp_1 figures from the same module's `rows_of` on the same files. The bench gives sdfxtp_1 2.04 fF against the kit's Liberty 1.776 fF. The two come from different extractions and methods, which is why this page divides only bench by bench.
 
-Our own Liberty (`views/lib/grims12t__CORNER.lib`, characterised on the redrawn layout at git commit 22e4231) gives CLK 3.56 fF at tt and 3.42 fF at ss, from the characteriser's own bench. It is quoted beside the bench's 3.60 and 3.46 fF, never divided into them. `doc/study/kit-comparison.md`, generated at 22e4231, sets our Liberty beside the kit's and this bench's run beside itself.
+Our own Liberty (`views/lib/grims12t__CORNER.lib`, characterised on the same layouts at git commit 22c28fc) gives CLK 3.54 fF (sdff_1) and 3.55 fF (sedff_1) at tt, and 3.40 fF for both at ss, from the characteriser's own bench. It is quoted beside the bench's 3.59 fF (tt) and 3.43 and 3.44 fF (ss), never divided into them. `doc/study/kit-comparison.md`, generated at 14f1bb0, sets our Liberty beside the kit's and this bench's run beside itself.
 
 ## The first layout
 

@@ -95,11 +95,15 @@ def test_page_divides_like_by_like():
     tables = [block for block in text.split("\n\n") if block.startswith("| figure")]
     liberty = [block for block in tables if block.startswith("| figure | Grims, Liberty | kit, Liberty |")]
     bench = [block for block in tables if block.startswith("| figure | source, both sides |")]
-    assert len(liberty) == 2 and len(bench) == 1 and len(tables) == 3
-    sources = [line.split("|")[2].strip() for line in bench[0].splitlines()[2:]]
-    assert sources == ["flop layout bench", "flop layout bench", "LEF"]
-    assert "Liberty" not in bench[0]
+    assert len(liberty) == 3 and len(bench) == 2 and len(tables) == 5
+    for block in bench:
+        sources = [line.split("|")[2].strip() for line in block.splitlines()[2:]]
+        assert sources == ["flop layout bench", "flop layout bench", "LEF"]
+        assert "Liberty" not in block
     assert "| clock energy per cycle, D held, worse state (fJ) | flop layout bench | 30 | 50 | 0.60 |" in bench[0]
+    # The enable flop at its worse enable level, against a kit flop whose run failed: no ratio
+    assert "| clock energy per cycle, D held, worse state (fJ) | flop layout bench | 26 | no figure (MeasureError" in bench[1]
+    assert bench[1].splitlines()[3].endswith("| - |")
     assert "git commit 0000000" in text
 
 

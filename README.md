@@ -50,7 +50,7 @@ Then run, from the project's root:
     ...
     == step build: 357 s
 
-The whole run took about 7 minutes on 8 cores and on 2 (`doc/ci-budget.md`), most of it characterisation. A good run ends its sign-off step with
+The whole run took about 26 minutes on 2 cores (`doc/ci-budget.md`), most of it characterisation. A good run ends its sign-off step with
 
     SIGNOFF OPEN grims12t (not signed off): 12 passed; open: spec; not applicable: lock, goals
 

@@ -48,15 +48,15 @@ You can point the bench at another Liberty, for example the kit's, with `--liber
 
 When a file, a row or a value is missing, the exit status is 1 and no page is written.
 
-## Tap bench
+## Tap and fill bench
 
-`grims12t_tap_1` has no logic, so `grims.study.tap` stands in for signoff's logic and arcs checks. It prints these figures:
+`grims12t_tap_1` and `grims12t_fill_1` have no logic, so `grims.study.tap` stands in for signoff's logic and arcs checks: `python3 -m grims.study.tap` for the tap, `python3 -m grims.study.tap grims12t_fill_1` for the fill. It prints these figures:
 
 | figure | meaning |
 |---|---|
-| `leakage_pa` | current from VPWR to VGND at the corner's vdd, on the signed-off netlist, in pA |
-| `untied_bodies` | transistors of a row inverter, tap, inverter whose body is not on the net of their source (their rail) |
-| `untied_bodies_without_tap` | the same count on the row without the tap, which shows that the count sees a missing tie |
+| `leakage_pa` | current from VPWR to VGND at the corner's vdd, on the cell's signed-off netlist, in pA |
+| `untied_bodies` | transistors of a row whose body is not on the net of their source (their rail): inverter, tap, inverter for the tap; inverter, fill, tap, inverter for the fill, where the first inverter reaches the tap only through the fill's wells |
+| `untied_bodies_without_tap` | tap only: the same count on the row without the tap, which shows that the count sees a missing tie |
 
 The rows are placed side by side, flattened and extracted by Magic with capacitances only (`tech/row.tcl`). A row netlist with no transistor is an error, because there is nothing to judge.
 
@@ -74,7 +74,7 @@ The input is SPICE text that holds the subckt, flat or hierarchical. Transistors
 
 `python3 -m grims.study.kit_comparison` writes `doc/study/kit-comparison.md`, each Grims cell beside the kit's cell of the same function. It reads `views/lib/grims12t__CORNER.lib` and the kit's `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib` in place. Every table is read at one stated point by the lab bench's bilinear lookup, which never extrapolates.
 
-Every ratio on the page divides like by like. The first table of a pair holds Liberty figures on both sides. For grims12t_sdff_1 a second table holds the flop layout bench's figures for both flops (CLK pin capacitance and clock energy with D held, from `build/flop_layout/results.json`) and each cell's area from its own library's LEF (`views/lef/` and the kit's `sky130_fd_sc_hd.lef`). Run the flop layout bench first, at the corner you ask for.
+Every ratio on the page divides like by like. The first table of a pair holds Liberty figures on both sides. For each of our flops a second table holds the flop layout bench's figures for it and its kit counterpart (for a DE flop, the worse of DE = 1 and DE = 0) (CLK pin capacitance and clock energy with D held, from `build/flop_layout/results.json`) and each cell's area from its own library's LEF (`views/lef/` and the kit's `sky130_fd_sc_hd.lef`). Run the flop layout bench first, at the corner you ask for.
 
 | option | default |
 |---|---|
@@ -93,9 +93,12 @@ When either Liberty file is missing, or a cell, pin or table of the kit's, the e
 | C | `cells/grims12t_sdff_1/candidates/sdff_clocked.spice` |
 | C36 | `cells/grims12t_sdff_1/candidates/sdff_clocked36.spice` |
 | G | `cells/grims12t_sdff_1/candidates/sdff_gated.spice` |
+| G_drawn | `cells/grims12t_sdff_1/candidates/sdff_drawn.spice`, grims12t_sdff_1's schematic as drawn |
+| E | `cells/grims12t_sedff_1/candidates/sedff_gated.spice`, grims12t_sedff_1's schematic, against `sedff` |
 | kit | `sky130_fd_sc_hd__sdfxtp_1`, read in place from the kit's `sky130_fd_sc_hd.spice` under `$PDK_ROOT` |
+| sedff | `sky130_fd_sc_hd__sedfxtp_1`, read in place |
 
-The candidates' ports are CLK, D, SE, SI, VGND, VNB, VPB, VPWR and Q, and the kit's SCE and SCD stand for SE and SI. The kit's `sedfxtp_1` and `clkbuf_4` take part only in the block projection.
+The candidates' ports are CLK, D, SE, SI, VGND, VNB, VPB, VPWR and Q, and the kit's SCE and SCD stand for SE and SI. The kit's `clkbuf_4` takes part only in the block projection. `--flop KEY` (repeatable) runs only the named flops.
 
 Every bench runs at tt and ss, each ngspice process in its own folder under `build/flopclock/CORNER/` on one thread. The energy and chain benches are batch runs. The timing bench keeps one ngspice process per candidate (`ngspice -p`, fed through a pipe) and alters the data source's PWL between transients, so that a bisection does not reload the deck for every step. A bench that fails stops no other bench. A flop that does not store or capture a value is recorded as a flop failure, with no figure.
 
@@ -108,12 +111,12 @@ The command needs `build/char/waveform.json`. It writes `build/flopclock/results
 
 ## Flop layout bench
 
-`python3 -m grims.study.flop_layout` measures the clock energy of grims12t_sdff_1, sdfxtp_1 and sedfxtp_1 from their extracted netlists, each CLK driven by the kit's clkbuf_1. `doc/study/flop-layout.md` gives its method and figures.
+`python3 -m grims.study.flop_layout` measures the clock energy of grims12t_sdff_1, grims12t_sedff_1, sdfxtp_1 and sedfxtp_1 from their extracted netlists, each CLK driven by the kit's clkbuf_1. `doc/study/flop-layout.md` gives its method and figures.
 
 The bench does not extract. It reads `build/extracted/CELL.spice`, as `signoff extract` writes it, for the three flops and the driver, and stops with the command to run when a netlist is missing or older than its layout. The layout of our cell is `cells/CELL/CELL.mag`, and a kit cell's is its `.mag` and the kit's GDS under `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/`. To make the netlists, run from the project's root:
 
     make build/netlist/grims12t_sdff_1.spice
-    signoff extract signoff/grims12t.toml grims12t_sdff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1
+    signoff extract signoff/grims12t.toml grims12t_sdff_1 grims12t_sedff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1
 
 Each flop at each corner is one batch ngspice run on one thread, in its own folder `build/flop_layout/CORNER/FLOP/`. A run that fails stops no other run.
 

@@ -381,6 +381,18 @@ def test_garbled_no_edge_line_raises(line):
         flop.held(f"@held c0s0 1.79 1.8\n{line}\n")
 
 
+@pytest.mark.parametrize("line", ["@search c0s1 1e-10", "@search c0s1 1e-10 2", "@search c0s1 nan 1",
+                                  "@search c0s1 1e-10 yes", "@search c0s1 1e-10 1 1"])
+def test_garbled_search_line_raises(line):
+    with pytest.raises(MeasureError, match="cannot read the search line"):
+        flop.searched(f"@search c0s0 1e-10 1\n{line}\n")
+
+
+def test_search_lines_read_in_order():
+    text = "@search C0S0 1e-10 1\nother\n@search c0s0 5e-11 0\n@search c0s1 -2e-10 1\n"
+    assert flop.searched(text) == {"c0s0": [(1e-10, True), (5e-11, False)], "c0s1": [(-2e-10, True)]}
+
+
 def test_no_edge_search_without_its_levels_raises():
     search = SimpleNamespace(name="c0s1", rule="no_edge")
     steps = [(0.0, True)] * bisect.STEPS

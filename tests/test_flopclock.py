@@ -417,3 +417,27 @@ def test_scan_chain_catches_d_and_si_exchanged(progress):
                                          ROOT / "build/flopclock/test_chain_swapped")
     assert good["pass"], good["wrong"]
     assert not bad["pass"] and all(line.startswith("q2") for line in bad["wrong"])
+
+
+# ---------------------------------------------------------------- counted bisection
+
+def test_counted_bisection_takes_the_fixed_count():
+    tried = []
+
+    def passes(offset):
+        tried.append(offset)
+        return offset <= -100e-12
+
+    found = flopclock.counted_bisect(passes, -flopclock.WINDOW, flopclock.WINDOW, tried)
+    assert found.found and len(tried) == 2 + flopclock.BISECTION_STEPS
+
+
+def test_counted_bisection_refuses_a_miscount():
+    tried = []
+
+    def passes(offset):
+        tried.extend([offset, offset])  # each transient logged twice
+        return offset <= -100e-12
+
+    with pytest.raises(flopclock.BenchError, match="transients, not"):
+        flopclock.counted_bisect(passes, -flopclock.WINDOW, flopclock.WINDOW, tried)

@@ -755,40 +755,37 @@ def tolerances(values):
 
 # ---- reading the log --------------------------------------------------------
 
-def searched(text):
-    """{search name: [(middle, passed)]} from the @search lines of a log."""
+def echoed(text, tag, what):
+    """{search name: [(a, b)]} from the `TAG NAME A B` lines of a log, A and B finite numbers."""
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["@search"]:
-            if len(words) != 4:
-                raise MeasureError(f"cannot read the search line {line.strip()!r}")
+        if words[:1] == [tag]:
             try:
-                middle, passed = float(words[2]), float(words[3])
+                if len(words) != 4:
+                    raise ValueError
+                pair = float(words[2]), float(words[3])
             except ValueError:
-                raise MeasureError(f"cannot read the search line {line.strip()!r}") from None
-            if passed not in (0, 1) or not math.isfinite(middle):
-                raise MeasureError(f"cannot read the search line {line.strip()!r}")
-            found.setdefault(words[1].lower(), []).append((middle, bool(passed)))
+                raise MeasureError(f"cannot read the {what} line {line.strip()!r}") from None
+            if not all(math.isfinite(value) for value in pair):
+                raise MeasureError(f"cannot read the {what} line {line.strip()!r}")
+            found.setdefault(words[1].lower(), []).append(pair)
     return found
+
+
+def searched(text):
+    """{search name: [(middle, passed)]} from the @search lines of a log."""
+    found = echoed(text, "@search", "search")
+    for steps in found.values():
+        for middle, passed in steps:
+            if passed not in (0, 1):
+                raise MeasureError(f"cannot read the search line: verdict {passed:g} is neither 0 nor 1")
+    return {name: [(middle, bool(passed)) for middle, passed in steps] for name, steps in found.items()}
 
 
 def held(text):
     """{search name: [(extreme, end)]} in V from the @held lines of a log."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["@held"]:
-            if len(words) != 4:
-                raise MeasureError(f"cannot read the no-edge line {line.strip()!r}")
-            try:
-                extreme, end = float(words[2]), float(words[3])
-            except ValueError:
-                raise MeasureError(f"cannot read the no-edge line {line.strip()!r}") from None
-            if not (math.isfinite(extreme) and math.isfinite(end)):
-                raise MeasureError(f"cannot read the no-edge line {line.strip()!r}")
-            found.setdefault(words[1].lower(), []).append((extreme, end))
-    return found
+    return echoed(text, "@held", "no-edge")
 
 
 def check_steps(where, search, log, steps, holding):

@@ -548,6 +548,27 @@ def judged(log, vdd, old, new, label):
     return {"pass": correct, "tcq": log.value("tcq"), "q": levels}
 
 
+def nominal_clock_to_q(live, candidate, corner, points, plan, setting):
+    """D's nominal CLK-to-Q (s) by D's level {1: D rising, 0: D falling}, with D NOMINAL_LEAD before the
+    edge; FlopFailure when the flop does not capture D."""
+    nominal = {}
+    for rising in (1, 0):
+        got = point(live, corner, points, plan, "setup", rising, -NOMINAL_LEAD)
+        if not got["pass"]:
+            raise FlopFailure(f"{candidate.key} at {corner.name}: does not capture D = {rising} {setting} "
+                              f"(Q = {got['q'][0]:.3g} V, {got['q'][1]:.3g} V at the end of the high phase and of the cycle)")
+        nominal[rising] = got["tcq"]
+    return nominal
+
+
+def counted_bisect(passes, start, stop, tried):
+    """bisect(), checking that a search which found its edge ran exactly 2 + BISECTION_STEPS transients."""
+    found = bisect(passes, start, stop)
+    if found.found and len(tried) != 2 + BISECTION_STEPS:
+        raise BenchError(f"the bisection ran {len(tried)} transients, not {2 + BISECTION_STEPS}")
+    return found
+
+
 def run_timing(candidate, corner, points, folder):
     """CLK-to-Q, setup and hold (data rising and falling) of one candidate at one corner."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -557,15 +578,9 @@ def run_timing(candidate, corner, points, folder):
     plan = TimingPlan()
     runs = 0
     try:
-        nominal = {}
-        for rising in (1, 0):
-            got = point(live, corner, points, plan, "setup", rising, -NOMINAL_LEAD)
-            runs += 1
-            if not got["pass"]:
-                raise FlopFailure(f"{candidate.key} at {corner.name}: does not capture D = {rising} with data "
-                                  f"{NOMINAL_LEAD * 1e9:g} ns before the edge (Q = {got['q'][0]:.3g} V, {got['q'][1]:.3g} V "
-                                  f"at the end of the high phase and of the cycle)")
-            nominal["rise" if rising else "fall"] = got["tcq"]
+        levels = nominal_clock_to_q(live, candidate, corner, points, plan, f"with data {NOMINAL_LEAD * 1e9:g} ns before the edge")
+        nominal = {"rise": levels[1], "fall": levels[0]}
+        runs += 2
         searches = {}
         for kind, start, stop in (("setup", -WINDOW, WINDOW), ("hold", WINDOW, -WINDOW)):
             for rising in (1, 0):
@@ -579,10 +594,8 @@ def run_timing(candidate, corner, points, folder):
                     tried.append([offset * 1e12, got["tcq"] * 1e12 if got["tcq"] is not None else None, ok])
                     return ok
 
-                found = bisect(passes, start, stop)
+                found = counted_bisect(passes, start, stop, tried)
                 runs += len(tried)
-                if found.found and len(tried) != 2 + BISECTION_STEPS:
-                    raise BenchError(f"the bisection ran {len(tried)} transients, not {2 + BISECTION_STEPS}")
                 value = None
                 if found.found:
                     value = -found.passing if kind == "setup" else found.passing
@@ -628,13 +641,8 @@ def run_enable(candidate, corner, points, folder):
     plan = TimingPlan()
     runs = 0
     try:
-        nominal = {}
-        for rising in (1, 0):
-            got = point(live, corner, points, plan, "setup", rising, -NOMINAL_LEAD)
-            runs += 1
-            if not got["pass"]:
-                raise FlopFailure(f"{candidate.key} at {corner.name}: does not capture D = {rising} with DE high")
-            nominal[rising] = got["tcq"]
+        nominal = nominal_clock_to_q(live, candidate, corner, points, plan, "with DE high")
+        runs += 2
         searches = {}
         for kind, start, stop in (("setup", -WINDOW, WINDOW), ("hold", WINDOW, -WINDOW)):
             for rising in (1, 0):
@@ -651,10 +659,8 @@ def run_enable(candidate, corner, points, folder):
                         tried.append([offset * 1e12, got["tcq"] * 1e12 if got["tcq"] is not None else None, ok])
                         return ok
 
-                    found = bisect(passes, start, stop)
+                    found = counted_bisect(passes, start, stop, tried)
                     runs += len(tried)
-                    if found.found and len(tried) != 2 + BISECTION_STEPS:
-                        raise BenchError(f"the bisection ran {len(tried)} transients, not {2 + BISECTION_STEPS}")
                     ps = None
                     if found.found:
                         ps = (-found.passing if kind == "setup" else found.passing) * 1e12

@@ -110,6 +110,12 @@ Severity: *high* means a cell, a view or a figure of the specification is wrong 
    * - T1
      - Implants and hvtp stopped at the rails, and the tap carried the opposite implant (p+ at VGND, n+ at VPWR) and no hvtp. Where the rows mirrored about a rail present different layers on either side of one x, a diagonal neighbour meets the cell corner to corner or through a neck under 0.38 um (nsdm.1, nsdm.2, psdm.1, psdm.2, hvtp.1, hvtp.2). Sign-off's abutment array met it once the cell list grew, and the control block met it where two taps used as filler stood diagonally across VGND; a flop whose hvtp left a gap at the top rail met a shifted copy of itself.
      - high
-     - Every cell's nsdm and psdm pass the rail by 0.19 (as the kit's cells do), the tap carries the logic cells' implant for 0.19 on each side of each rail and the logic cells' hvtp band, the flops' hvtp is full-width at the top rail (the clock inverter's pfet is hvt), and the control block fills its gaps with grims12t_fill_1 rather than the tap.
+     - Every cell's nsdm and psdm pass the rail by 0.19 (as the kit's cells do), the tap carries the logic cells' implant for 0.19 on each side of each rail and the logic cells' hvtp band, the flops' hvtp is full-width at the top rail, and the control block fills its gaps with grims12t_fill_1 rather than the tap.
      - Sign-off's ``abutment`` array and ``routed`` (the control block's DRC), with grims12t_fill_1 and grims12t_sedff_1 in the library; ``tech/template.md`` ("Wells and implants", "Tap cell", "HVTP outline and the clocked pfets").
+     - closed
+   * - T2
+     - The flops' clock inverter pfet was pfet_01v8_hvt, against the clock-path device rule.
+     - high
+     - pfet_01v8, in a closed hole of the top HVTP band.
+     - ``grims.study.clockdevices``: spec rows ``*_clock_other_flavour``, at most 0.
      - closed

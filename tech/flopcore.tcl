@@ -62,6 +62,8 @@ set FC_CK {0.29 0.65}
 set FC_N2 {1.23 1.59}
 set FC_P1 {2.14 2.56}
 set FC_P2 {3.42 3.84}
+set FC_CKP {3.04 3.76}
+set FC_CKG {3.325 3.475}
 set FC_IQN {0.29 0.94}
 set FC_IQP {2.84 3.84}
 set FC_Y [dict create n1 0.50 l1 0.955 n2 1.41 mid 1.865 pcl 1.82 p1 2.35 u1 2.77 upad 2.88 u2 3.11 p2 3.585]
@@ -70,7 +72,7 @@ set FC_Y [dict create n1 0.50 l1 0.955 n2 1.41 mid 1.865 pcl 1.82 p1 2.35 u1 2.7
 # met1 at y = n2 from XB_X to the core. Returns the x where the HVTP of the mux and the
 # master ends, and the HVTP rectangles of the slave and output stage.
 proc grims_flop_core {xs xb_x w} {
-    global FC_N1 FC_CK FC_N2 FC_P1 FC_P2 FC_IQN FC_IQP FC_Y GRIMS_CELL_H
+    global FC_N1 FC_CK FC_N2 FC_P1 FC_P2 FC_CKP FC_CKG FC_IQN FC_IQP FC_Y GRIMS_CELL_H
     dict with FC_Y {}
     set e 0.125
 
@@ -83,12 +85,13 @@ proc grims_flop_core {xs xb_x w} {
     }
 
     # ---- Diffusion ----
-    # Master: IM and FM1 in N1 and P1 (hvt), A and B in N2 and P1, the clock inverter under and over B
+    # Master: IM and FM1 in N1 and P1 (hvt), A and B in N2 and P1, the clock inverter's nfet under B
     grims_rect ndiff [expr {$cm0 - $e}] [lindex $FC_N1 0] [expr {$c0n + $e}] [lindex $FC_N1 1]
     grims_rect ndiff [expr {$c1 - $e}] [lindex $FC_CK 0] [expr {$c2 + $e}] [lindex $FC_CK 1]
     grims_rect ndiff [expr {$c0 - $e}] [lindex $FC_N2 0] [expr {$c2 + $e}] [lindex $FC_N2 1]
     grims_rect pdiff [expr {$cm0 - $e}] [lindex $FC_P1 0] [expr {$c2 + $e}] [lindex $FC_P1 1]
-    grims_rect pdiff [expr {$c1 - $e}] [lindex $FC_P2 0] [expr {$c2 + $e}] [lindex $FC_P2 1]
+    # Clock inverter's pfet over the strap, its gate across it
+    grims_rect pdiff [expr {$xs - 0.21}] [lindex $FC_CKP 0] [expr {$xs + 0.21}] [lindex $FC_CKP 1]
     # Slave: C, D and FSN1 in N2, C and D in P1, FSP1 in P2, IS in N1 and P1 (hvt)
     grims_rect ndiff [expr {$c3 - $e}] [lindex $FC_N2 0] [expr {$c6 + 0.145}] [lindex $FC_N2 1]
     grims_rect pdiff [expr {$c3 - $e}] [lindex $FC_P1 0] [expr {$c5 + $e}] [lindex $FC_P1 1]
@@ -103,7 +106,9 @@ proc grims_flop_core {xs xb_x w} {
     fc_gate $im 0.16 2.69 scnfet $FC_N1 scpfethvt $FC_P1
     fc_gate $fm1 0.16 2.715 scnfet $FC_N1 scpfethvt $FC_P1
     fc_gate $a 1.10 3.265 scnfet $FC_N2 scpfet $FC_P1
-    fc_gate $b 0.16 3.97 scnfet $FC_CK scnfet $FC_N2 scpfet $FC_P1 scpfethvt $FC_P2
+    fc_gate $b 0.16 [lindex $FC_CKG 1] scnfet $FC_CK scnfet $FC_N2 scpfet $FC_P1
+    grims_rect poly [expr {$b - 0.075}] [lindex $FC_CKG 0] [expr {$xs + 0.34}] [lindex $FC_CKG 1]
+    grims_rect scpfet [expr {$xs - 0.21}] [lindex $FC_CKG 0] [expr {$xs + 0.21}] [lindex $FC_CKG 1]
     fc_gate $c 1.10 2.69 scnfet $FC_N2 scpfet $FC_P1
     fc_gate $d 0.335 3.265 scnfet $FC_N2 scpfet $FC_P1
     fc_gate $fs1 1.10 3.97 scnfet $FC_N2 scpfethvt $FC_P2
@@ -135,8 +140,8 @@ proc grims_flop_core {xs xb_x w} {
     foreach x [list $cm0 $cm1] { fc_dc pdc $x $p1 x }
     foreach x [list $c1 $c2 $c3 $c4 $c5] { fc_dc pdc $x $p1 }
     fc_dc pdc $cfp $p1
-    fc_dc pdc $c1 $p2
-    fc_dc pdc $c2 $p2 x
+    fc_dc pdc $xs 3.185 x
+    fc_dc pdc $xs 3.615
     fc_dc pdc $c5p $p2 x
     fc_dc pdc $c6 $p2
     fc_dc ndc $c6b $n1 x
@@ -149,7 +154,8 @@ proc grims_flop_core {xs xb_x w} {
     # ---- li1 ----
     # Rails: ground and supply contacts
     foreach x [list $cm1 $c1 $c7] { fc_li $x 0 $x $n1 }
-    foreach x [list $c1 $c6] { fc_li $x $p2 $x $GRIMS_CELL_H }
+    fc_li $c6 $p2 $c6 $GRIMS_CELL_H
+    fc_li $xs 3.615 $xs $GRIMS_CELL_H
     fc_li $c7 $p1 $c7 $GRIMS_CELL_H
     # mb: IM drains, up to FM1's gate on U1
     fc_li $cm0 $n1 $cm0 $u1
@@ -166,9 +172,8 @@ proc grims_flop_core {xs xb_x w} {
     fc_li $c2 $p1 $c2 $u1
     set xbu [expr {$c0 + 0.25}]
     fc_li $c2 $u1 $xbu $u1
-    # ckb: clock inverter drains; N1 side on L0 to D's lower pad, P2 side on U2 to A and D
+    # ckb: clock inverter drains; N1 side on L0 to D's lower pad, the pfet's on U2 to A and D
     fc_li $c2 $n1 $d $n1
-    fc_li $c2 $u2 $c2 $p2
     fc_li [expr {$a - 0.08}] $u2 [expr {$d - 0.165}] $u2
     # CLK strap, three via-stack points on tracks j2, j4 and j6
     grims_rect locali [expr {$xs - 0.085}] 0.765 [expr {$xs + 0.085}] 2.295
@@ -216,7 +221,14 @@ proc grims_flop_core {xs xb_x w} {
 
     # HVTP: everything left of the master's fmp contact, a band over the clocked pfets of P1, and
     # ISP and IQP on the right. The band makes the HVTP full-width at the top rail, so that it meets
-    # any row above band to band.
+    # any row above band to band. It holds a hole 0.18 um around the clock inverter's gate, closed
+    # by 0.405 um below and 0.425 um above, because a hole open to the rail would meet the HVTP edges
+    # of a shifted row above as a sliver or a corner (hvtp.1, hvtp.2).
     set left [expr {$cfp - 0.005}]
-    return [list $left [list $left 2.74 [expr {$xs + 1.87}] $GRIMS_CELL_H [expr {$xs + 1.87}] 1.96 $w $GRIMS_CELL_H]]
+    set right [expr {$xs + 1.87}]
+    set hole [list [expr {$xs - 0.39}] [expr {[lindex $FC_CKG 0] - 0.18}] [expr {$xs + 0.39}] [expr {[lindex $FC_CKG 1] + 0.18}]]
+    lassign $hole hx1 hy1 hx2 hy2
+    set band [list $left 2.74 $right $hy1  $left $hy2 $right $GRIMS_CELL_H \
+                   $left $hy1 $hx1 $hy2  $hx2 $hy1 $right $hy2]
+    return [list $left [concat $band [list $right 1.96 $w $GRIMS_CELL_H]]]
 }

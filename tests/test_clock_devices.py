@@ -73,7 +73,6 @@ def test_main_without_netlist_fails(monkeypatch, tmp_path):
     assert clockdevices.main(["latch"]) == 1
 
 
-@pytest.mark.xfail(strict=True, reason="the clock inverter pfet MCKP is pfet_01v8_hvt (signoff/pending)")
 @pytest.mark.parametrize("cell", ["grims12t_sdff_1", "grims12t_sedff_1"])
 def test_flop_schematics_count(cell):
     """The schematic netlists of the flops: their clock gates, counted from the .sch files' devices."""

@@ -25,18 +25,18 @@ rect 932 58 962 130
 rect 1492 58 1522 142
 rect 1602 58 1632 188
 << scpmos >>
+rect 1016 665 1100 695
 rect 846 428 876 512
 rect 932 428 962 512
 rect 1154 428 1184 512
 rect 1240 428 1270 512
 << scpmoshvt >>
 rect 436 684 466 768
-rect 932 684 962 768
-rect 1338 684 1368 768
 rect 80 440 110 568
 rect 166 440 196 568
 rect 252 440 282 568
 rect 338 440 368 568
+rect 1338 684 1368 768
 rect 632 428 662 512
 rect 742 428 772 512
 rect 1602 568 1632 768
@@ -127,23 +127,13 @@ rect 466 734 521 768
 rect 466 700 479 734
 rect 513 700 521 734
 rect 466 684 521 700
-rect 879 734 932 768
-rect 879 700 887 734
-rect 921 700 932 734
-rect 879 684 932 700
-rect 962 734 1015 768
-rect 962 700 973 734
-rect 1007 700 1015 734
-rect 962 684 1015 700
+rect 1016 740 1100 752
+rect 1016 706 1041 740
+rect 1075 706 1100 740
+rect 1016 695 1100 706
 rect 1285 734 1338 768
 rect 1285 700 1293 734
 rect 1327 700 1338 734
-rect 1285 684 1338 700
-rect 1368 734 1421 768
-rect 1368 700 1379 734
-rect 1413 700 1421 734
-rect 1368 684 1421 700
-rect 1525 717 1602 768
 rect 27 521 80 568
 rect 27 487 35 521
 rect 69 487 80 521
@@ -164,6 +154,16 @@ rect 368 521 421 568
 rect 368 487 379 521
 rect 413 487 421 521
 rect 368 440 421 487
+rect 1285 684 1338 700
+rect 1368 734 1421 768
+rect 1368 700 1379 734
+rect 1413 700 1421 734
+rect 1368 684 1421 700
+rect 1525 717 1602 768
+rect 1016 654 1100 665
+rect 1016 620 1041 654
+rect 1075 620 1100 654
+rect 1016 608 1100 620
 rect 579 487 632 512
 rect 579 453 587 487
 rect 621 453 632 487
@@ -239,15 +239,15 @@ rect 1643 103 1677 137
 << pdiffc >>
 rect 379 700 413 734
 rect 479 700 513 734
-rect 887 700 921 734
-rect 973 700 1007 734
+rect 1041 706 1075 740
 rect 1293 700 1327 734
-rect 1379 700 1413 734
 rect 35 487 69 521
 rect 121 487 155 521
 rect 207 487 241 521
 rect 293 487 327 521
 rect 379 487 413 521
+rect 1379 700 1413 734
+rect 1041 620 1075 654
 rect 587 453 621 487
 rect 697 453 731 487
 rect 793 453 827 487
@@ -264,7 +264,6 @@ rect 1447 453 1481 487
 rect 1533 453 1567 487
 << poly >>
 rect 436 768 466 794
-rect 932 768 962 794
 rect 1338 768 1368 794
 rect 1602 768 1632 794
 rect 80 568 110 594
@@ -286,6 +285,8 @@ rect 166 142 196 273
 rect 252 231 282 440
 rect 338 271 368 440
 rect 436 271 466 684
+rect 932 665 1016 695
+rect 1100 665 1126 695
 rect 818 653 872 655
 rect 818 639 876 653
 rect 718 593 772 609
@@ -298,7 +299,7 @@ rect 718 543 772 559
 rect 632 512 662 538
 rect 742 512 772 543
 rect 846 512 876 589
-rect 932 512 962 684
+rect 932 512 962 665
 rect 1195 653 1249 655
 rect 1195 639 1270 653
 rect 1195 605 1205 639
@@ -414,14 +415,10 @@ rect 1627 799 1685 833
 rect 1719 799 1748 833
 rect 0 768 1748 799
 rect 379 734 413 768
-rect 887 734 921 768
-rect 1379 734 1413 768
+rect 1041 740 1075 768
 rect 463 700 479 734
 rect 513 700 529 734
-rect 957 700 973 734
-rect 1007 700 1023 734
-rect 1277 700 1293 734
-rect 1327 700 1343 734
+rect 1379 734 1413 768
 rect 379 684 413 700
 rect 35 571 413 605
 rect 35 521 69 571
@@ -435,11 +432,16 @@ rect 293 471 327 487
 rect 379 521 413 571
 rect 379 471 413 487
 rect 479 393 513 700
-rect 887 684 921 700
-rect 973 639 1007 700
+rect 1041 690 1075 706
+rect 1277 700 1293 734
+rect 1327 700 1343 734
+rect 1025 639 1041 654
 rect 728 593 762 609
 rect 812 605 828 639
-rect 862 605 1205 639
+rect 862 620 1041 639
+rect 1075 639 1091 654
+rect 1075 620 1205 639
+rect 862 605 1205 620
 rect 1239 605 1255 639
 rect 587 559 728 571
 rect 1293 571 1327 700
@@ -753,7 +755,7 @@ string GENERATED_BY cells/grims12t_sdff_1/grims12t_sdff_1.tcl, Magic Tcl; genera
 string LEFclass CORE
 string LEFsite grims12t_site
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 392 809 816 809 548 1432 816 1432 392 1748 816
+string MASKHINTS_HVTP 0 392 809 816 809 548 1432 629 809 731 1432 816 809 629 980 731 1136 629 1432 731 1432 392 1748 816
 string MASKHINTS_NSDM 0 -38 1748 392
 string MASKHINTS_PSDM 0 392 1748 854
 << end >>

@@ -153,7 +153,7 @@ N 500 200 460 200 {lab=CLK}
 N 540 200 580 200 {lab=VPB}
 N 540 170 540 140 {lab=VPWR}
 N 540 230 540 260 {lab=ckb}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 200 0 0 {name=MCKP
+C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=MCKP
 W=0.42
 L=0.15
 nf=1
@@ -164,7 +164,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 760 200 720 200 {lab=CLK}

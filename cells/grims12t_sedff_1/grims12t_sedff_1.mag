@@ -29,6 +29,7 @@ rect 1208 58 1238 130
 rect 1768 58 1798 142
 rect 1878 58 1908 188
 << scpmos >>
+rect 1292 665 1376 695
 rect 1122 428 1152 512
 rect 1208 428 1238 512
 rect 1430 428 1460 512
@@ -36,7 +37,6 @@ rect 1516 428 1546 512
 << scpmoshvt >>
 rect 80 684 110 768
 rect 414 684 444 768
-rect 1208 684 1238 768
 rect 1614 684 1644 768
 rect 80 440 110 568
 rect 185 440 215 568
@@ -164,14 +164,10 @@ rect 444 734 497 768
 rect 444 700 455 734
 rect 489 700 497 734
 rect 444 684 497 700
-rect 1155 734 1208 768
-rect 1155 700 1163 734
-rect 1197 700 1208 734
-rect 1155 684 1208 700
-rect 1238 734 1291 768
-rect 1238 700 1249 734
-rect 1283 700 1291 734
-rect 1238 684 1291 700
+rect 1292 740 1376 752
+rect 1292 706 1317 740
+rect 1351 706 1376 740
+rect 1292 695 1376 706
 rect 1561 734 1614 768
 rect 1561 700 1569 734
 rect 1603 700 1614 734
@@ -212,6 +208,10 @@ rect 662 440 718 503
 rect 748 537 801 568
 rect 748 503 759 537
 rect 793 503 801 537
+rect 1292 654 1376 665
+rect 1292 620 1317 654
+rect 1351 620 1376 654
+rect 1292 608 1376 620
 rect 748 440 801 503
 rect 855 487 908 512
 rect 855 453 863 487
@@ -295,8 +295,7 @@ rect 35 700 69 734
 rect 121 717 155 751
 rect 369 700 403 734
 rect 455 700 489 734
-rect 1163 700 1197 734
-rect 1249 700 1283 734
+rect 1317 706 1351 740
 rect 1569 700 1603 734
 rect 1655 700 1689 734
 rect 35 503 69 537
@@ -307,6 +306,7 @@ rect 455 503 489 537
 rect 587 503 621 537
 rect 673 503 707 537
 rect 759 503 793 537
+rect 1317 620 1351 654
 rect 863 453 897 487
 rect 973 453 1007 487
 rect 1069 453 1103 487
@@ -324,7 +324,6 @@ rect 1809 453 1843 487
 << poly >>
 rect 80 768 110 794
 rect 414 768 444 794
-rect 1208 768 1238 794
 rect 1614 768 1644 794
 rect 1878 768 1908 794
 rect 534 734 588 750
@@ -346,6 +345,8 @@ rect 414 568 444 684
 rect 546 568 576 684
 rect 632 568 662 594
 rect 718 568 748 684
+rect 1208 665 1292 695
+rect 1376 665 1402 695
 rect 1094 653 1148 655
 rect 1094 639 1152 653
 rect 994 593 1048 609
@@ -358,7 +359,7 @@ rect 994 543 1048 559
 rect 908 512 938 538
 rect 1018 512 1048 543
 rect 1122 512 1152 589
-rect 1208 512 1238 684
+rect 1208 512 1238 665
 rect 1471 653 1525 655
 rect 1471 639 1546 653
 rect 1471 605 1481 639
@@ -510,8 +511,7 @@ rect 19 700 35 734
 rect 69 700 85 734
 rect 121 701 155 717
 rect 369 734 403 768
-rect 1163 734 1197 768
-rect 1655 734 1689 768
+rect 1317 740 1351 768
 rect 439 700 455 734
 rect 489 700 544 734
 rect 578 700 594 734
@@ -524,12 +524,11 @@ rect 121 629 289 655
 rect 289 605 323 621
 rect 369 553 403 700
 rect 716 673 1043 700
-rect 1233 700 1249 734
-rect 1283 700 1299 734
+rect 1655 734 1689 768
+rect 1317 690 1351 706
 rect 1553 700 1569 734
 rect 1603 700 1619 734
-rect 1163 684 1197 700
-rect 1249 639 1283 700
+rect 1301 639 1317 654
 rect 121 537 155 553
 rect 19 503 35 537
 rect 69 503 85 537
@@ -549,7 +548,10 @@ rect 121 435 707 469
 rect 759 537 793 587
 rect 1004 593 1038 609
 rect 1088 605 1104 639
-rect 1138 605 1481 639
+rect 1138 620 1317 639
+rect 1351 639 1367 654
+rect 1351 620 1481 639
+rect 1138 605 1481 620
 rect 1515 605 1531 639
 rect 59 391 75 393
 rect 29 359 75 391
@@ -954,7 +956,7 @@ string GENERATED_BY cells/grims12t_sedff_1/grims12t_sedff_1.tcl, Magic Tcl; gene
 string LEFclass CORE
 string LEFsite grims12t_site
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 392 1085 816 1085 548 1708 816 1708 392 2024 816
+string MASKHINTS_HVTP 0 392 1085 816 1085 548 1708 629 1085 731 1708 816 1085 629 1256 731 1412 629 1708 731 1708 392 2024 816
 string MASKHINTS_NSDM 0 -38 2024 392
 string MASKHINTS_PSDM 0 392 2024 854
 << end >>

@@ -333,7 +333,7 @@ N -20 600 -60 600 {lab=CLK}
 N 20 600 60 600 {lab=VPB}
 N 20 570 20 540 {lab=VPWR}
 N 20 630 20 660 {lab=ckb}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=MCKP
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MCKP
 W=0.42
 L=0.15
 nf=1
@@ -344,7 +344,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 240 600 200 600 {lab=CLK}

@@ -9,7 +9,7 @@ XMASN xb SI nb VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMASP pa SI VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 m=1
 XMABP xb seb pa VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 m=1
 XMABN na seb VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMCKP ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMCKP ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMCKN ckb CLK VGND VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.36 nf=1 m=1
 XMTMN m ckb xb VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.36 nf=1 m=1
 XMTMP m CLK xb VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1

@@ -19,7 +19,7 @@ XMAGP f DE e VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 m=1
 XMADP f D e VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 m=1
 XMAHP xb deb f VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 m=1
 XMAQP xb Q f VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 m=1
-XMCKP ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMCKP ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMCKN ckb CLK VGND VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.36 nf=1 m=1
 XMTMN m ckb xb VNB sky130_fd_pr__special_nfet_01v8 L=0.15 W=0.36 nf=1 m=1
 XMTMP m CLK xb VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1

@@ -60,6 +60,16 @@ When a file, a row or a value is missing, the exit status is 1 and no page is wr
 
 The rows are placed side by side, flattened and extracted by Magic with capacitances only (`tech/row.tcl`). A row netlist with no transistor is an error, because there is nothing to judge.
 
+## Clock-device bench
+
+`grims.study.clockdevices CELL` reads the flop's signed-off netlist and lists every transistor whose gate is on CLK or on the local inverted clock. The local clock is the output of the inverter on CLK, found as the clock-supply rewrite below finds it. On these nets only `nfet_01v8`, its `special_nfet_01v8` bin and `pfet_01v8` are allowed, and the bench prints one figure:
+
+| figure | meaning |
+|---|---|
+| `other_flavour` | clock-gated transistors of any other model, such as `pfet_01v8_hvt` |
+
+The rows `sdff_1_clock_other_flavour` and `sedff_1_clock_other_flavour` hold it at 0. A netlist that cannot be read, a cell whose CLK is not a port and a clock with no inverter on it are errors. The device list is printed above the figure, one line per gate, so a failing row names its device.
+
 ## Clock-supply rewrite
 
 `grims.clocknet` moves the clock inverters of a cell netlist onto a supply of their own, so that a bench can measure the clock energy as the energy from that supply (VCLK).

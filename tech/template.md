@@ -84,22 +84,23 @@ No cell runs met1 from signal track 1 to track 10, and each cell's LEF shows all
 
 The flops share one core, drawn by `grims_flop_core` in `tech/flopcore.tcl`: the master (transmission gate, clocked feedback, inverter and feedback gate), the slave (the same), the local clock inverter and the output stage. A flop adds its own input mux to the left of the core. Every x of the core is an offset from the CLK strap, so a flop with a wider mux keeps the strap at the same offset from its core.
 
-The core uses four device tiers, so that the 12 tracks hold two devices per column where the clock allows:
+The core uses four device tiers, so that the 12 tracks hold two devices per column where the clock allows, and one place of its own (CKP) for the clock inverter's pfet:
 
 | tier | y (um) | holds |
 |---|---|---|
 | N1 | 0.29 to 0.71 | unclocked nfets; the clock inverter's nfet (0.29 to 0.65, 0.36 um); the output nfet (0.29 to 0.94) |
 | N2 | 1.23 to 1.59 | the clocked nfets (0.36 um, `special_nfet_01v8`) and the slave's feedback nfet |
 | P1 | 2.14 to 2.56 | the clocked pfets (pfet_01v8) beside the master's and slave's inverter and feedback pfets (pfet_01v8_hvt) |
-| P2 | 3.42 to 3.84 | the clock inverter's pfet and the slave's feedback pfet (both hvt); the output pfet (2.84 to 3.84, hvt) |
+| P2 | 3.42 to 3.84 | the slave's feedback pfet (hvt); the output pfet (2.84 to 3.84, hvt) |
+| CKP | 3.04 to 3.76 | the clock inverter's pfet (pfet_01v8, W 0.42 um across x) on the strap's x track, its gate a poly branch from the B column at y 3.325 to 3.475 |
 
-Between the tiers lie li1 lanes: L0 (y 0.50, the N1 contact row), L1 (0.955), MID (1.865, poly contacts at 1.82 to keep 0.235 um from P1), U1 (2.77) and U2 (3.11). Each clocked column's N2 and P1 gates share one poly line, contacted on the CLK bar in MID or on a pad in U2 or below N2.
+Between the tiers lie li1 lanes: L0 (y 0.50, the N1 contact row), L1 (0.955), MID (1.865, poly contacts at 1.82 to keep 0.235 um from P1), U1 (2.77) and U2 (3.11). The clock inverter's pfet has its drain contact on U2 and its source strapped on li1 to VPWR. Each clocked column's N2 and P1 gates share one poly line, contacted on the CLK bar in MID or on a pad in U2 or below N2.
 
 | item | value |
 |---|---|
 | CLK strap | li1, 0.17 um wide, y 0.765 to 2.295, on the x track 5.29 um from the cell's origin in grims12t_sdff_1 and 6.67 um in grims12t_sedff_1; via-stack points at y tracks 2, 4 and 6 |
 | core, relative to the strap | from x - 2.395 (left diffusion edge) to x + 3.27 (right edge) |
-| clock inverter | on the master's CLK column: its nfet in N1 and its pfet in P2, under and over the clocked pair |
+| clock inverter | its nfet in N1 under the clocked pair of the master's CLK column (B); its pfet in CKP over the strap, gated from B |
 
 ### HVTP outline and the clocked pfets
 
@@ -108,10 +109,11 @@ Every pfet_01v8 channel is at least 0.36 um from every pfet_01v8_hvt channel and
 | rectangle | x | y |
 |---|---|---|
 | mux and master's hvt pfets | 0 to xs - 1.245 | 1.96 to 4.08 |
-| band over the clocked pfets of P1: the clock inverter's pfet and the slave's feedback pfet | xs - 1.245 to xs + 1.87 | 2.74 to 4.08 |
+| band over the clocked pfets of P1 and over the slave's feedback pfet | xs - 1.245 to xs + 1.87 | 2.74 to 4.08 |
+| hole in the band, around the clock inverter's gate (no HVTP) | xs - 0.39 to xs + 0.39 | 3.145 to 3.655 |
 | slave's inverter pfet and output pfet | xs + 1.87 to the cell edge | 1.96 to 4.08 |
 
-The clocked pfets all lie in P1 (top edge 2.56), 0.18 um under the band. The clock inverter's pfet is therefore hvt: a pfet_01v8 in P2 would leave the band a gap at the top rail, and such a gap meets the HVTP edges of a flipped or shifted row above at some site offset, as a sliver or a corner under 0.38 um (hvtp.1, hvtp.2). With the band, every flop's HVTP is full-width at the top rail, like every other logic cell's.
+The clocked pfets of P1 (top edge 2.56) lie 0.18 um under the band. The clock inverter's pfet lies inside the band, in a hole that keeps 0.18 um from its channel. Its gate runs along x, so the channel ends at y 3.475 and the band keeps 0.405 um below the hole and 0.425 um above it, both over the 0.38 um of hvtp.1. A hole open to the top rail would meet the HVTP edges of a flipped or shifted row above at some site offset, as a sliver or a corner under 0.38 um (hvtp.1, hvtp.2). With the hole closed, every flop's HVTP is full-width at the top rail, like every other logic cell's.
 
 The master's hvt feedback pfet and its clocked feedback pfet share a contacted diffusion with their channels 0.37 um apart; the HVTP edge lies midway, 0.185 um from each.
 

@@ -11,14 +11,14 @@ module grims12t_sdff_1 (output wire Q, input wire CLK, input wire D, input wire 
     buf (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.2566458,   // cell_rise at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
-                                     0.2284717);  // cell_fall at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
-        $setuphold(posedge CLK, posedge D, 0.328125, -0.173828125); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (D slew)
-        $setuphold(posedge CLK, negedge D, 0.697265625, -0.4375); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (D slew)
-        $setuphold(posedge CLK, posedge SE, 0.5693359375, -0.1875); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SE slew)
-        $setuphold(posedge CLK, negedge SE, 0.697265625, -0.375); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SE slew)
-        $setuphold(posedge CLK, posedge SI, 0.357421875, -0.2197265625); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SI slew)
-        $setuphold(posedge CLK, negedge SI, 0.712890625, -0.4677734375); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SI slew)
+        (posedge CLK => (Q +: D)) = (0.2560257,   // cell_rise at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
+                                     0.2285081);  // cell_fall at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
+        $setuphold(posedge CLK, posedge D, 0.328125, -0.169921875); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (D slew)
+        $setuphold(posedge CLK, negedge D, 0.69921875, -0.4443359375); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (D slew)
+        $setuphold(posedge CLK, posedge SE, 0.5712890625, -0.18359375); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SE slew)
+        $setuphold(posedge CLK, negedge SE, 0.6982421875, -0.3720703125); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SE slew)
+        $setuphold(posedge CLK, posedge SI, 0.357421875, -0.216796875); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SI slew)
+        $setuphold(posedge CLK, negedge SI, 0.712890625, -0.4755859375); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SI slew)
     endspecify
 endmodule
 `endcelldefine

@@ -11,16 +11,16 @@ module grims12t_sedff_1 (output wire Q, input wire CLK, input wire D, input wire
     buf (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.2747593,   // cell_rise at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
-                                     0.2419382);  // cell_fall at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
-        $setuphold(posedge CLK, posedge D, 0.46875, -0.2944335938); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (D slew)
-        $setuphold(posedge CLK, negedge D, 1.000488281, -0.5610351563); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (D slew)
-        $setuphold(posedge CLK, posedge DE, 0.8422851563, -0.333984375); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (DE slew)
-        $setuphold(posedge CLK, negedge DE, 0.7543945313, -0.46875); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (DE slew)
-        $setuphold(posedge CLK, posedge SE, 0.7338867188, -0.24609375); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SE slew)
-        $setuphold(posedge CLK, negedge SE, 1.013671875, -0.4467773438); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SE slew)
-        $setuphold(posedge CLK, posedge SI, 0.4482421875, -0.2841796875); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SI slew)
-        $setuphold(posedge CLK, negedge SI, 0.9125976563, -0.5419921875); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SI slew)
+        (posedge CLK => (Q +: D)) = (0.273975,    // cell_rise at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
+                                     0.2419426);  // cell_fall at index_1[2] = 0.0531329 ns (input slew), index_2[2] = 0.00356533 pF (output load)
+        $setuphold(posedge CLK, posedge D, 0.46875, -0.2915039063); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (D slew)
+        $setuphold(posedge CLK, negedge D, 1.000488281, -0.568359375); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (D slew)
+        $setuphold(posedge CLK, posedge DE, 0.84375, -0.3325195313); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (DE slew)
+        $setuphold(posedge CLK, negedge DE, 0.7573242188, -0.4643554688); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (DE slew)
+        $setuphold(posedge CLK, posedge SE, 0.7338867188, -0.2431640625); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SE slew)
+        $setuphold(posedge CLK, negedge SE, 1.015136719, -0.4423828125); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SE slew)
+        $setuphold(posedge CLK, posedge SI, 0.4497070313, -0.28125); // setup_rising and hold_rising rise_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SI slew)
+        $setuphold(posedge CLK, negedge SI, 0.9111328125, -0.5493164062); // setup_rising and hold_rising fall_constraint at index_1[1] = 0.5 ns (CLK slew), index_2[1] = 0.5 ns (SI slew)
     endspecify
 endmodule
 `endcelldefine

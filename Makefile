@@ -72,7 +72,7 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist.sh
 mag: tech/grims12t.tcl
 	for c in $(CELLS); do GRIMS_SCRIPT=cells/$$c/$$c.tcl $(MAGIC) > /dev/null; done
 
-build/mag/%.mag: cells/$$*/$$*.tcl tech/draw.tcl tech/grims12t.tcl
+build/mag/%.mag: cells/$$*/$$*.tcl tech/draw.tcl tech/flopcore.tcl tech/grims12t.tcl
 	mkdir -p build/mag
 	GRIMS_MAG_DIR=build/mag GRIMS_SCRIPT=$< $(MAGIC) > build/mag/$*.log
 

@@ -105,7 +105,7 @@ Severity: *high* means a cell, a view or a figure of the specification is wrong 
      - The flop's clock energy was quoted with the driver's own energy, barred without it and reported from the Liberty, three different measures; by the barred measure the old bar asked about 8 % of sdff_1 and nothing of sedff_1, and the toggling figure was mostly the data's own switching.
      - medium
      - One measure on both sides (both flops from ``signoff extract``, the flop's own supply plus the CLK pin's charge times vdd, less leakage, worse stored state); bars at 0.60 of sdfxtp_1 (goal 0.55) and 0.52 of sedfxtp_1 (goal 0.47) at tt with data held; the toggling figure split into the clock's part and the data's own switching.
-     - ``doc/study/flop-layout.md`` (``grims/study/flop_layout.py``): grims12t_sdff_1 and sdfxtp_1 both from ``signoff extract``, CLK from a kit clkbuf_1, the driver's energy beside, the toggling figure split; at tt sdff_1 is at 0.485 of sdfxtp_1 and sedff_1 at 0.401 of sedfxtp_1 (the worse of DE = 1 and DE = 0 on both sides).
+     - ``doc/study/flop-layout.md`` (``grims/study/flop_layout.py``): grims12t_sdff_1 and sdfxtp_1 both from ``signoff extract``, CLK from a kit clkbuf_1, the driver's energy beside, the toggling figure split; at tt sdff_1 is at 0.483 of sdfxtp_1 and sedff_1 at 0.399 of sedfxtp_1 (the worse of DE = 1 and DE = 0 on both sides).
      - closed
    * - T1
      - Implants and hvtp stopped at the rails, and the tap carried the opposite implant (p+ at VGND, n+ at VPWR) and no hvtp. Where the rows mirrored about a rail present different layers on either side of one x, a diagonal neighbour meets the cell corner to corner or through a neck under 0.38 um (nsdm.1, nsdm.2, psdm.1, psdm.2, hvtp.1, hvtp.2). Sign-off's abutment array met it once the cell list grew, and the control block met it where two taps used as filler stood diagonally across VGND; a flop whose hvtp left a gap at the top rail met a shifted copy of itself.

@@ -68,7 +68,7 @@ The rows are placed side by side, flattened and extracted by Magic with capacita
 |---|---|
 | `other_flavour` | clock-gated transistors of any other model, such as `pfet_01v8_hvt` |
 
-The rows `sdff_1_clock_other_flavour` and `sedff_1_clock_other_flavour` hold it at 0. A netlist that cannot be read, a cell whose CLK is not a port and a clock with no inverter on it are errors. The device list is printed above the figure, one line per gate, so a failing row names its device.
+The rows `sdff_1_clock_other_flavour` and `sedff_1_clock_other_flavour` hold it at 0. The benches carry `no_corners`, because a device's model is the same at every corner. A netlist that cannot be read, a cell whose CLK is not a port and a clock with no inverter on it are errors. The device list is printed above the figure, one line per gate, so a failing row names its device.
 
 ## Clock-supply rewrite
 

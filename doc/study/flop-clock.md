@@ -137,7 +137,7 @@ C's 0.747 meets the 0.75 gate with 0.003 to spare, less than the uncertainty in 
 
 **Chosen: C36.** It is the only candidate that works at both corners and meets the per-flop goal and the layout gate. Its margin to the block gate is 0.046, more than the twin-wire uncertainty of the table above except in the "halved" case (0.033 left). These are schematic figures; the block ratio after layout is the clock-load study's (`clockload` bench, not built yet).
 
-**After layout.** `doc/study/flop-layout.md` measures our flops against the kit's with every flop from `signoff extract`, each CLK driven by clkbuf_1, and gives the figures and the run. The first layout of grims12t_sdff_1, 22 sites with a met1 CLK line across the cell, took 0.705 of sdfxtp_1's clock energy at tt there, and its CLK pin was 5.76 fF against 2.41 fF in the schematic (the run at git commit 820d077). On the shared flop core, grims12t_sdff_1 (19 sites) takes 0.485 of sdfxtp_1 and grims12t_sedff_1 (22 sites) 0.401 of sedfxtp_1 at tt, each with a 3.59 fF CLK pin (`python3 -m grims.study.flop_layout --jobs 2` at git commit cc26057).
+**After layout.** `doc/study/flop-layout.md` measures our flops against the kit's with every flop from `signoff extract`, each CLK driven by clkbuf_1, and gives the figures and the run. The first layout of grims12t_sdff_1, 22 sites with a met1 CLK line across the cell, took 0.705 of sdfxtp_1's clock energy at tt there, and its CLK pin was 5.76 fF against 2.41 fF in the schematic (the run at git commit 820d077). On the shared flop core, grims12t_sdff_1 (19 sites) takes 0.483 of sdfxtp_1 and grims12t_sedff_1 (22 sites) 0.399 of sedfxtp_1 at tt, with CLK pins of 3.64 and 3.65 fF (`python3 -m grims.study.flop_layout --jobs 2` at git commit 6fb1262).
 
 ## Inputs on gates (candidate G)
 
@@ -160,11 +160,11 @@ The clock side is unchanged. G's E_total is within 0.01 fJ of C36's at both corn
 
 The input side moves the data edges. A rising D now reaches the master sooner. Setup rise falls by 13.2 ps (tt) and 21.0 ps (ss), and hold rise grows by 21.5 ps (tt) and 38.6 ps (ss). Because a falling D must pull xb up through the two series pfets, setup fall grows by 23.0 ps (tt) and 27.3 ps (ss), and hold fall shrinks by 10.7 ps and 17.1 ps. Hold rise sets G's hold-race margin at both corners.
 
-G keeps a positive hold-race margin at both corners, 208.6 ps at tt and 331.5 ps at ss, about 10 % below C36's 230.2 ps and 370.3 ps, and its shift chain passes at both. Its worse setup, with D falling, is 209.0 ps at tt and 286.1 ps at ss, longer than C36's by 23.0 ps (12 %) and 27.3 ps (11 %). These are schematic figures like the rest of the page. G is the circuit of the redrawn grims12t_sdff_1, whose figures after layout are in `doc/study/flop-layout.md`. The layout draws IMP and ISP at 0.42 um instead of 0.64 um and FSN1 at 0.36 um (`special_nfet_01v8`) instead of 0.42 um, to fit its tiers, and makes the clock inverter's pfet hvt, so that the HVTP is full-width at the top rail (`tech/template.md`); the schematic `cells/grims12t_sdff_1/grims12t_sdff_1.sch` has the same sizes, and the candidate file keeps the sizes simulated here.
+G keeps a positive hold-race margin at both corners, 208.6 ps at tt and 331.5 ps at ss, about 10 % below C36's 230.2 ps and 370.3 ps, and its shift chain passes at both. Its worse setup, with D falling, is 209.0 ps at tt and 286.1 ps at ss, longer than C36's by 23.0 ps (12 %) and 27.3 ps (11 %). These are schematic figures like the rest of the page. G is the circuit of the redrawn grims12t_sdff_1, whose figures after layout are in `doc/study/flop-layout.md`. The layout draws IMP and ISP at 0.42 um instead of 0.64 um and FSN1 at 0.36 um (`special_nfet_01v8`) instead of 0.42 um, to fit its tiers (`tech/template.md`); the schematic `cells/grims12t_sdff_1/grims12t_sdff_1.sch` has the same sizes, and the candidate file keeps the sizes simulated here.
 
 ## Scan-enable flop (sedff_1)
 
-grims12t_sedff_1 is grims12t_sdff_1 as drawn (candidate G with IMP and ISP at 0.42 um, FSN1 at 0.36 um and the clock inverter's pfet hvt) with a wider input gate. An AOI222, xb = !(SE SI + seb DE D + seb deb Q), takes the place of G's AOI22, and a second inverter gives deb = !DE. Q is fed back from the output pin to the AOI222, so with DE low the flop writes its own value back at every clock edge. The clock is never gated, and the clock nets carry G's gates (CLK 6, ckb 4, one clock inverter found by `grims.clocknet`).
+grims12t_sedff_1 is grims12t_sdff_1 as drawn (candidate G with IMP and ISP at 0.42 um and FSN1 at 0.36 um) with a wider input gate. An AOI222, xb = !(SE SI + seb DE D + seb deb Q), takes the place of G's AOI22, and a second inverter gives deb = !DE. Q is fed back from the output pin to the AOI222, so with DE low the flop writes its own value back at every clock edge. The clock is never gated, and the clock nets carry G's gates (CLK 6, ckb 4, one clock inverter found by `grims.clocknet`).
 
 The study simulates the schematic as candidate E (`sedff_gated`, `cells/grims12t_sedff_1/candidates/sedff_gated.spice`) against the kit's `sky130_fd_sc_hd__sedfxtp_1`. The chains below use grims12t_sdff_1 as drawn (`sdff_drawn`, `cells/grims12t_sdff_1/candidates/sdff_drawn.spice`). Both files are the xschem netlists, with the path comment dropped and the subcircuit renamed. Write them again whenever a schematic changes:
 
@@ -181,10 +181,10 @@ The study simulates the schematic as candidate E (`sedff_gated`, `cells/grims12t
 
 | | |
 |---|---|
-| command | `python3 -m grims.study.flopclock --jobs 2 --flop E --flop sedff --flop G_drawn` (exit status 0) |
-| date | 2026-12-21 01:07 UTC |
-| git commit | 0d19937, a clean clone |
-| wall time | 930 s, 2 ngspice processes at once, on a shared machine |
+| command | `python3 -m grims.study.flopclock --jobs 3 --flop E --flop sedff --flop G_drawn` (exit status 0) |
+| date | 2026-12-21 09:56 UTC |
+| git commit | 6fb1262, clean tree |
+| wall time | 755 s, 3 ngspice processes at once, on a shared machine |
 
 Models, input edges and outputs are those of "The run". The benches added for E are part of `grims.study.flopclock` and run whenever E is selected.
 
@@ -202,20 +202,20 @@ Energies are in fJ per cycle and times in ps. "ratio" is E_total worse over sedf
 
 | corner | flop | E_total worse (DE = 1 / DE = 0) | ratio to kit | CLK-to-Q rise / fall | setup rise / fall | hold rise / fall | hold-race margin | chain of like flops |
 |---|---|---|---|---|---|---|---|---|
-| tt | E | 13.38 (13.38 / 13.38) | **0.639** | 197.7 / 173.3 | 184.6 / 322.8 | -109.4 / -173.3 | **282.7** | pass |
+| tt | E | 13.49 (13.49 / 13.49) | **0.644** | 197.6 / 172.9 | 184.6 / 322.8 | -108.9 / -176.8 | **281.8** | pass |
 | tt | sedfxtp_1 | 20.96 (20.95 / 20.96) | 1 | 214.7 / 295.4 | 134.3 / 268.1 | -118.7 / -223.1 | 333.3 | pass |
-| tt | sdff_1 as drawn | 13.39 | - | 192.7 / 170.1 | 119.6 / 196.3 | -61.5 / -119.1 | 231.6 | pass |
-| ss | E | 10.06 (10.06 / 10.06) | **0.617** | 322.0 / 295.9 | 312.5 / 462.4 | -163.1 / -305.2 | **459.0** | pass |
+| tt | sdff_1 as drawn | 13.50 | - | 192.6 / 170.1 | 119.6 / 196.8 | -61.5 / -123.5 | 231.6 | pass |
+| ss | E | 10.07 (10.07 / 10.07) | **0.618** | 321.5 / 296.0 | 312.5 / 462.4 | -164.1 / -309.1 | **460.0** | pass |
 | ss | sedfxtp_1 | 16.30 (16.30 / 16.30) | 1 | 355.8 / 491.1 | 237.8 / 432.1 | -208.0 / -347.2 | 563.8 | pass |
-| ss | sdff_1 as drawn | 10.06 | - | 315.1 / 290.9 | 195.8 / 265.6 | -85.9 / -205.1 | 376.8 | pass |
+| ss | sdff_1 as drawn | 10.07 | - | 314.5 / 290.9 | 195.8 / 265.6 | -85.9 / -208.5 | 376.9 | pass |
 
-E's clock energy is sdff_1's to within 0.01 fJ at both corners, and it does not depend on DE (at most 0.002 fJ apart), because the enable acts on the data side only. Against sedfxtp_1 it takes 0.639 at tt and 0.617 at ss. The projection of "Projected block ratio (tt)" took our sedff's clock energy equal to our sdff's, and E confirms this at schematic level.
+E's clock energy is sdff_1's to within 0.01 fJ at both corners, and it does not depend on DE (at most 0.002 fJ apart), because the enable acts on the data side only. Against sedfxtp_1 it takes 0.644 at tt and 0.618 at ss. The projection of "Projected block ratio (tt)" took our sedff's clock energy equal to our sdff's, and E confirms this at schematic level.
 
 Recirculation, DE and SE low, D toggling at every rising clock edge:
 
 | corner | cycles | largest disturbance, Q = 0 | largest disturbance, Q = 1 | limit (10 % of vdd) | result |
 |---|---|---|---|---|---|
-| tt | 24 | 3.5 mV | 7.1 mV | 180 mV | pass |
+| tt | 24 | 3.5 mV | 7.0 mV | 180 mV | pass |
 | ss | 24 | 3.7 mV | 6.3 mV | 160 mV | pass |
 
 Both scan chains (E to sdff_1 and sdff_1 to E, through SI with SE high) shift correctly at tt and at ss.
@@ -224,8 +224,8 @@ Setup and hold of DE at tt, the larger of the D = 1 and D = 0 searches (the othe
 
 | | rise | fall |
 |---|---|---|
-| setup | 279.8 (166.5 with D = 1) | 232.9 (171.9 with D = 0) |
-| hold | -144.5 (-246.6 with D = 0) | -156.7 (-203.6 with D = 1) |
+| setup | 280.3 (166.5 with D = 1) | 236.8 (170.9 with D = 0) |
+| hold | -144.5 (-247.6 with D = 0) | -156.2 (-206.5 with D = 1) |
 
 These are rough figures for the Liberty's DE arcs, at one slew pair and 5 fF. The Liberty's DE constraints come from the characteriser (`doc/characteriser.md`).
 
@@ -233,13 +233,13 @@ These are rough figures for the Liberty's DE arcs, at one slew pair and 5 fF. Th
 
 The clock side needs nothing new. E's clock energy and CLK pin are sdff_1's, so E can be drawn on the shared flop core as it stands.
 
-The cost is on the data side. Against sdff_1 as drawn, E's setup grows by 65.0 ps for a rising D and by 126.5 ps for a falling D at tt (116.7 ps and 196.8 ps at ss), because D now reaches xb through three series devices in each network (seb, DE and D nfets; SE or SI, D or DE, and deb or Q pfets) where G has two. E's worse setup, 322.8 ps at tt and 462.4 ps at ss, is longer than sedfxtp_1's (268.1 ps and 432.1 ps). In the layout, keep the inner junctions of the AOI222 stacks (b, c, g on the nfet row; e, f on the pfet row) in shared, uncontacted diffusion where the order allows, and keep xb's wire to the master transmission gate short, because these are the nodes that set D's setup time. Wider AOI222 devices would shorten it, but they would load D, DE and Q and the 20-site bar; no size is changed here.
+The cost is on the data side. Against sdff_1 as drawn, E's setup grows by 65.0 ps for a rising D and by 126.0 ps for a falling D at tt (116.7 ps and 196.8 ps at ss), because D now reaches xb through three series devices in each network (seb, DE and D nfets; SE or SI, D or DE, and deb or Q pfets) where G has two. E's worse setup, 322.8 ps at tt and 462.4 ps at ss, is longer than sedfxtp_1's (268.1 ps and 432.1 ps). In the layout, keep the inner junctions of the AOI222 stacks (b, c, g on the nfet row; e, f on the pfet row) in shared, uncontacted diffusion where the order allows, and keep xb's wire to the master transmission gate short, because these are the nodes that set D's setup time. Wider AOI222 devices would shorten it, but they would load D, DE and Q and the 20-site bar; no size is changed here.
 
-Q now drives two more gates (MAQN 0.42 um, MAQP 0.64 um). This adds 5.0 ps (rise) and 3.2 ps (fall) to CLK-to-Q at tt. The Q feedback wire to the AOI222 adds a little more after layout, and it should be routed to stay short.
+Q now drives two more gates (MAQN 0.42 um, MAQP 0.64 um). This adds 5.0 ps (rise) and 2.8 ps (fall) to CLK-to-Q at tt. The Q feedback wire to the AOI222 adds a little more after layout, and it should be routed to stay short.
 
-The hold-race margin is positive at both corners, 282.7 ps at tt and 459.0 ps at ss, and larger than sdff_1's. A D edge after the clock edge also takes longer through the three-device stacks, so E's hold times are 48 ps to 54 ps more negative at tt. The margin uses D's hold times, as for G. The scan path itself (SI into a flop fed by the other) is covered by the two chains, which pass at both corners.
+The hold-race margin is positive at both corners, 281.8 ps at tt and 460.0 ps at ss, and larger than sdff_1's. A D edge after the clock edge also takes longer through the three-device stacks, so E's hold times are 47 ps to 53 ps more negative at tt. The margin uses D's hold times, as for G. The scan path itself (SI into a flop fed by the other) is covered by the two chains, which pass at both corners.
 
-Recirculation disturbs Q by at most 7.1 mV, about 4 % of its 10 % limit. After layout this margin leaves room for coupling from D and DE wires into xb and Q, so no keeper or resizing is needed.
+Recirculation disturbs Q by at most 7.0 mV, about 4 % of its 10 % limit. After layout this margin leaves room for coupling from D and DE wires into xb and Q, so no keeper or resizing is needed.
 
 The first netlist of this schematic named an inner node of the AOI222 nfet stack `d`. SPICE reads node names without case, so that node was pin D, and E could not store a 0. With `python3 -m grims.study.flopclock --jobs 2 --flop E --corner ss_100C_1v60` at git commit 7096b23 (2026-12-21 00:33 UTC, a clean tree), the recirculation bench found Q 1650.4 mV (Q = 0) and 1604.1 mV (Q = 1) from its rail, the chain of like flops failed, and only the two scan chains passed. `scripts/sedff_sch.py` now names the node `g` (commit 13bfc7f). No internal net of a schematic may share a pin's name.
 

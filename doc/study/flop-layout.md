@@ -2,16 +2,16 @@
 
 This bench measures grims12t_sdff_1 against the kit's `sky130_fd_sc_hd__sdfxtp_1`, and grims12t_sedff_1 against the kit's `sky130_fd_sc_hd__sedfxtp_1`, with every flop taken from `signoff extract`, so that each carries the parasitic capacitance of its own layout, extracted the same way. Each flop's CLK is driven by the kit's `sky130_fd_sc_hd__clkbuf_1`, itself extracted the same way. Where the flop clock study (`doc/study/flop-clock.md`) chose the circuits from netlists without parasitics, this bench judges the layouts.
 
-Both of our flops are drawn on the shared flop core (`tech/flopcore.tcl`), with CLK a li1 strap between the local clock inverter and the clocked columns, and the inputs on transistor gates. grims12t_sdff_1 (19 sites) has an AOI22 scan mux; its circuit is candidate G of the flop clock study, except that IMP and ISP are 0.42 um wide, FSN1 is a 0.36 um `special_nfet_01v8` and the clock inverter's pfet is hvt (`cells/grims12t_sdff_1/grims12t_sdff_1.sch`). grims12t_sedff_1 (22 sites) has the same core and an AOI222 mux that feeds Q back while DE is low (`cells/grims12t_sedff_1/grims12t_sedff_1.sch`).
+Both of our flops are drawn on the shared flop core (`tech/flopcore.tcl`), with CLK a li1 strap between the local clock inverter and the clocked columns, and the inputs on transistor gates. grims12t_sdff_1 (19 sites) has an AOI22 scan mux; its circuit is candidate G of the flop clock study, except that IMP and ISP are 0.42 um wide and FSN1 is a 0.36 um `special_nfet_01v8` (`cells/grims12t_sdff_1/grims12t_sdff_1.sch`). grims12t_sedff_1 (22 sites) has the same core and an AOI222 mux that feeds Q back while DE is low (`cells/grims12t_sedff_1/grims12t_sedff_1.sch`).
 
-**Both flops meet their energy bars and goals and their CLK-pin bars.** At tt with D held, grims12t_sdff_1 takes 23.68 fJ per cycle, 0.485 of sdfxtp_1's 48.86 fJ, and grims12t_sedff_1 takes 23.85 fJ, 0.401 of sedfxtp_1's 59.49 fJ (the worse of its stored states and of DE = 1 and DE = 0 on both sides). Each CLK pin is 3.59 fF at tt, under the 4.0 fF bar and 0.09 fF over the 3.5 fF goal, which both meet at ss.
+**Both flops meet their energy bars and goals and their CLK-pin bars.** At tt with D held, grims12t_sdff_1 takes 23.60 fJ per cycle, 0.483 of sdfxtp_1's 48.86 fJ, and grims12t_sedff_1 takes 23.73 fJ, 0.399 of sedfxtp_1's 59.49 fJ (the worse of its stored states and of DE = 1 and DE = 0 on both sides). The CLK pins are 3.64 fF (sdff_1) and 3.65 fF (sedff_1) at tt, under the 4.0 fF bar and 0.14 and 0.15 fF over the 3.5 fF goal. At ss, sdff_1's 3.49 fF meets the goal and sedff_1's 3.502 fF misses it by 0.002 fF.
 
 | bar (specification) | limit | goal | tt | ss | bar met | goal met |
 |---|---|---|---|---|---|---|
-| sdff_1's figure with D held over sdfxtp_1's, at tt | at most 0.60 | 0.55 | 0.485 | 0.477 | yes | yes |
-| sdff_1's extracted CLK pin capacitance | at most 4.0 fF | 3.5 fF | 3.59 fF | 3.43 fF | yes | no at tt, yes at ss |
-| sedff_1's figure with D held, worse of DE = 1 and 0, over sedfxtp_1's, at tt | at most 0.52 | 0.47 | 0.401 | 0.393 | yes | yes |
-| sedff_1's extracted CLK pin capacitance | at most 4.0 fF | 3.5 fF | 3.59 fF | 3.44 fF | yes | no at tt, yes at ss |
+| sdff_1's figure with D held over sdfxtp_1's, at tt | at most 0.60 | 0.55 | 0.483 | 0.475 | yes | yes |
+| sdff_1's extracted CLK pin capacitance | at most 4.0 fF | 3.5 fF | 3.64 fF | 3.49 fF | yes | no at tt, yes at ss |
+| sedff_1's figure with D held, worse of DE = 1 and 0, over sedfxtp_1's, at tt | at most 0.52 | 0.47 | 0.399 | 0.391 | yes | yes |
+| sedff_1's extracted CLK pin capacitance | at most 4.0 fF | 3.5 fF | 3.65 fF | 3.502 fF | yes | no |
 
 ## What is measured
 
@@ -49,10 +49,10 @@ Energies in fJ per cycle. The state in brackets is the worse held state.
 
 | flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | against the kit | D toggling | driver, D held |
 |---|---|---|---|---|---|---|---|
-| grims12t_sdff_1 | 23.68 | 23.68 | **23.68** (D = 1) | 0.485 | **0.485** | 71.05 | 28.47 |
+| grims12t_sdff_1 | 23.56 | 23.60 | **23.60** (D = 1) | 0.483 | **0.483** | 70.92 | 28.64 |
 | sky130_fd_sc_hd__sdfxtp_1 | 48.86 | 48.85 | **48.86** (D = 0) | 1 | 1 | 96.05 | 23.20 |
-| grims12t_sedff_1, DE = 1 | 23.81 | 23.85 | **23.85** (D = 1) | 0.488 | **0.401** | 80.67 | 28.49 |
-| grims12t_sedff_1, DE = 0 | 23.81 | 23.85 | **23.85** (D = 1) | 0.488 | | not run | 28.49 |
+| grims12t_sedff_1, DE = 1 | 23.72 | 23.73 | **23.73** (D = 1) | 0.486 | **0.399** | 80.49 | 28.67 |
+| grims12t_sedff_1, DE = 0 | 23.72 | 23.73 | **23.73** (D = 1) | 0.486 | | not run | 28.67 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | 1 | 121.73 | 23.20 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 59.49 | 59.02 | **59.49** (D = 0) | 1.218 | | not run | 23.20 |
 
@@ -60,27 +60,27 @@ The held states of each of our flops differ by less than 0.05 fJ, and DE does no
 
 | flop | E_vclk | E_vdd | E_pin |
 |---|---|---|---|
-| grims12t_sdff_1 | 12.06 | 0.01 | 11.62 |
+| grims12t_sdff_1 | 11.80 | 0.01 | 11.79 |
 | sky130_fd_sc_hd__sdfxtp_1 | 42.25 | 0.01 | 6.60 |
-| grims12t_sedff_1 | 12.21 | 0.01 | 11.64 |
+| grims12t_sedff_1 | 11.91 | 0.01 | 11.81 |
 | sky130_fd_sc_hd__sedfxtp_1 | 52.88 | 0.01 | 6.60 |
 
-Our flops spend 23 to 29 % of the kit flops' energy in their clock inverter, because each has one inverter with four gates on its output where the kit's have two inverters with ten gates on their outputs. Their pins still cost 1.76 times the kit's, because six gates sit on our CLK against the kit's two, and our extracted CLK net is about twice the kit's (1.01 against 0.49 fF). sedff_1's ckb carries 0.04 fF more wiring than sdff_1's (1.57 against 1.53 fF), which goes with its 0.15 fJ more in E_vclk.
+Our flops spend 23 to 28 % of the kit flops' energy in their clock inverter, because each has one inverter with four gates on its output where the kit's have two inverters with ten gates on their outputs. Their pins still cost 1.79 times the kit's, because six gates sit on our CLK against the kit's two, and our extracted CLK net is about twice the kit's (1.04 and 1.05 against 0.49 fF). sedff_1's ckb carries 0.03 fF more wiring than sdff_1's (1.49 against 1.46 fF), which goes with its 0.11 fJ more in E_vclk.
 
-The driver's own energy is reported beside the figure. With either of our flops on its output, clkbuf_1 takes about 28.5 fJ per cycle against 23.20 fJ with a kit flop, because it delivers the larger pin charge.
+The driver's own energy is reported beside the figure. With either of our flops on its output, clkbuf_1 takes about 28.6 fJ per cycle against 23.20 fJ with a kit flop, because it delivers the larger pin charge.
 
 ## Figures at ss (100 C, 1.6 V)
 
 | flop | D held 0 | D held 1 | figure, D held | ratio to sdfxtp_1 | against the kit | D toggling | driver, D held |
 |---|---|---|---|---|---|---|---|
-| grims12t_sdff_1 | 18.38 | 18.38 | **18.38** (D = 0) | 0.477 | **0.477** | 55.81 | 22.61 |
+| grims12t_sdff_1 | 18.31 | 18.30 | **18.31** (D = 0) | 0.475 | **0.475** | 55.70 | 22.77 |
 | sky130_fd_sc_hd__sdfxtp_1 | 38.53 | 38.54 | **38.54** (D = 1) | 1 | 1 | 76.06 | 18.77 |
-| grims12t_sedff_1, DE = 1 | 18.48 | 18.52 | **18.52** (D = 1) | 0.480 | **0.393** | 63.45 | 22.66 |
-| grims12t_sedff_1, DE = 0 | 18.48 | 18.52 | **18.52** (D = 1) | 0.480 | | not run | 22.66 |
+| grims12t_sedff_1, DE = 1 | 18.38 | 18.41 | **18.41** (D = 1) | 0.478 | **0.391** | 63.30 | 22.82 |
+| grims12t_sedff_1, DE = 0 | 18.38 | 18.41 | **18.41** (D = 1) | 0.478 | | not run | 22.82 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 1 | 47.11 | 46.58 | **47.11** (D = 0) | 1.222 | 1 | 96.49 | 18.77 |
 | sky130_fd_sc_hd__sedfxtp_1, DE = 0 | 47.11 | 46.59 | **47.11** (D = 0) | 1.222 | | not run | 18.77 |
 
-In the worse held state, grims12t_sdff_1's figure at ss is E_vclk 9.61 fJ, E_vdd 0.02 fJ and E_pin 8.76 fJ, and grims12t_sedff_1's is E_vclk 9.70 fJ, E_vdd 0.01 fJ and E_pin 8.80 fJ.
+In the worse held state, grims12t_sdff_1's figure at ss is E_vclk 9.38 fJ, E_vdd 0.02 fJ and E_pin 8.91 fJ, and grims12t_sedff_1's is E_vclk 9.43 fJ, E_vdd 0.01 fJ and E_pin 8.96 fJ.
 
 ## D toggling: the clock's part and the data's
 
@@ -88,16 +88,16 @@ With D toggling, the figure splits into the part that the clock causes and the d
 
 | corner | flop | E_pin | E_vclk | E_vdd, D held | clock's part | data's own switching | D toggling |
 |---|---|---|---|---|---|---|---|
-| tt | grims12t_sdff_1 | 11.36 | 12.11 | 0.01 | 23.49 | 47.56 | 71.05 |
+| tt | grims12t_sdff_1 | 11.53 | 11.85 | 0.01 | 23.39 | 47.53 | 70.92 |
 | tt | sky130_fd_sc_hd__sdfxtp_1 | 6.60 | 42.01 | 0.01 | 48.62 | 47.43 | 96.05 |
-| tt | grims12t_sedff_1 | 11.39 | 12.25 | 0.01 | 23.65 | 57.02 | 80.67 |
+| tt | grims12t_sedff_1 | 11.56 | 11.95 | 0.02 | 23.52 | 56.97 | 80.49 |
 | tt | sky130_fd_sc_hd__sedfxtp_1 | 6.60 | 52.31 | 0.01 | 58.93 | 62.81 | 121.73 |
-| ss | grims12t_sdff_1 | 8.62 | 9.63 | 0.01 | 18.26 | 37.55 | 55.81 |
+| ss | grims12t_sdff_1 | 8.77 | 9.39 | 0.01 | 18.18 | 37.53 | 55.70 |
 | ss | sky130_fd_sc_hd__sdfxtp_1 | 5.10 | 33.28 | 0.01 | 38.39 | 37.67 | 76.06 |
-| ss | grims12t_sedff_1 | 8.64 | 9.74 | 0.01 | 18.39 | 45.07 | 63.45 |
+| ss | grims12t_sedff_1 | 8.80 | 9.47 | 0.01 | 18.28 | 45.02 | 63.30 |
 | ss | sky130_fd_sc_hd__sedfxtp_1 | 5.10 | 41.53 | 0.01 | 46.64 | 49.85 | 96.49 |
 
-The data's own switching of grims12t_sdff_1 is within 0.13 fJ of sdfxtp_1's at both corners, so nearly all of the difference in its toggling figure comes from the clock: with D toggling, it takes 0.740 of sdfxtp_1's figure at tt and 0.734 at ss. grims12t_sedff_1's data switching is 5.8 fJ (tt) and 4.8 fJ (ss) below sedfxtp_1's, and its toggling figure is 0.663 of the kit's at tt and 0.658 at ss. Its data switching is 9.5 fJ above sdff_1's at tt, where Q also drives the mux's two feedback gates and the AOI222 has more inner nodes. The bench does not split these parts.
+The data's own switching of grims12t_sdff_1 is within 0.14 fJ of sdfxtp_1's at both corners, so nearly all of the difference in its toggling figure comes from the clock: with D toggling, it takes 0.738 of sdfxtp_1's figure at tt and 0.732 at ss. grims12t_sedff_1's data switching is 5.8 fJ (tt) and 4.8 fJ (ss) below sedfxtp_1's, and its toggling figure is 0.661 of the kit's at tt and 0.656 at ss. Its data switching is 9.4 fJ above sdff_1's at tt, where Q also drives the mux's two feedback gates and the AOI222 has more inner nodes. The bench does not split these parts.
 
 ## CLK pin capacitance
 
@@ -105,12 +105,12 @@ C_pin is measured by the bench. The extracted capacitance of a net is the sum of
 
 | flop | C_pin, tt | C_pin, ss | extracted on CLK | extracted on the local clock nets | gates on CLK, on the local clock nets |
 |---|---|---|---|---|---|
-| grims12t_sdff_1 | **3.59 fF** | 3.43 fF | 1.01 fF | ckb 1.53 fF | 6, ckb 4 |
+| grims12t_sdff_1 | **3.64 fF** | 3.49 fF | 1.04 fF | ckb 1.46 fF | 6, ckb 4 |
 | sky130_fd_sc_hd__sdfxtp_1 | 2.04 fF | 1.99 fF | 0.49 fF | a_27_47 3.02 fF, a_193_47 2.64 fF | 2, 6 and 4 |
-| grims12t_sedff_1 | **3.59 fF** | 3.44 fF | 1.01 fF | ckb 1.57 fF | 6, ckb 4 |
+| grims12t_sedff_1 | **3.65 fF** | 3.50 fF | 1.05 fF | ckb 1.49 fF | 6, ckb 4 |
 | sky130_fd_sc_hd__sedfxtp_1 | 2.04 fF | 1.99 fF | 0.49 fF | a_27_47 4.10 fF, a_193_47 3.67 fF | 2, 6 and 4 |
 
-Of the 3.59 fF on either of our pins at tt, 1.01 fF is the extracted CLK net. The rest is the charge that the six gates on CLK take, plus the 0.18 fF between CLK and ckb a second time, because ckb swings the other way. The largest capacitors on CLK go to the wells (VNB 0.24 fF, VPB 0.19 fF).
+Of the 3.64 fF on sdff_1's pin at tt, 1.04 fF is the extracted CLK net. The rest is the charge that the six gates on CLK take, plus the 0.18 fF between CLK and ckb a second time, because ckb swings the other way. The largest capacitors on CLK go to the wells (VNB 0.25 fF, VPB 0.22 fF). The poly branch that gates the clock inverter's pfet (`tech/template.md`) adds to the VPB part.
 
 ### The Liberty figures
 
@@ -123,7 +123,7 @@ For reference, the kit's Liberty files give the figures below, read at a 53 ps C
 
 The sdfxtp_1 figures come from `python3 -m grims.study.kit_comparison --corner CORNER --out build/kitcmp_CORNER.md` at git commit 7a49b81, and the sedfxtp_1 figures from the same module's `rows_of` on the same files. The bench gives sdfxtp_1 2.04 fF against the kit's Liberty 1.776 fF. The two come from different extractions and methods, which is why this page divides only bench by bench.
 
-Our own Liberty (`views/lib/grims12t__CORNER.lib`, characterised on the same layouts at git commit 22c28fc) gives CLK 3.54 fF (sdff_1) and 3.55 fF (sedff_1) at tt, and 3.40 fF for both at ss, from the characteriser's own bench. It is quoted beside the bench's 3.59 fF (tt) and 3.43 and 3.44 fF (ss), never divided into them. `doc/study/kit-comparison.md`, generated at 14f1bb0, sets our Liberty beside the kit's and this bench's run beside itself.
+Our own Liberty (`views/lib/grims12t__CORNER.lib`, characterised on the layouts of git commit 6fb1262 and committed at fe1398f) gives CLK 3.59 fF (sdff_1) and 3.60 fF (sedff_1) at tt, and 3.46 fF for both at ss, from the characteriser's own bench. It is quoted beside the bench's 3.64 and 3.65 fF (tt) and 3.49 and 3.50 fF (ss), never divided into them. `doc/study/kit-comparison.md`, generated at fe1398f, sets our Liberty beside the kit's and this bench's run beside itself.
 
 ## The first layout
 
@@ -160,12 +160,12 @@ The measured figures come from `python3 -m pytest tests/test_flop_layout.py -k k
 | | |
 |---|---|
 | command | `python3 -m grims.study.flop_layout --jobs 2` (exit status 0) |
-| date | 2026-12-21 01:19 UTC |
-| git commit | cc26057, clean tree |
-| wall time | 155 s, 2 ngspice processes at once, one thread each, on a shared machine |
+| date | 2026-12-21 09:57 UTC |
+| git commit | 6fb1262, clean tree |
+| wall time | 268 s, 2 ngspice processes at once, one thread each, on a shared machine |
 | outputs | `build/flop_layout/results.json`, one folder per ngspice run under `build/flop_layout/CORNER/FLOP/` |
 | models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`: tt at 25 C and 1.8 V, ss at 100 C and 1.6 V |
-| netlists | from `signoff extract signoff/grims12t.toml grims12t_sdff_1 grims12t_sedff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1`, with the layouts of cc26057. SHA-256 (first 12 digits): grims12t_sdff_1 cc2aa50828cf, grims12t_sedff_1 6b085bc54db3, sdfxtp_1 1ce0027c8be3, sedfxtp_1 4bafdb2f4226, clkbuf_1 5e681757c627 |
+| netlists | from `signoff extract signoff/grims12t.toml grims12t_sdff_1 grims12t_sedff_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1 sky130_fd_sc_hd__clkbuf_1`, with the layouts of 6fb1262. SHA-256 (first 12 digits): grims12t_sdff_1 877f62d5be24, grims12t_sedff_1 fd717ae825f3, sdfxtp_1 1ce0027c8be3, sedfxtp_1 4bafdb2f4226, clkbuf_1 5e681757c627 |
 
 ## Reproducing
 

@@ -119,7 +119,7 @@ The committed views are built again in every run and must equal what is committe
 | a schematic | `make` (the extracted netlist and LVS follow) | the schematic |
 | the characteriser, a cell's `cell.toml` or the input edge | `make views-update` | `views/lib/`, `views/verilog/`, `signoff/grims12t.waveform.toml` |
 
-`make models` runs characterisation alone: `signoff extract` writes each cell's extracted netlist to `build/extracted/`, a cascade of `grims12t_inv_1` gives the input edge, and one ngspice session per corner (tt and ss in parallel, one thread each) writes `build/char/CORNER/results.json`. The Liberty files go to `build/lib/` and the Verilog models to `build/verilog/`. `doc/characteriser.md` explains each step and how to characterise one cell or a candidate netlist in a scratch folder.
+`make models` runs characterisation alone: `signoff extract` writes each cell's extracted netlist to `build/extracted/`, a cascade of `grims12t_inv_1` gives the input edge, and one ngspice session per corner (tt_025C_1v80 and ss_100C_1v60 in parallel, one thread each) writes `build/char/CORNER/results.json`. The ss_100C_1v60 Liberty bounds the slow end at 100 C only: at ss, -40 C and 1.6 V the flops need longer setup than it gives, and no cold slow corner is characterised. The Liberty files go to `build/lib/` and the Verilog models to `build/verilog/`. `doc/characteriser.md` explains each step and how to characterise one cell or a candidate netlist in a scratch folder.
 
 The study pages in `doc/study/` that are written by a generator say so on their first lines, with the command and the commit of their run.
 

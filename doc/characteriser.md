@@ -250,7 +250,7 @@ A flop's leakage `when` names its inputs and its output, the stored state. Each 
 
 `grims.liberty` writes one corner's `results.json` as one Liberty library. Units and header follow `sky130_fd_sc_hd`'s Liberty, and areas come from the cell LEFs. A results file with a missing, non-finite or out-of-order figure, or whose pins differ from the LEF's, is refused, nothing is written, and the exit status is 1. Numbers are written to 10 significant digits, so a rebuild from the same results is byte-identical.
 
-A flip-flop is written as the kit writes `sky130_fd_sc_hd__sdfxtp_1`: an `ff ("IQ", "IQ_N")` group, the clock pin with `clock : "true"`, its own internal power and its `min_pulse_width` timing group, `setup_rising` and `hold_rising` groups on the data, scan-in and scan-enable pins, a `rising_edge` arc to the output, and a `test_cell` group (the non-scan view).
+A flip-flop is written as the kit writes `sky130_fd_sc_hd__sdfxtp_1`: an `ff ("IQ", "IQ_N")` group, the clock pin with `clock : "true"`, its own internal power and its `min_pulse_width` timing group, `setup_rising` and `hold_rising` groups on the data, scan-in and scan-enable pins, a `rising_edge` arc to the output, and a `test_cell` group (the non-scan view). Unlike the kit's, the data, scan-in, scan-enable and enable pins carry no internal power, so a power tool counts no energy for an input edge that does not move Q.
 
 An enable flop is written as the kit writes `sky130_fd_sc_hd__sedfxtp_1`. Its `next_state` names the state `IQ` where the results name the output pin, for example `(SI&SE) | (D&DE&!SE) | (IQ&!DE&!SE)`. DE is written as the other data pins are, with its own capacitances and its `setup_rising` and `hold_rising` groups, and with `nextstate_type : "load"`. The `test_cell`'s `next_state` is `(D&DE) | (IQ&!DE)`. A results file that lacks a setup or a hold of DE is refused.
 

@@ -76,7 +76,7 @@ Uses of the figure:
 
 ## Pins and metal
 
-Every input pin reaches transistor gates only, so its capacitance does not depend on the state. Every signal pin offers at least two legal mcon points on the track grid that are not one y track apart (two mcons one y track apart are 0.17 um apart, under mcon.2's 0.19 um). A point is legal when the mcon lies wholly on the pin's li1 and its met1 pad keeps met1.2 from all other met1 of the LEF. A flop's CLK pin is a vertical li1 strap on one x track with at least three legal via-stack points, no two on adjacent y tracks, for a met2 column.
+Every input pin reaches transistor gates only; a data pin's capacitance still changes with the levels of the other inputs. Every signal pin offers at least two legal mcon points on the track grid that are not one y track apart (two mcons one y track apart are 0.17 um apart, under mcon.2's 0.19 um). A point is legal when the mcon lies wholly on the pin's li1 and its met1 pad keeps met1.2 from all other met1 of the LEF. A flop's CLK pin is a vertical li1 strap on one x track with at least three legal via-stack points, no two on adjacent y tracks, for a met2 column.
 
 No cell runs met1 from signal track 1 to track 10, and each cell's LEF shows all its met1 as pin or OBS geometry. The datapath's horizontal wires run where no cell has met1, or on met3. The datapath places row cells N and FS only (mirrored rows keep x, so each stage's CLK, DE and SE pins lie on one column); OpenROAD blocks may flip freely.
 

@@ -161,14 +161,22 @@ def clock_nets(inverters, clock):
     return [clock] + [inverter.output for inverter in inverters]
 
 
-def gate_counts(text, clock="CLK", power="VPWR", ground="VGND", top=None):
-    """{clock net: number of transistor gates on it} of the subckt, clock nets by topology."""
+def clock_gates(text, clock="CLK", power="VPWR", ground="VGND", top=None):
+    """(Subckt, inverters, clock nets, transistor statements gated by a clock net) of the subckt,
+    clock nets by topology."""
     every = subckts(text)
     cell = pick(every, top)
     devices = flat(every, cell)
     inverters = find_inverters(devices, clock, power, ground)
-    return {net: sum(1 for words in devices if is_mos(words) and words[2].lower() == net.lower())
-            for net in clock_nets(inverters, clock)}
+    nets = clock_nets(inverters, clock)
+    wanted = {net.lower() for net in nets}
+    return cell, inverters, nets, [words for words in devices if is_mos(words) and words[2].lower() in wanted]
+
+
+def gate_counts(text, clock="CLK", power="VPWR", ground="VGND", top=None):
+    """{clock net: number of transistor gates on it} of the subckt, clock nets by topology."""
+    _, _, nets, gated = clock_gates(text, clock, power, ground, top)
+    return {net: sum(1 for words in gated if words[2].lower() == net.lower()) for net in nets}
 
 
 def pick(every, top):

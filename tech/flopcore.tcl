@@ -226,8 +226,10 @@ proc grims_flop_core {xs xb_x w} {
     # of a shifted row above as a sliver or a corner (hvtp.1, hvtp.2).
     set left [expr {$cfp - 0.005}]
     set right [expr {$xs + 1.87}]
-    set hole [list [expr {$xs - 0.39}] [expr {[lindex $FC_CKG 0] - 0.18}] [expr {$xs + 0.39}] [expr {[lindex $FC_CKG 1] + 0.18}]]
-    lassign $hole hx1 hy1 hx2 hy2
+    set hx1 [expr {$xs - 0.39}]
+    set hx2 [expr {$xs + 0.39}]
+    set hy1 [expr {[lindex $FC_CKG 0] - 0.18}]
+    set hy2 [expr {[lindex $FC_CKG 1] + 0.18}]
     set band [list $left 2.74 $right $hy1  $left $hy2 $right $GRIMS_CELL_H \
                    $left $hy1 $hx1 $hy2  $hx2 $hy1 $right $hy2]
     return [list $left [concat $band [list $right 1.96 $w $GRIMS_CELL_H]]]

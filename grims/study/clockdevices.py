@@ -15,19 +15,12 @@ def clock_devices(text, cell, clock="CLK", power="VPWR", ground="VGND"):
     The clock nets are the clock port and the output of each inverter on it (grims.clocknet).
     Raises ClockNetError for a netlist it cannot read, a clock that is no port of the cell, or a
     clock with no inverter, whose local clock it then cannot name."""
-    every = clocknet.subckts(text)
-    top = clocknet.pick(every, cell)
+    top, inverters, nets, gated = clocknet.clock_gates(text, clock, power, ground, cell)
     if clock.lower() not in (port.lower() for port in top.ports):
         raise clocknet.ClockNetError(f"subckt {top.name}: the clock {clock} is not a port")
-    devices = clocknet.flat(every, top)
-    inverters = clocknet.find_inverters(devices, clock, power, ground)
     if not inverters:
         raise clocknet.ClockNetError(f"subckt {top.name}: no inverter has its input on {clock}")
-    nets = clocknet.clock_nets(inverters, clock)
-    wanted = {net.lower() for net in nets}
-    found = [(words[0], words[2], words[5]) for words in devices
-             if clocknet.is_mos(words) and words[2].lower() in wanted]
-    return nets, found
+    return nets, [(words[0], words[2], words[5]) for words in gated]
 
 
 def other_flavour(found):
